@@ -9,15 +9,17 @@ xbias ibias nbias pbias vdd vss bias
 xreplica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss vt_replica
 
 * VCFR ARRAY
-xarray inp inn sump sumn outp outn g_inp g_inn g_fbp g_fbn
+xarray inp inn sump sumn fbmidp fbmidn outp outn g_inp g_inn g_fbp1 g_fbp2 g_fbn1 g_fbn2
 + rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vss vcfr_array
 
 * GATE GENERATORS
 * Each reads the two terminals of its own VCFR.
 xgen_inp inp sump vc vtr vcm g_inp nbias pbias vdd vss vcfr_gen
 xgen_inn inn sumn vc vtr vcm g_inn nbias pbias vdd vss vcfr_gen
-xgen_fbp outp sump vc vtr vcm g_fbp nbias pbias vdd vss vcfr_gen
-xgen_fbn outn sumn vc vtr vcm g_fbn nbias pbias vdd vss vcfr_gen
+xgen_fbp1 fbmidp sump vc vtr vcm g_fbp1 nbias pbias vdd vss vcfr_gen
+xgen_fbp2 outp fbmidp vc vtr vcm g_fbp2 nbias pbias vdd vss vcfr_gen
+xgen_fbn1 fbmidn sumn vc vtr vcm g_fbn1 nbias pbias vdd vss vcfr_gen
+xgen_fbn2 outn fbmidn vc vtr vcm g_fbn2 nbias pbias vdd vss vcfr_gen
 
 * AMPLIFIER
 xamp sump sumn amp_outp amp_outn cmfb amp_off nbias pbias vdd vss opamp
