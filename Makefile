@@ -11,7 +11,7 @@ all: main
 
 # MAIN JOB
 # The whole stage at typical: gain in transient with the controller running, and both -3 dB points.
-main: rtl
+main: rtl layout
 	signoff sim $(CONFIG) function pole --corner tt
 
 rtl: $(VVP)
@@ -49,7 +49,7 @@ rtl-tests:
 signoff-array: layout
 	signoff run signoff/vcfr_array.toml
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
