@@ -7,7 +7,7 @@ module agave_ctrl (
     input  logic       tcs_n,
     input  logic       tdi,
     output logic       tdo,
-    output logic [5:1] route,    // one-hot, as switched
+    output logic [7:1] route,    // one-hot, as switched
     output logic       amp_off
 );
 
@@ -48,7 +48,7 @@ module agave_ctrl (
     assign is_arm      = (frame == KEY_ARM);
     assign is_unlock   = (frame == KEY_UNLOCK);
     assign select_code = frame[2:0];
-    assign is_select   = (frame[7:3] == CMD_ROUTE) && (select_code <= 3'd5);
+    assign is_select   = (frame[7:3] == CMD_ROUTE);
 
     // ACCESS STATE
     logic       locked;
@@ -56,10 +56,10 @@ module agave_ctrl (
     logic [2:0] requested;      // route asked for by the last select
     logic [1:0] gap_left;       // tck cycles until the requested route closes
 
-    function automatic logic [5:1] one_hot(input logic [2:0] code);
-        logic [5:1] lines;
+    function automatic logic [7:1] one_hot(input logic [2:0] code);
+        logic [7:1] lines;
         lines = '0;
-        for (int r = 1; r <= 5; r++)
+        for (int r = 1; r <= 7; r++)
             if (code == r[2:0]) lines[r] = 1'b1;
         return lines;
     endfunction
@@ -105,9 +105,9 @@ module agave_ctrl (
     logic [2:0] out_count;
     logic [7:0] status_shift;
 
-    assign switched = {route[4] | route[5],
-                       route[2] | route[3],
-                       route[1] | route[3] | route[5]};
+    assign switched = {route[4] | route[5] | route[6] | route[7],
+                       route[2] | route[3] | route[6] | route[7],
+                       route[1] | route[3] | route[5] | route[7]};
 
     assign status = {locked, 4'b0000, switched};
 

@@ -4,12 +4,12 @@ module agave_ctrl_tb;
 
     localparam int HALF = 50;                      // half tck period, ns
     localparam logic [7:0] LOCKED = 8'h80;         // status bit 7
-    localparam logic [23:0] LOCK_BYTES = {8'h00, 8'h47, 8'h86};  // 0x00, another byte, an unused select
+    localparam logic [23:0] LOCK_BYTES = {8'h00, 8'h47, 8'h88};  // 0x00, another byte, just past the selects
 
     logic       rst_n, tck, tcs_n, tdi;
     logic [7:0] lock_byte;
     wire        tdo;
-    wire  [5:1] route;
+    wire  [7:1] route;
     wire        amp_off;
 
     int failures = 0;
@@ -30,15 +30,15 @@ module agave_ctrl_tb;
         end
     endtask
 
-    function automatic logic [5:1] one_hot(input int r);
-        logic [5:1] lines;
+    function automatic logic [7:1] one_hot(input int r);
+        logic [7:1] lines;
         lines = '0;
-        if (r >= 1 && r <= 5) lines[r] = 1'b1;
+        if (r >= 1 && r <= 7) lines[r] = 1'b1;
         return lines;
     endfunction
 
     task automatic expect_outputs(input string when, input int r, input logic amp);
-        expect_value({when, ": route"}, {3'b000, route}, {3'b000, one_hot(r)});
+        expect_value({when, ": route"}, {1'b0, route}, {1'b0, one_hot(r)});
         expect_value({when, ": amp_off"}, {7'b0, amp_off}, {7'b0, amp});
     endtask
 
@@ -222,7 +222,7 @@ module agave_ctrl_tb;
         unlock();
         expect_status("after A5 3C", 8'h00);
 
-        for (int r = 1; r <= 5; r++) begin
+        for (int r = 1; r <= 7; r++) begin
             reset_pulse();
             for (int i = 2; i >= 0; i--) begin
                 lock_byte = LOCK_BYTES[8*i +: 8];
@@ -251,6 +251,10 @@ module agave_ctrl_tb;
         switch_with_tck(8'h82, 2, 1'b1);
         switch_with_tck(8'h85, 5, 1'b0);
         switch_with_tck(8'h83, 3, 1'b1);
+        switch_with_tck(8'h86, 6, 1'b1);
+        switch_with_tck(8'h87, 7, 1'b1);
+        switch_with_tck(8'h85, 5, 1'b0);
+        switch_with_tck(8'h87, 7, 1'b1);
 
         test_case = "break-before-make, tck stopped";
         reset_pulse();
@@ -267,14 +271,14 @@ module agave_ctrl_tb;
         test_case = "select each route";
         reset_pulse();
         unlock();
-        for (int r = 0; r <= 5; r++) begin
+        for (int r = 0; r <= 7; r++) begin
             select_route(r);
-            expect_outputs($sformatf("route %0d", r), r, r >= 1 && r <= 4);
+            expect_outputs($sformatf("route %0d", r), r, r != 0 && r != 5);
             expect_status($sformatf("route %0d", r), r[7:0]);
         end
-        for (int r = 5; r >= 0; r--) begin
+        for (int r = 7; r >= 0; r--) begin
             select_route(r);
-            expect_outputs($sformatf("back to route %0d", r), r, r >= 1 && r <= 4);
+            expect_outputs($sformatf("back to route %0d", r), r, r != 0 && r != 5);
             expect_status($sformatf("back to route %0d", r), r[7:0]);
         end
 
