@@ -26,21 +26,26 @@ xdut vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi t
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(tsh) v(tsl) i(vinp) i(vinn) v(xdut.xcore.sump) v(xdut.xcore.sumn)
+save v(inp) v(inn) v(outp) v(outn) v(tsh) v(tsl) i(vinp) i(vinn)
+save v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.fbmidp) v(xdut.xcore.fbmidn)
 tran 0.5u $&t_stop 0 1u
 
 * IN-CIRCUIT VALUES
 let across_in_p = v(inp) - v(xdut.xcore.sump)
 let across_in_n = v(inn) - v(xdut.xcore.sumn)
-let across_fb_p = v(xdut.xcore.sump) - v(outp)
-let across_fb_n = v(xdut.xcore.sumn) - v(outn)
+let across_f1_p = v(xdut.xcore.sump) - v(xdut.xcore.fbmidp)
+let across_f1_n = v(xdut.xcore.sumn) - v(xdut.xcore.fbmidn)
+let across_f2_p = v(xdut.xcore.fbmidp) - v(outp)
+let across_f2_n = v(xdut.xcore.fbmidn) - v(outn)
 let current_p = -i(vinp)
 let current_n = -i(vinn)
 let window_end = t_in_circuit + window
 meas tran v_in_p avg across_in_p from=$&t_in_circuit to=$&window_end
 meas tran v_in_n avg across_in_n from=$&t_in_circuit to=$&window_end
-meas tran v_fb_p avg across_fb_p from=$&t_in_circuit to=$&window_end
-meas tran v_fb_n avg across_fb_n from=$&t_in_circuit to=$&window_end
+meas tran v_f1_p avg across_f1_p from=$&t_in_circuit to=$&window_end
+meas tran v_f1_n avg across_f1_n from=$&t_in_circuit to=$&window_end
+meas tran v_f2_p avg across_f2_p from=$&t_in_circuit to=$&window_end
+meas tran v_f2_n avg across_f2_n from=$&t_in_circuit to=$&window_end
 meas tran i_p avg current_p from=$&t_in_circuit to=$&window_end
 meas tran i_n avg current_n from=$&t_in_circuit to=$&window_end
 
@@ -62,25 +67,43 @@ let window_end = t_route4_plus + window
 meas tran plus4 avg sensed from=$&t_route4_plus to=$&window_end
 let window_end = t_route4_minus + window
 meas tran minus4 avg sensed from=$&t_route4_minus to=$&window_end
+let window_end = t_route6_plus + window
+meas tran plus6 avg sensed from=$&t_route6_plus to=$&window_end
+let window_end = t_route6_minus + window
+meas tran minus6 avg sensed from=$&t_route6_minus to=$&window_end
+let window_end = t_route7_plus + window
+meas tran plus7 avg sensed from=$&t_route7_plus to=$&window_end
+let window_end = t_route7_minus + window
+meas tran minus7 avg sensed from=$&t_route7_minus to=$&window_end
 
 * FIGURES
-* Routes 1 and 2 read R_in, routes 3 and 4 read R_F.
+* Routes 1 and 2 read R_in, routes 3 and 4 R_F1, routes 6 and 7 R_F2.
 let r_in_p_kohm = v_in_p/i_p/1e3
 let r_in_n_kohm = v_in_n/i_n/1e3
-let r_fb_p_kohm = v_fb_p/i_p/1e3
-let r_fb_n_kohm = v_fb_n/i_n/1e3
+let r_f1_p_kohm = v_f1_p/i_p/1e3
+let r_f1_n_kohm = v_f1_n/i_n/1e3
+let r_f2_p_kohm = v_f2_p/i_p/1e3
+let r_f2_n_kohm = v_f2_n/i_n/1e3
 let read1_kohm = (plus1 - minus1)/(2*force)/1e3
 let read2_kohm = (plus2 - minus2)/(2*force)/1e3
 let read3_kohm = (plus3 - minus3)/(2*force)/1e3
 let read4_kohm = (plus4 - minus4)/(2*force)/1e3
-print r_in_p_kohm read1_kohm r_in_n_kohm read2_kohm r_fb_p_kohm read3_kohm r_fb_n_kohm read4_kohm
+let read6_kohm = (plus6 - minus6)/(2*force)/1e3
+let read7_kohm = (plus7 - minus7)/(2*force)/1e3
+print r_in_p_kohm read1_kohm r_in_n_kohm read2_kohm
+print r_f1_p_kohm read3_kohm r_f1_n_kohm read4_kohm
+print r_f2_p_kohm read6_kohm r_f2_n_kohm read7_kohm
 let read_error_pct = (read1_kohm/r_in_p_kohm - 1)*100
 print read_error_pct
 let read_error_pct = (read2_kohm/r_in_n_kohm - 1)*100
 print read_error_pct
-let read_error_pct = (read3_kohm/r_fb_p_kohm - 1)*100
+let read_error_pct = (read3_kohm/r_f1_p_kohm - 1)*100
 print read_error_pct
-let read_error_pct = (read4_kohm/r_fb_n_kohm - 1)*100
+let read_error_pct = (read4_kohm/r_f1_n_kohm - 1)*100
+print read_error_pct
+let read_error_pct = (read6_kohm/r_f2_p_kohm - 1)*100
+print read_error_pct
+let read_error_pct = (read7_kohm/r_f2_n_kohm - 1)*100
 print read_error_pct
 
 * OFFSET ON ROUTE 5, AND THE OUTPUTS AFTER 0x80 AND 0x00

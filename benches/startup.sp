@@ -14,7 +14,7 @@ vinp inp_source 0 0.6
 vinn inn_source 0 0.6
 
 * VDD FIRST
-* Each supply rises in 20 us, the second 50 us after the first. The controller's six lines stay
+* Each supply rises in 20 us, the second 50 us after the first. The controller's eight lines stay
 * low throughout, as the power-on reset holds it until vddd is valid.
 vvdd_a vdd_a 0 pwl(0 0 20u {vdd})
 vvddd_a vddd_a 0 pwl(0 0 50u 0 70u {vddd})
@@ -30,7 +30,7 @@ rtsl_a tsl_a 0 1k
 cloadp_a outp_a 0 2p
 cloadn_a outn_a 0 2p
 xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a outp_a outn_a vc vcm ibias_a tfh_a tfl_a tsh_a tsl_a
-+ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
++ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 * VDDD FIRST
 vvdd_b vdd_b 0 pwl(0 0 50u 0 70u {vdd})
@@ -47,7 +47,7 @@ rtsl_b tsl_b 0 1k
 cloadp_b outp_b 0 2p
 cloadn_b outn_b 0 2p
 xsecond vdd_b vddd_b vss inp_b inn_b outp_b outn_b outp_b outn_b vc vcm ibias_b tfh_b tfl_b tsh_b tsl_b
-+ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
++ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 .subckt agave_core vdd vddd vss inp inn outp outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl
-+ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_amp_off
++ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off
 
 * The op-amp's outputs come out apart from outp and outn, so that the loop testbench can open
 * the loop there. Every other user joins them outside.
@@ -37,8 +37,11 @@ xshift2 ctl_route2 route2 vdd_ok vddd vdd vss level_shift
 xshift3 ctl_route3 route3 vdd_ok vddd vdd vss level_shift
 xshift4 ctl_route4 route4 vdd_ok vddd vdd vss level_shift
 xshift5 ctl_route5 route5 vdd_ok vddd vdd vss level_shift
-xshift6 ctl_amp_off amp_off vdd_ok vddd vdd vss level_shift
-xmux route1 route2 route3 route4 route5 inp inn sump sumn outp outn tfh tfl tsh tsl vss test_mux
+xshift6 ctl_route6 route6 vdd_ok vddd vdd vss level_shift
+xshift7 ctl_route7 route7 vdd_ok vddd vdd vss level_shift
+xshift8 ctl_amp_off amp_off vdd_ok vddd vdd vss level_shift
+xmux route1 route2 route3 route4 route5 route6 route7 inp inn sump sumn fbmidp fbmidn outp outn
++ tfh tfl tsh tsl vss test_mux
 
 * WIRE LOADS
 * Estimates for the routing between blocks, until the stage is drawn.
@@ -50,6 +53,8 @@ xw_vc vc vss cparasitic c=80f
 xw_cmfb cmfb vss cparasitic c=20f
 xw_sump sump vss cparasitic c=20f
 xw_sumn sumn vss cparasitic c=20f
+xw_fbmidp fbmidp vss cparasitic c=20f
+xw_fbmidn fbmidn vss cparasitic c=20f
 xw_outp outp vss cparasitic c=40f
 xw_outn outn vss cparasitic c=40f
 xw_amp_off amp_off vss cparasitic c=30f
@@ -58,13 +63,15 @@ xw_route2 route2 vss cparasitic c=30f
 xw_route3 route3 vss cparasitic c=30f
 xw_route4 route4 vss cparasitic c=30f
 xw_route5 route5 vss cparasitic c=30f
+xw_route6 route6 vss cparasitic c=30f
+xw_route7 route7 vss cparasitic c=30f
 .ends agave_core
 
 
 .subckt agave vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi tdo rst_n
 
 xcore vdd vddd vss inp inn outp outn outp outn vc vcm ibias tfh tfl tsh tsl
-+ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_amp_off agave_core
++ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off agave_core
 
 * CONTROLLER
 * The RTL runs in Icarus through d_cosim. The bridges stand for the controller's own pads and
@@ -76,7 +83,8 @@ xcore vdd vddd vss inp inn outp outn outp outn vc vcm ibias tfh tfl tsh tsl
 .model ctl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/agave_ctrl.vvp"]
 abridge_in [rst_n tck tcs_n tdi] [d_rst_n d_tck d_tcs_n d_tdi] ctl_in
 * d_cosim lists the module's ports in order, and a vector's bits from the MSB down.
-actrl [d_rst_n d_tck d_tcs_n d_tdi] [d_tdo d_route5 d_route4 d_route3 d_route2 d_route1 d_amp_off] ctl_rtl
-abridge_out [d_tdo d_route5 d_route4 d_route3 d_route2 d_route1 d_amp_off]
-+ [tdo ctl_route5 ctl_route4 ctl_route3 ctl_route2 ctl_route1 ctl_amp_off] ctl_out
+actrl [d_rst_n d_tck d_tcs_n d_tdi]
++ [d_tdo d_route7 d_route6 d_route5 d_route4 d_route3 d_route2 d_route1 d_amp_off] ctl_rtl
+abridge_out [d_tdo d_route7 d_route6 d_route5 d_route4 d_route3 d_route2 d_route1 d_amp_off]
++ [tdo ctl_route7 ctl_route6 ctl_route5 ctl_route4 ctl_route3 ctl_route2 ctl_route1 ctl_amp_off] ctl_out
 .ends agave
