@@ -2,7 +2,7 @@ CONFIG := signoff/agave.toml
 PYTHON ?= python3
 VVP := build/rtl/agave_ctrl.vvp
 
-.PHONY: all main rtl generated unit-tests rtl-tests signoff test clean
+.PHONY: all main rtl generated unit-tests rtl-tests signoff test breakdown clean
 
 all: main
 
@@ -37,6 +37,24 @@ signoff: rtl
 	@cat signoff/pending
 
 test: generated unit-tests rtl-tests signoff
+
+# MISMATCH BREAKDOWN
+# Outside CI. The gain testbench on the gain_error row's samples, with mismatch left in one group
+# of devices at a time; signoff prints each group's sigma. Narrow a run with, for example,
+# make breakdown BREAKDOWN_GROUPS="generator vcfr" BREAKDOWN_CORNERS=tt BREAKDOWN_VC=0.8
+BREAKDOWN_GROUPS ?= all generator vcfr replica amplifier support
+BREAKDOWN_CORNERS ?= tt,fast_hot
+BREAKDOWN_VC ?= 0.3
+
+breakdown:
+	mkdir -p build/breakdown
+	set -e; for group in $(BREAKDOWN_GROUPS); do \
+		$(PYTHON) benches/mismatch_groups.py $$group build/breakdown/cells/$$group; \
+		signoff sim $(CONFIG) gain -D cell_folder=build/breakdown/cells/$$group --corner $(BREAKDOWN_CORNERS) \
+			--at vc=$(BREAKDOWN_VC) -j 2 --out build/breakdown/$$group-vc$(BREAKDOWN_VC) \
+			> build/breakdown/$$group-vc$(BREAKDOWN_VC).log 2>&1; \
+		grep mismatch build/breakdown/$$group-vc$(BREAKDOWN_VC).log; \
+	done
 
 clean:
 	rm -rf build
