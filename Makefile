@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test breakdown clean
 
 all: main
 
@@ -55,6 +55,25 @@ signoff: rtl layout
 	@cat signoff/pending
 
 test: generated unit-tests rtl-tests layout layout-rules signoff-array signoff
+
+# MISMATCH BREAKDOWN
+# Outside CI. The gain testbench on the gain_error row's samples, with mismatch left in one group
+# of devices at a time; signoff prints each group's sigma. It runs on the schematic array, since
+# the extracted netlist keeps every unit's mismatch. Narrow a run with, for example,
+# make breakdown BREAKDOWN_GROUPS="generator vcfr" BREAKDOWN_CORNERS=tt BREAKDOWN_VC=0.8
+BREAKDOWN_GROUPS ?= all generator vcfr replica amplifier support
+BREAKDOWN_CORNERS ?= tt,fast_hot
+BREAKDOWN_VC ?= 0.3
+
+breakdown: rtl
+	mkdir -p build/breakdown
+	set -e; for group in $(BREAKDOWN_GROUPS); do \
+		$(PYTHON) benches/mismatch_groups.py $$group build/breakdown/cells/$$group; \
+		signoff sim $(CONFIG) gain --schematic -D cell_folder=build/breakdown/cells/$$group --corner $(BREAKDOWN_CORNERS) \
+			--at vc=$(BREAKDOWN_VC) -j 2 --out build/breakdown/$$group-vc$(BREAKDOWN_VC) \
+			> build/breakdown/$$group-vc$(BREAKDOWN_VC).log 2>&1; \
+		grep mismatch build/breakdown/$$group-vc$(BREAKDOWN_VC).log; \
+	done
 
 clean:
 	rm -rf build
