@@ -23,11 +23,12 @@ xu4 d4 g4 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cvtr vtr 0 2.5p ; four generator inputs and wiring
 
 * EXTRACTION UNIT
-* Source at 0.6 V, drain 1 mV above, gate swept, threshold from the peak of gm.
+* Source at 0.6 V, drain 1 mV above, gate swept, threshold from the peak of gm. It is the
+* nominal unit (no mismatch of its own), so that a sample's error is the replica's.
 vxd xd 0 0.601
 vxs xs 0 0.6
 vxg xg 0 1.5
-xux xd xg xs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xux xd xg xs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
 
 .control
 set num_threads=1

@@ -1,0 +1,80 @@
+Threshold replica: loop gain of its vtr loop and its source loop, with the six generators on vtr
+
+.param vc=0.3
+.include ../../cells/vt_replica.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbench bench_supply 0 {vdd}
+iibias bench_supply ibias 10u
+ribias bench_supply ibias 20meg
+xbias ibias nbias pbias vdd vss bias
+
+* REFERENCES
+vvcm vcm_src 0 0.6
+rvcm vcm_src vcm 1k
+vvc vc_src 0 {vc}
+rvc vc_src vc 1k
+
+* REPLICA AND ITS FOUR UNITS
+xrep d1 d2 d3 d4 g1 g2 g3 g4 rs vcm vtr nbias pbias vdd vss z z_fb n1s n1s_fb vt_replica_core
+xu1 d1 g1 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xu2 d2 g2 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xu3 d3 g3 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xu4 d4 g4 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* GENERATORS ON VTR
+* As in the stage: six generators, each reading its own VCFR terminals at the common mode.
+xw_vtr vtr vss cparasitic c=50f
+vterm term 0 0.6
+xgen1 term term vc vtr vcm gate1 nbias pbias vdd vss vcfr_gen
+xgen2 term term vc vtr vcm gate2 nbias pbias vdd vss vcfr_gen
+xgen3 term term vc vtr vcm gate3 nbias pbias vdd vss vcfr_gen
+xgen4 term term vc vtr vcm gate4 nbias pbias vdd vss vcfr_gen
+xgen5 term term vc vtr vcm gate5 nbias pbias vdd vss vcfr_gen
+xgen6 term term vc vtr vcm gate6 nbias pbias vdd vss vcfr_gen
+cg1 gate1 0 0.5p
+cg2 gate2 0 0.5p
+cg3 gate3 0 0.5p
+cg4 gate4 0 0.5p
+cg5 gate5 0 0.5p
+cg6 gate6 0 0.5p
+
+* LOOP PROBES
+* As in the stage's loop testbench: the voltage probe runs from the driving side to the load
+* side, and the current probe feeds the load side.
+vz z_fb z dc 0 ac 0
+iz 0 z_fb dc 0 ac 0
+vn1s n1s_fb n1s dc 0 ac 0
+in1s 0 n1s_fb dc 0 ac 0
+
+* VTR HOLD
+* With the source loop open, rep_s floats unless z is held, so that loop is measured last with
+* z tied through rhold to a source at its own operating point.
+vhold zhold 0 dc 0
+rhold z zhold 1e15
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* OPERATING POINT
+op
+let zop = v(z)
+set zhold = $&zop
+
+foreach point z n1s
+  alter @v{$point}[acmag] = 1
+  ac dec 20 1 1g
+  wrdata loop_{$point}_v v({$point}) v({$point}_fb) i(v{$point})
+  alter @v{$point}[acmag] = 0
+  alter @i{$point}[acmag] = 1
+  ac dec 20 1 1g
+  wrdata loop_{$point}_i v({$point}) v({$point}_fb) i(v{$point})
+  alter @i{$point}[acmag] = 0
+  alter vhold dc = $zhold
+  alter rhold = 1m
+end
+.endc
+.end
