@@ -24,7 +24,7 @@ xrfilter mirror filtered vss rhigh w=0.5u l=400u ; about 1.1 MOhm, mirror pole b
 * LAG-LEAD
 * The op-amp's Miller capacitors already integrate the common mode, so the
 * loop gets its zero here and crosses over on the resistor alone.
-xclead cmfb lead cap_cmim w=66u l=66u ; 6.5 pF, zero near 0.3 MHz
+xclead cmfb lead cap_cmim w=100u l=100u ; 15 pF, zero near 0.12 MHz, low enough for the CM margin at fast_hot
 xrlead lead vss vss rppd w=0.5u l=170u ; 87 kOhm, sets the crossover near 2 MHz
 
 * WIRE LOADS

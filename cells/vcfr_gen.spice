@@ -88,16 +88,16 @@ xp1 p1 vss sc sc sg13_hv_pmos w=12u l=10u ; probe string of four, one well
 xp2 p2 vss p1 sc sg13_hv_pmos w=12u l=10u
 xp3 p3 vss p2 sc sg13_hv_pmos w=12u l=10u
 xp4 np vss p3 sc sg13_hv_pmos w=12u l=10u
-xp5 np np sp5 vss sg13_hv_nmos w=400u l=10u ng=40 ; wide, stays below the PMOS threshold
-xrp5 sp5 vss vss rppd w=4u l=385u ; 25 kOhm, sharpens the weak-inversion mirror
+xp5 np np sp5 vss sg13_hv_nmos w=800u l=10u ng=80 ; wide, stays below the PMOS threshold
+xrp5 sp5 vss vss rppd w=8u l=385u ; 12.5 kOhm, sharpens the weak-inversion mirror
 
 * OUTPUT FOLLOWER
 xo1 o1 y g g sg13_hv_pmos w=12u l=10u ; string matched to the probe, one well
 xo2 o2 y o1 g sg13_hv_pmos w=12u l=10u
 xo3 o3 y o2 g sg13_hv_pmos w=12u l=10u
 xo4 xo y o3 g sg13_hv_pmos w=12u l=10u
-xo5 xo np so5 vss sg13_hv_nmos w=400u l=10u ng=40 ; the probe current
-xro5 so5 vss vss rppd w=4u l=385u ; 25 kOhm
+xo5 xo np so5 vss sg13_hv_nmos w=800u l=10u ng=80 ; the probe current
+xro5 so5 vss vss rppd w=8u l=385u ; 12.5 kOhm
 xo6 g xo_fb vss vss sg13_hv_nmos w=40u l=1u ; shunt, strong enough for R_in's gate at vc = 0.8 V
 xo7 g pref vdd vdd sg13_hv_pmos w=160u l=10u ; 20 uA
 xoc xo g cap_cmim w=22u l=22u ; 0.73 pF, bandwidth of g against margin of the shunt loop
