@@ -63,12 +63,12 @@ xf4 fv pref vdd vdd sg13_hv_pmos w=64u l=10u ; 8 uA
 xfc xf fv cap_cmim w=70u l=70u ; 7.4 pF, stabilises the shunt loop
 
 * EPS CENTRING STEP
-* 1 uA through 33 kOhm lifts the sensed node, so g sits about 31 mV under the ideal line. A
+* 1 uA through 30 kOhm lifts the sensed node, so g sits about 30 mV under the ideal line. A
 * string driven exactly on the line reads eps of +15 to +27 mV over the corners (mobility), and
 * the step puts generator and replica together near the middle of the -20 to 0 mV window.
 xfo fvx pref fo vdd sg13_hv_pmos w=16u l=10u ; 1 uA, upper half
 xfo2 fo pref vdd vdd sg13_hv_pmos w=16u l=10u ; lower half
-xfr fvx fv vss rppd w=1u l=128u ; 33 kOhm
+xfr fvx fv vss rppd w=1u l=116u ; 30 kOhm
 
 * FOLLOWER ON VC
 xc1 mc1 vc sc sc sg13_hv_pmos w=100u l=10u ng=10 ; upper half, matched to xf1
