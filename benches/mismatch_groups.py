@@ -37,6 +37,8 @@ GROUPS = {
 def freeze(text, keeps, cell="cell"):
     """The netlist with mm_ok=0 on every kit device for which keeps(name) is false."""
     lines = text.splitlines()
+    # A subcircuit defined in the same file is instanced like a cell: its own devices are handled where defined.
+    local = {line.split()[1] for line in lines if line.lower().startswith(".subckt") and len(line.split()) > 1}
     kept = 0
     out = []
     for number, line in enumerate(lines):
@@ -51,7 +53,7 @@ def freeze(text, keeps, cell="cell"):
         if not names:
             raise ValueError(f"{cell}, line {number + 1}: no model or subcircuit on the line")
         device = names[-1]
-        if device in WITHOUT_MISMATCH or device in CELLS:
+        if device in WITHOUT_MISMATCH or device in CELLS or device in local:
             out.append(line)
             continue
         if device not in WITH_MISMATCH:

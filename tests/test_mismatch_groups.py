@@ -41,6 +41,10 @@ class Freeze(unittest.TestCase):
         self.assertIn("xwire a vss cparasitic c=10f\n", text)
         self.assertIn(".subckt block a b vss\n", text)
 
+    def test_instance_of_a_subcircuit_of_the_same_file_is_untouched(self):
+        text, _ = mismatch_groups.freeze(CELL + ".subckt outer a b vss\nxin a b vss block\n.ends outer\n", lambda name: False)
+        self.assertIn("xin a b vss block\n", text)
+
     def test_keeping_everything_changes_nothing(self):
         text, kept = mismatch_groups.freeze(CELL, lambda name: True)
         self.assertEqual(text, CELL)
