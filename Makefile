@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test breakdown clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test breakdown crossings clean
 
 all: main
 
@@ -73,6 +73,24 @@ breakdown: rtl
 			--at vc=$(BREAKDOWN_VC) -j 2 --out build/breakdown/$$group-vc$(BREAKDOWN_VC) \
 			> build/breakdown/$$group-vc$(BREAKDOWN_VC).log 2>&1; \
 		grep mismatch build/breakdown/$$group-vc$(BREAKDOWN_VC).log; \
+	done
+
+# CROSSINGS
+# Outside CI, once. Each block's shortest testbench at the corners the specification's ranges allow
+# but the lock does not run (benches/crossings.toml), beside slow_cold for comparison; the table
+# is doc/crossings.rst. The unit testbench has no supply or passives: its crossings are the
+# lock's slow_cold and fast_hot. A bench that ends with an error or a missed row does not stop the
+# others: each log ends with the exit status. Narrow a run with CROSSING_BENCHES="gen eps".
+CROSSING_BENCHES ?= shifter detect mux_leak gen gen_loop replica replica_loop eps amp
+CROSSING_CORNERS ?= slow_cold,ss_cold_3v0_fast_passives,ff_hot_3v0,ff_hot_3v0_slow_passives,tt_slow_passives,tt_fast_passives
+
+crossings: rtl
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $(CROSSING_CORNERS) -j 2 \
+			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+		echo "$$bench: signoff sim exit $$?" >> build/crossings/$$bench.log; \
+		tail -n 8 build/crossings/$$bench.log; \
 	done
 
 clean:

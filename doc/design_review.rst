@@ -4,7 +4,8 @@ Design review
 The architecture of the stage was reviewed before any circuit existed, and again later by
 reading it against the specification. Each row below is a fault that was shown with a concrete case, the fix
 taken, and the testbench, row or run that covers it. Rows S1 to S3 come from the second reading,
-and S4 from the generator's first design.
+S4 from the generator's first design, and R11 to R16 from the review of the first whole circuit
+and of the revision that split R_F.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +95,8 @@ and S4 from the generator's first design.
      - Once drawn, the array gets its layout key in signoff/agave.toml and a configuration of
        kind analog with DRC, LVS and one row of its own, and every transistor row then runs
        with the extracted array.
-     - not built yet: the drawn array is listed in signoff/pending
+     - signoff/vcfr_array.toml (DRC, LVS, extraction, row array_ratio); the cell's layout key in
+       signoff/agave.toml, so every stage row runs on the extracted array
    * - S2
      - The THD row runs with identical halves, so even orders cancel whatever the generators'
        mismatch. A 2% difference in the d-to-g gain of the two feedback generators leaves
@@ -122,3 +124,57 @@ and S4 from the generator's first design.
        a midpoint averager, a gain stage whose n = 1.25 comes from matched rppd dividers, a servo
        on vtr and a follower path for vc.
      - generator testbench (gain, linearity, headroom, bandwidth at every corner); eps testbench
+   * - R11
+     - With one R_F a half, THD at vc = 0.3 V was -49.06 dBc at slow_cold and -49.97 dBc at tt,
+       and -51 dBc even with ideal gates: R_F's channel nears moderate inversion at its drain end
+       with 0.25 V across it. The same cubic term made the 1 Vpp gain 0.85% lower than the
+       small-signal gain. At vc = 0.8 V THD was -69.5 dBc.
+     - high
+     - R_F split at fbmid into two VCFRs of five units, each with its own generator, so each
+       sees 0.125 V.
+     - rows thd and thd_mismatch; the function testbench's gain against the gain testbench's
+       (doc/measurements.rst, Stage after the split)
+   * - R12
+     - The gain error's sigma was 0.86% at vc = 0.3 V and 0.40% at 0.8 V (tt, 30 samples), about
+       2.4 mV of V_C-type error and 0.26% of k mismatch; the generators' 1.73 mV offset did not
+       account for the whole V_C-type part, and gain_error missed at fast_hot (-3.02%).
+     - high
+     - A breakdown of the random gain error by group of devices (make breakdown) put 80 to 83% of
+       the variance in the generators; their offset sigma was cut to at most 1.0 mV.
+     - row gain_error with 30 samples at every corner; the breakdown runs in doc/measurements.rst;
+       the gen testbench with 20 samples
+   * - R13
+     - stability_cm was 56.6 deg at fast_hot and vc = 0.8 V; the generators' inner loops reached
+       46 to 50 deg at fast_hot in scratch decks, and the replica's loops were not measured.
+     - high
+     - Every loop of vcfr_gen and vt_replica at least 55 deg at every corner with its real load;
+       a 15 pF lead capacitor in the CMFB for at least 60 deg at the nominal corners.
+     - gen_loop and replica_loop testbenches, project rows gen_averager_pm to replica_source_pm;
+       row stability_cm
+   * - R14
+     - After the split, R_F2's midpoint swings +-0.19 V, and the threshold's curvature, which the
+       beta term corrects only to first order, grows by about 2 dB: HD3 of about -57 dBc and THD
+       with generator gain mismatch of -51 to -54 dBc were worked out, and R_F2's generator works
+       past the linearity range first tested and needs 2.62 V of gate at 3.0 V.
+     - high
+     - Generator linearity and headroom measured at R_F2's operating point; a quadratic term in
+       the generator only if thd_mismatch kept less than 3 dB of margin at slow_cold. It keeps
+       7.6 dB (-57.62 dBc, 10 samples), so the term was not added.
+     - rows thd and thd_mismatch; the gen testbench's gain_m, err2_mv, err3_mv (M over vcm +-0.19 V
+       with s moving) and headroom_v at slow_cold
+   * - R15
+     - With routes 3 and 4 reading R_F1 and R_F2 in series, a part with eps of +10 mV in R_F1 and
+       -30 mV in R_F2 reads about -11 mV and passes, while one generator is outside its window.
+     - medium
+     - Routes 3 and 4 read R_F1 (fbmid to sump), routes 6 and 7 read R_F2 (outp to fbmid), with
+       Kelvin switches on fbmid; the controller has route[7:1] and the stage eight level shifters.
+     - mux testbench reads all six VCFRs (row mux_read); mux_leak testbench covers fbmid; the
+       controller testbench selects, switches and locks from routes 6 and 7
+   * - R16
+     - The first circuit's CI took 3.0 CPU hours: gain and offset repeat a 300 us operating-point
+       transient in each of 180 samples, and two more generators, the loops and the extracted
+       array come on top of the 30-minute aim.
+     - medium
+     - The operating-point transient shortened to 100 us, after runs with both lengths gave the
+       same figures; no corner or sample fewer than the lock.
+     - the comment on init in signoff/agave.toml; the CI time in README.md

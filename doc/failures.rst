@@ -56,7 +56,8 @@ Generator offset
 The first generator had 5.4 mV of offset sigma (gen testbench, tt, 20 samples). Degenerated
 mirror loads, longer probe and output strings and larger follower sinks brought it to 1.73 mV,
 still above the 1.5 mV limit. Moving the pairs into weak inversion cut the offset but broke the
-linearity (errors of 6 to 95 mV), so it was reverted. The open item is in signoff/pending.
+linearity (errors of 6 to 95 mV), so it was reverted. The rebuild that closed it is under
+"Generator offset and the random gain error" below.
 
 Generator plus replica eps above its window
 -------------------------------------------
@@ -139,3 +140,84 @@ ngspice's own default for this method, and all 30 samples at tt, slow_cold and f
 in both testbenches, with the same offset figure. Ramping the supplies within the transient was
 tried and dropped: with a 5 us ramp the bias current source delivered nothing in the run that
 followed, and the stage settled with its bias off.
+
+THD with one R_F a half
+-----------------------
+
+With one ten-unit R_F a half, THD at vc = 0.3 V was -49.06 dBc at slow_cold and -49.97 dBc at tt
+(thd testbench, schematic, clean-clone run of the first circuit), and -51 dBc with ideal gates.
+R_F's channel nears moderate inversion at its drain end with 0.25 V across it, and the same cubic
+term made the 1 Vpp gain 0.85% lower than the small-signal gain. R_F was split at fbmid into two
+five-unit VCFRs with a generator each (design review R11). On the schematic that run's branch
+then read -59.09 dBc at tt, -58.27 dBc at slow_cold and -63.51 dBc at fast_hot, and the gap
+between the transient and small-signal gain at vc = 0.3 V fell to 0.35 to 0.37%.
+
+Generator offset and the random gain error
+------------------------------------------
+
+After the split, gain_error still read -2.32% at tt and -2.51% at fast_hot (schematic, 30
+samples, mean and three sigma), close to the 3% limit. The breakdown (make breakdown, gain
+testbench at vc = 0.3 V, 30 samples, mismatch in one group of devices at a time) put 80 to 83% of
+the variance in the six generators, 6% in the VCFRs and well under 1% in the replica, op-amp,
+CMFB and support blocks. The generator was rebuilt: one averager loop whose feedback is the gain
+divider's tap (the gain stage and its offset went away), the threshold servo acting on the
+followers' current instead of a level in the signal path, a two-device vc follower and twice the
+probe mirror area. Its offset sigma fell from 1.73 mV to 0.81 to 0.89 mV (gen testbench, 20
+samples at tt, slow_cold and fast_hot). The centring step was retuned from 33 to 30 kOhm for the
+new generator, which puts eps at -11.3, -7.9 and -7.7 mV at tt, slow_cold and fast_hot (eps
+testbench).
+
+Generator inner loops
+---------------------
+
+In scratch decks of the first generator the inner loops had 46 to 50 degrees at fast_hot. The
+rebuilt generator has fewer loops, and its compensation was set on the committed gen_loop
+testbench, which opens each loop at a port of vcfr_gen_core with its real gate load. Its worst
+margin is 62.0 degrees (averager, fast_hot, vc = 0.8 V).
+
+Replica mismatch and drive
+--------------------------
+
+The replica's vtr error had 3.96 mV of sigma (replica testbench, tt, 20 samples), near 12 mV at
+three sigma against the generators' +-10 mV window. Its 1:2 mirror, whose ratio error is 9 mV of
+vtr for 1%, now has each device as two in series; the drain cascodes and the ladder were made
+larger. The sigma fell to 2.81 to 2.91 mV over the three corners (20 samples), and every sample
+kept eps inside -20 to 0 mV. A stronger vtr driver carries the six generators' inputs.
+
+Common-mode margin
+------------------
+
+stability_cm was 56.6 degrees at fast_hot and vc = 0.8 V (loop testbench, schematic), which left
+1.6 degrees for mismatch and extraction. A 15 pF lead capacitor in the CMFB raised it to 63.6
+degrees at fast_hot and 69.4 degrees at tt, on the extracted array.
+
+Array layout: metal 2 minimum area
+----------------------------------
+
+The first drawing of the array had 15 M2.d errors (signoff run signoff/vcfr_array.toml): the
+short M2 stubs from each gate contact to its lane were under the minimum area. The lanes were
+stretched to 0.6 um, which cleared them.
+
+Array layout: a rule check that always passed
+---------------------------------------------
+
+layout/check_rules.py first ended with sys.exit("message") on a violation. Run inside klayout -zz
+that returns 0, so a violation printed its message and still passed. It now prints the message
+and exits with 1, and its tests run it on drawn cases that must fail.
+
+Array layout: gate trunks at the edge
+-------------------------------------
+
+With the M3 gate trunks of R_in at the array's edges, the extracted g_inp to g_inn coupling was
+85 fF and the array's wiring 713 fF in all. Trunks at the median column of the units they feed
+gave 21 fF and 574 fF.
+
+Generator testbench at the crossings
+------------------------------------
+
+The gen and gen_loop testbenches placed vtr at the unit's V_TN of slow_cold, tt or fast_hot by
+the supply. At fast and hot with a 3.0 V supply they took the slow_cold value, 0.31 V too high,
+and read a generator offset of -218 mV (make crossings). The value is now picked by the
+temperature, which pairs with the process at every corner, and the same crossing reads -25.7 mV.
+The op-amp testbenches picked their R_F stand-ins the same way and now follow the temperature
+too, with the kit's MIM capacitor for C_F.

@@ -1,10 +1,12 @@
 Offset and common-mode error per millivolt of each threshold
 
 .param vc_end = 0.3
-.param rf_low = {vdd > 3.45 ? 1.85meg : (vdd < 3.15 ? 0.93meg : 1.24meg)}
-.param rf_high = {vdd > 3.45 ? 0.67meg : (vdd < 3.15 ? 0.34meg : 0.45meg)}
-.param rf = {vc_end < 0.55 ? rf_low : rf_high}
-.param cf = {vdd > 3.45 ? 5.4p : (vdd < 3.15 ? 6.6p : 6p)}
+* R_F at either end of vc at slow_cold, tt and fast_hot. Every corner pairs its process with a
+* temperature (ss at -40 C, tt at 27 C, ff at 125 C), and R_F does not depend on vdd, so the
+* resistors pick their value by temper.
+.param rf_cold = {vc_end < 0.55 ? 0.93meg : 0.34meg}
+.param rf_room = {vc_end < 0.55 ? 1.24meg : 0.45meg}
+.param rf_hot = {vc_end < 0.55 ? 1.85meg : 0.67meg}
 
 * SUPPLIES AND BIAS
 vss vss 0 0
@@ -23,12 +25,15 @@ rsp srcp inp 100
 rsn srcn inn 100
 
 * STAGE
-rinp inp sump {rf/4}
-rinn inn sumn {rf/4}
-rfp sump outp {rf}
-rfn sumn outn {rf}
-cfp sump outp {cf}
-cfn sumn outn {cf}
+rinp inp sump r={(temper < -6 ? rf_cold : (temper > 76 ? rf_hot : rf_room))/4}
+rinn inn sumn r={(temper < -6 ? rf_cold : (temper > 76 ? rf_hot : rf_room))/4}
+rfp sump outp r={temper < -6 ? rf_cold : (temper > 76 ? rf_hot : rf_room)}
+rfn sumn outn r={temper < -6 ? rf_cold : (temper > 76 ? rf_hot : rf_room)}
+* C_F is the stage's MIM capacitor, so it follows the cap corner, and 0.4 pF of channel share.
+xcfp sump outp cap_cmim w=61u l=61u
+xcfn sumn outn cap_cmim w=61u l=61u
+cfp sump outp 0.4p
+cfn sumn outn 0.4p
 csump sump 0 1.7p
 csumn sumn 0 1.7p
 cloadp outp 0 2.7p

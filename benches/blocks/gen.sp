@@ -3,7 +3,6 @@ VCFR gate generator: offset, midpoint gain, linearity at R_F2's swing, headroom,
 * vtr stands where the replica puts it at each corner (V_TN of a unit at 0.6 V, from the unit
 * testbench), so the generator works at its real levels. The ideal line uses the node itself.
 .param vcmv=0.6 vcv=0.3
-.param vtnv={vdd < 3.15 ? 0.990 : (vdd > 3.45 ? 0.676 : 0.846)}
 
 * SUPPLIES AND BIAS
 * The bias block has a supply of its own, so that vdd carries the generator's current alone.
@@ -25,7 +24,9 @@ rvcm vcm_src vcm 1k
 vvc vc_src vc_rise {vcv}
 vvc_rise vc_rise 0 dc 0 pwl(0 0 1 0)
 rvc vc_src vc 1k
-vvtr vtr_src 0 {vcmv + vtnv}
+* Every corner pairs its process with a temperature (ss at -40 C, tt at 27 C, ff at 125 C), and
+* V_TN does not depend on vdd, so the value is picked by temper; -40 C at 3.0 V and at 3.6 V alike.
+bvtr vtr_src 0 v = {vcmv} + (temper < -6 ? 0.990 : (temper > 76 ? 0.676 : 0.846))
 rvtr vtr_src vtr 2.2k
 
 * GENERATOR AND GATE LOAD

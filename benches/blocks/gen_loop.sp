@@ -1,7 +1,6 @@
 Gate generator: loop gain of each inner loop, into the gate of an R_F half and of R_in
 
 .param vc=0.3
-.param vtnv={vdd < 3.15 ? 0.990 : (vdd > 3.45 ? 0.676 : 0.846)}
 .include ../../cells/vcfr_gen.spice
 
 * SUPPLY AND BIAS
@@ -15,7 +14,9 @@ xbias ibias nbias pbias vdd vss bias
 * REFERENCES
 * vtr stands where the replica puts it at each corner (V_TN of a unit at 0.6 V, from the unit
 * testbench).
-vvtr vtr_src 0 {0.6 + vtnv}
+* Every corner pairs its process with a temperature (ss at -40 C, tt at 27 C, ff at 125 C), and
+* V_TN does not depend on vdd, so the value is picked by temper; -40 C at 3.0 V and at 3.6 V alike.
+bvtr vtr_src 0 v = 0.6 + (temper < -6 ? 0.990 : (temper > 76 ? 0.676 : 0.846))
 rvtr vtr_src vtr 2.2k
 vvcm vcm_src 0 0.6
 rvcm vcm_src vcm 1k

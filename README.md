@@ -11,24 +11,30 @@ or the outputs, to Kelvin test pins.
 ## Block diagram
 
 ```
-                     C_F (cap_cmim)
-                  +-------||-------+
-                  |                |
-inp --100R--+--[R_in]--+--[R_F]----+----+-- outp (2 pF)
-            |    ^     |    ^           |
-            |  gen_in  |  gen_fb        |        vc   vcm   ibias
-            |  d=inp   |  d=outp        |         |    |      |
-            |  s=sump  |  s=sump        |     +---------------------+
-            |         (-) op-amp (+)    |     | bias -> nbias pbias |
-            |        sump   + cmfb      |     | vt_replica -> vtr   |
-inn -- mirror image of the half above -- outn +---------------------+
+                          C_F (cap_cmim)
+                  +-----------||-------------+
+                  |                          |
+inp --100R--+--[R_in]--+--[R_F1]--+--[R_F2]--+----+-- outp (2 pF)
+            |    ^     |    ^   fbmid   ^         |
+            |  gen_in  |  gen_f1       gen_f2     |     vc   vcm   ibias
+            | d=inp    | d=fbmid      d=outp      |      |    |      |
+            | s=sump   | s=sump       s=fbmid     |  +---------------------+
+            |         (-) op-amp (+)              |  | bias -> nbias pbias |
+            |        sump   + cmfb                |  | vt_replica -> vtr   |
+inn -- mirror image of the half above ---------- outn +---------------------+
 
-tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x6 (vdd_ok from vddd_detect)
-    -> route1..5, amp_off -> test_mux (18 NMOS switches) -> tfh tfl tsh tsl
+tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x8 (vdd_ok from vddd_detect)
+    -> route1..7, amp_off -> test_mux (26 NMOS switches) -> tfh tfl tsh tsl
 ```
 
-R_in is four parallel strings of ten units (W 2 um, L 10 um), R_F one string; the four VCFRs and
-four replica units form one array. Each generator reads the two terminals of its own VCFR.
+R_in is four parallel strings of ten units (W 2 um, L 10 um); R_F is two strings of five units in
+series, R_F1 from sump to fbmid and R_F2 from fbmid to outp, so that each sees half of the
+feedback swing. Each of the six VCFRs has a generator of its own that reads its two terminals. The
+six VCFRs and the replica's four units form one common-centroid array, drawn from the kit's
+PCells (layout/vcfr_array.py) and extracted for every transistor row. Routes 1 and 2 read R_in,
+3 and 4 R_F1, 6 and 7 R_F2 (p half first), and route 5 the outputs.
+
+![VCFR array layout](layout/vcfr_array.png)
 
 ## Results
 
@@ -69,7 +75,8 @@ The project needs:
 - `signoff`, the project's sign-off command, which runs the testbenches over the corners and
   judges every row;
 - ngspice 45 with XSPICE `d_cosim` and its Icarus Verilog bridge (ivlng), and Icarus Verilog 13;
-- the IHP SG13G2 kit under `$PDK_ROOT` (ngspice models and OSDI files);
+- the IHP SG13G2 kit under `$PDK_ROOT` (ngspice models, OSDI files and the KLayout PCells);
+- KLayout with its Python module, which draws the array and runs the project's own rule check;
 - Python 3 with NumPy, for the testbenches' own measurements, and GNU make.
 
 ## Use
@@ -90,9 +97,10 @@ one corner with `signoff sim signoff/agave.toml BENCH --corner tt`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; agave.spice is the top; vcfr_array.spice is typed out by vcfr_array.py |
 | rtl/ | agave_ctrl.sv, the test-access controller |
+| layout/ | vcfr_array.py (the array's layout script), check_rules.py (LU.b and wide-line spacing), the layout PNG and its script |
 | benches/ | stage testbenches (plain ngspice decks), their measurement scripts, and block testbenches in blocks/ |
 | tests/ | unit tests of the measurement scripts, the controller testbench, test cases and planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the stage, and the array of kind analog), the locked limits and the list of open items |
 | doc/ | measurements, design review, design failures |
 
 ## Ports
