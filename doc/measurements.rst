@@ -49,10 +49,15 @@ We take from these:
 Generator and replica
 ---------------------
 
-From the testbenches ``gen`` (one vtr of 1.446 V at every corner), ``replica`` and ``eps``. The
-gen testbench's headroom is the highest g that still tracks within 1 mV. eps is defined by the
-two-point reading that the tester makes: k_string is the slope of the string's conductance
-between vc = 0.3 and 0.8 V, and eps the offset of the line through both points.
+From the testbenches ``gen``, ``replica`` and ``eps`` of the rebuilt generator and replica, run as
+``signoff sim signoff/agave.toml gen replica eps gen_loop replica_loop amp --corner
+tt,slow_cold,fast_hot -j 2`` (schematic of the blocks; the gen testbench puts vtr at the unit's
+V_TN of each corner). The gen testbench reads the generator at R_F2's operating point: the
+midpoint gain is g against M = (d + s)/2 over vcm +- 0.19 V with s moving, and its second and
+third order are the residues of that sweep. The headroom is the highest g that still tracks within
+1 mV. eps is defined by the two-point reading that the tester makes: k_string is the slope of the
+string's conductance between vc = 0.3 and 0.8 V, and eps the offset of the line through both
+points.
 
 .. list-table::
    :header-rows: 1
@@ -61,96 +66,274 @@ between vc = 0.3 and 0.8 V, and eps the offset of the line through both points.
      - tt
      - slow_cold
      - fast_hot
-     - fast_hot at 3.0 V
    * - generator current
-     - 86.3 uA
-     - 86.3 uA
-     - 86.5 uA
-     - 86.0 uA
-   * - gain d to g (midpoint)
-     - 0.6251
-     - 0.6255
-     - 0.6247
-     - 0.6247
-   * - second and third order at the ends of d
-     - 0.004, 0.001 mV
-     - 0.244, 0.262 mV
-     - 0.195, 0.244 mV
-     - 0.187, 0.236 mV
+     - 83.2 uA
+     - 82.9 uA
+     - 83.7 uA
+   * - gain d to g, s to g
+     - 0.6251, 0.6251
+     - 0.6252, 0.6252
+     - 0.6252, 0.6252
+   * - midpoint gain (1 + beta = 1.25)
+     - 1.2499
+     - 1.2499
+     - 1.2501
+   * - second and third order at R_F2's swing
+     - 0.012, 0.001 mV
+     - 0.020, 0.003 mV
+     - 0.005, 0.001 mV
    * - headroom of g (margin to vdd)
-     - 3.211 V (0.089 V)
-     - 2.897 V (0.103 V)
-     - 3.518 V (0.082 V)
-     - 2.920 V (0.080 V)
-   * - bandwidth into 1 pF and 4 pF
-     - 1.56, 2.23 MHz
-     - 1.30, 1.89 MHz
-     - 2.09, 2.12 MHz
-     - 2.09, 2.12 MHz
+     - 3.232 V (0.068 V)
+     - 2.947 V (0.054 V)
+     - 3.499 V (0.101 V)
+   * - bandwidth into 0.5 pF and 4 pF
+     - 1.17, 1.21 MHz
+     - 1.25, 1.36 MHz
+     - 1.04, 1.05 MHz
+   * - peaking into 4 pF
+     - 0.57 dB
+     - 0.01 dB
+     - 1.93 dB
    * - replica vtr - vcm against the unit's V_TN
-     - +2.0 mV
-     - -0.06 mV
-     - +1.3 mV
-     - not run
-   * - replica current
-     - 23.0 uA
-     - 25.3 uA
-     - 20.8 uA
-     - not run
+     - +1.01 mV
+     - -1.25 mV
+     - +0.68 mV
+   * - replica current, settling of a 20 mV step
+     - 29.4 uA, 22.7 us
+     - 32.3 uA, 22.9 us
+     - 26.6 uA, 21.7 us
    * - eps of generator and replica
-     - -10.6 mV
-     - -7.3 mV
-     - -11.8 mV
-     - -11.5 mV
+     - -11.3 mV
+     - -7.9 mV
+     - -7.7 mV
 
-With 20 mismatch samples at tt, the generator's offset sigma is 1.73 mV (limit 1.5 mV), its
-d-to-g gain sigma 0.12 to 0.15% (limit 0.25%), and the replica's vtr error sigma 3.96 mV, of which
-about 1.6 mV is the reference unit's own mismatch in that testbench.
+The headroom at slow_cold is 2.947 V against the 2.62 V that R_F2's gate needs at vc = 0.8 V.
+With 20 mismatch samples a corner (the same command with ``gen replica eps --samples 20 -j 3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (sigma of 20 samples)
+     - tt
+     - slow_cold
+     - fast_hot
+     - limit
+   * - generator offset
+     - 0.84 mV
+     - 0.81 mV
+     - 0.89 mV
+     - 1.0 mV (architecture)
+   * - generator gain d to g
+     - 0.092%
+     - 0.105%
+     - 0.077%
+     - 0.25%
+   * - generator midpoint gain
+     - 0.033%
+     - 0.035%
+     - 0.030%
+     -
+   * - replica vtr error (range)
+     - 2.83 mV (-5.9 to +4.5)
+     - 2.91 mV (-8.3 to +1.9)
+     - 2.81 mV (-6.2 to +4.6)
+     -
+   * - eps (range)
+     - 2.39 mV (-16.8 to -7.9)
+     - 2.31 mV (-13.4 to -4.9)
+     - 2.07 mV (-12.2 to -4.5)
+     - -20 to 0 mV
+
+Every one of the 60 eps samples is inside its window, and at three sigma eps spans -18.5 to
+-4.1 mV at tt. The replica's sigma includes the reference unit's own mismatch in that testbench.
+
+Inner loops
+-----------
+
+From the testbenches ``gen_loop`` and ``replica_loop`` in the same run. Each loop is opened at a
+port of vcfr_gen_core or vt_replica_core with its real load (an R_F half and R_in on the
+generator's gate, the six generators on vtr), and its margin comes from Tian's two injections.
+The figures are the least over the R_F and R_in loads and over vc = 0.3 and 0.8 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop (phase margin, deg)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - generator averager
+     - 72.0
+     - 68.9
+     - 62.0
+   * - generator threshold servo
+     - 75.0
+     - 80.1
+     - 70.0
+   * - generator follower on vcm
+     - 72.0
+     - 66.0
+     - 70.6
+   * - generator follower on vc
+     - 73.7
+     - 65.8
+     - 74.3
+   * - generator output
+     - 89.5
+     - 82.5
+     - 93.5
+   * - replica vtr loop
+     - 71.6
+     - 79.0
+     - 62.9
+   * - replica source loop
+     - 72.4
+     - 73.2
+     - 71.3
+
+Each is a row of at least 55 degrees in signoff/agave.toml. doc/crossings.rst gives the same
+loops at the crossings.
 
 Op-amp, CMFB and bias
 ---------------------
 
-From the testbench ``amp``, where ideal resistors and capacitors stand in for the VCFRs and C_F
-at the vc = 0.3 V and 0.8 V values of each corner. The loaded GBW is the unity-gain frequency of
-the op-amp's own gain at its pins inside the closed stage. The stage's loop testbench gives the
-figures of the real stage.
+From the testbench ``amp`` in the same run, where ideal resistors stand in for the VCFRs at the
+vc = 0.3 V value of each corner and the kit's MIM capacitor, with 0.4 pF of channel share, for
+C_F. The loaded GBW is the unity-gain frequency of the op-amp's own gain at its pins inside the
+closed stage. The stage's loop testbench gives the figures of the real stage (README).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - DC gain (vc 0.3, 0.8 V)
+     - DC gain
      - loaded GBW
      - phase margin DM
      - phase margin CM
      - CM error
    * - tt
-     - 92.2, 90.3 dB
-     - 20.1 MHz
-     - 76.8 deg
-     - 67.8 deg
+     - 92.2 dB
+     - 20.0 MHz
+     - 76.6 deg
+     - 71.4 deg
      - -0.11 mV
    * - slow_cold
-     - 93.7, 91.5 dB
-     - 26.4 MHz
-     - 84.4 deg
-     - 72.8 deg
-     - -0.08 mV
+     - 93.7 dB
+     - 26.2 MHz
+     - 84.2 deg
+     - 75.0 deg
+     - -0.07 mV
    * - fast_hot
-     - 88.0, 86.3 dB
-     - 15.4 MHz
-     - 68.3 deg
-     - 59.6 deg
+     - 88.0 dB
+     - 15.3 MHz
+     - 68.1 deg
+     - 65.3 deg
      - -0.18 mV
 
-Op-amp and CMFB draw 221 uA at tt. With 30 mismatch samples a corner, the input offset sigma is
+The CM margins include the CMFB's 15 pF lead capacitor. Op-amp and CMFB draw 221 uA at tt. With 30 mismatch samples a corner, the input offset sigma is
 0.71 to 0.74 mV and the common-mode error reaches 2.5 mV (mean plus three sigma, fast_hot). With
 amp_off high each output leaks 0.29 pA at fast_hot, and the stage recovers in 3.7 to 5.9 us.
+
+Random gain error
+-----------------
+
+The gain testbench with mismatch left in one group of devices at a time, every other kit device
+with mm_ok=0 (``make breakdown``: benches/mismatch_groups.py writes the cell copies, and each group
+runs as ``signoff sim signoff/agave.toml gain --schematic -D cell_folder=... --at vc=0.3``, 30
+samples, fixed seed). These runs were made on the split R_F with the generator before its rebuild,
+on the schematic array, since the extracted netlist keeps every unit's mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatch in
+     - sigma of the gain error, tt
+     - fast_hot
+     - tt at vc = 0.8 V
+   * - every device
+     - 0.678%
+     - 0.713%
+     - 0.308%
+   * - the six generators
+     - 0.618%
+     - 0.639%
+     - 0.254%
+   * - the VCFR units
+     - 0.167%
+     - 0.169%
+     - 0.081%
+   * - replica (its cell and its four units)
+     - 0.004%
+     - 0.006%
+     - not run
+   * - op-amp and CMFB
+     - 0.005%
+     - 0.006%
+     - not run
+   * - bias, mux, shifters, detector
+     - 0.0002%
+     - not run
+     - not run
+
+The generators carried 80 to 83% of the variance. Read as sqrt((a/(V_C + eps))^2 + b^2) from both
+ends of vc, the generators gave 1.75 mV of V_C-type error (about 2.0 mV a generator, against
+their 1.73 mV offset sigma) and 0.12% of gain-type error, and the
+VCFRs 0.45 mV of V_TN and 0.057% of k. So the generator's offset was the term to cut, and it was
+cut to 0.81 to 0.89 mV (Generator and replica).
+
+After the rebuild, on the extracted array, with 30 samples a corner (``signoff sim
+signoff/agave.toml gain offset --corner tt,slow_cold,fast_hot -j 3``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain error at vc = 0.3 V, sigma
+     - range of 30 samples
+     - offset, sigma
+   * - tt
+     - 0.280%
+     - -0.94 to +0.26%
+     - 0.84 mV
+   * - slow_cold
+     - 0.265%
+     - -0.83 to +0.28%
+     - 0.80 mV
+   * - fast_hot
+     - 0.276%
+     - -1.04 to +0.13%
+     - 0.88 mV
+
+gain_error, mean and three sigma, is -1.18% at worst (fast_hot), against 3% and the 1.5%
+stretch; the offset is -3.13 mV against 6 mV.
+
+VCFR array
+----------
+
+From ``signoff run signoff/vcfr_array.toml`` (SIGNOFF PASS) on build/gds/vcfr_array.gds, which
+layout/vcfr_array.py draws from the kit's sg13_hv_nmos PCell. A 10 by 11 grid at a pitch of 12
+by 6 um holds the 100 units of the six VCFRs, the replica's four and six dummies, inside a ring of
+52 dummies. Zero DRC errors, LVS matched on 104 devices and 24 ports, 11842 um2, and 574 fF of
+extracted wiring capacitance. The largest
+offset of a VCFR's centroid from the array's centre is 0.54 of a pitch. The row array_ratio, the
+conductance of R_in against R_F with the extracted netlist at vc = 0.3 and 0.8 V, is 4 within
+2.3e-5%. layout/check_rules.py measures, on the same GDS, 2.75 um from any active device to its
+nearest substrate tie (LU.b) and 0.62 um between wide metal 1 lines; metal 2 and 3 have no wide
+lines, and metals 4 to TopMetal2 are empty.
+
+Extracted wiring per net: 183 and 186 fF on the gates of R_in (g_inp, g_inn, of which 21 fF
+between them), 33 to 36 fF on each R_F gate, 12.1 and 11.3 fF on sump and sumn, about 5.6 fF on
+inp and inn. With it, the pole testbench at tt reads 22.544 and 61.000 kHz against 22.534 and
+60.975 kHz on the schematic (the stage before the generator's rebuild).
 
 Test access
 -----------
 
-From the testbenches ``mux_leak``, ``shifter`` and ``detect``.
+From the testbenches ``mux_leak``, ``shifter`` and ``detect``. The leakage row was run again on
+the mux with fbmid (``make crossings`` at slow_cold, and at tt with slow and with fast passives,
+0.88 pA at both; fast_hot by ``signoff sim signoff/agave.toml mux_leak --corner
+fast_hot``). Below 1 pA it is the 1 TOhm shunt that the configuration puts on every node
+(rshunt), not the switches. On fbmid, 46 pA through R_F2 at fast_hot is about 21 uV.
 
 .. list-table::
    :header-rows: 1
@@ -159,10 +342,10 @@ From the testbenches ``mux_leak``, ``shifter`` and ``detect``.
      - tt
      - slow_cold
      - fast_hot
-   * - mux leakage into sump or sumn, all routes open
-     - 0.03 pA
-     - 0.003 pA
-     - 45 pA
+   * - mux leakage into sump, sumn or fbmid, all routes open
+     - 0.88 pA
+     - 0.85 pA
+     - 46 pA
    * - mux load on a summing node, with 30 fF of wiring
      - 32 fF
      - 35 fF

@@ -1,0 +1,254 @@
+Crossings
+=========
+
+The lock runs slow transistors with slow passives at 3.0 V and -40 C, and fast transistors with
+fast passives at 3.6 V and 125 C. The specification's ranges also allow the crossings below, which
+no row runs. Each block's shortest testbench ran once at each of them, outside CI, with slow_cold
+beside them for comparison. Every figure is from the schematic of the block (the block testbenches
+do not use the array's layout). The corners are in benches/crossings.toml, which includes the
+stage's configuration, and all runs come from one command::
+
+    make crossings
+
+which runs, for each testbench BENCH of the table,
+``signoff sim benches/crossings.toml BENCH --corner CORNERS -j 2 --out build/crossings/BENCH``.
+The runs of shifter, detect and mux_leak were made with the same command before the target existed
+(``make crossings CROSSING_BENCHES="shifter detect mux_leak"`` repeats them).
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - name
+     - transistors
+     - vdd
+     - temperature
+     - res, cap, hbt
+   * - slow_cold (lock)
+     - ss
+     - 3.0 V
+     - -40 C
+     - wcs
+   * - ss_cold_3v0_fast_passives
+     - ss
+     - 3.0 V
+     - -40 C
+     - bcs
+   * - ff_hot_3v0
+     - ff
+     - 3.0 V
+     - 125 C
+     - bcs
+   * - ff_hot_3v0_slow_passives
+     - ff
+     - 3.0 V
+     - 125 C
+     - wcs
+   * - tt_slow_passives
+     - tt
+     - 3.3 V
+     - 27 C
+     - wcs
+   * - tt_fast_passives
+     - tt
+     - 3.3 V
+     - 27 C
+     - bcs
+
+The unit testbench has no supply and no passives, and signoff refuses to run it at a corner that
+sets vdd it does not use; its crossings are the lock's slow_cold and fast_hot, which the unit rows
+of doc/measurements.rst give.
+
+In the table the corners are, in order: slow_cold, ss cold with fast passives, ff hot at 3.0 V,
+ff hot at 3.0 V with slow passives, tt with slow passives, tt with fast passives.
+
+.. list-table:: Figures at the crossings
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - testbench: figure
+     - slow_cold
+     - ss, bcs
+     - ff 3.0 V
+     - ff 3.0 V, wcs
+     - tt, wcs
+     - tt, bcs
+   * - gen: supply current (uA)
+     - 82.9
+     - 82.9
+     - 83.2
+     - 83.2
+     - 83.2
+     - 83.2
+   * - gen: g - vc - vtr at the midpoint (mV)
+     - -34.7
+     - -28.3
+     - -25.7
+     - -31.6
+     - -35.1
+     - -28.6
+   * - gen: midpoint gain (1 + beta = 1.25)
+     - 1.2499
+     - 1.2498
+     - 1.2501
+     - 1.2502
+     - 1.2499
+     - 1.2498
+   * - gen: second, third order at R_F2's swing (mV)
+     - 0.020, 0.003
+     - 0.010, 0.002
+     - 0.006, 0.001
+     - 0.017, 0.008
+     - 0.017, 0.002
+     - 0.008, 0.003
+   * - gen: headroom of g (margin to vdd, V)
+     - 2.947 (0.054)
+     - 2.948 (0.052)
+     - 2.908 (0.092)
+     - 2.903 (0.097)
+     - 3.231 (0.069)
+     - 3.233 (0.067)
+   * - gen: bandwidth into 4 pF (MHz), peaking (dB)
+     - 1.36, 0.01
+     - 1.75, 1.72
+     - 1.05, 1.93
+     - 0.81, 0.10
+     - 1.06, 0.02
+     - 1.38, 1.83
+   * - gen: step overshoot (%)
+     - 5.2
+     - 19.1
+     - 25.4
+     - 11.6
+     - 8.8
+     - 21.9
+   * - gen_loop: least margin of averager, servo, follower on vcm, follower on vc, output (deg)
+     - 68.9, 80.1, 66.0, 65.8, 82.5
+     - 59.9, 77.4, 57.0, 57.4, 55.3
+     - 61.9, 70.0, 70.5, 74.1, 92.0
+     - 79.9, 73.3, 78.5, 81.7, 95.2
+     - 77.1, 76.4, 76.1, 77.6, 95.2
+     - 62.3, 73.3, 67.2, 69.3, 68.2
+   * - replica: vtr error against the unit's V_TN (mV)
+     - -1.25
+     - -4.34
+     - +0.64
+     - +1.04
+     - -0.32
+     - -0.59
+   * - replica: settling of a 20 mV step (us), overshoot (%)
+     - 22.9, 0
+     - 18.1, 0
+     - 18.4, 3.7
+     - 27.5, 0
+     - 25.7, 0
+     - 19.1, 0.7
+   * - replica_loop: margin of the vtr loop, the source loop (deg)
+     - 79.0, 73.3
+     - 68.9, 67.0
+     - 62.9, 71.3
+     - 72.9, 77.2
+     - 76.1, 435.3 (see below)
+     - 66.4, 69.2
+   * - eps: eps of generator and replica (mV, window -20 to 0)
+     - -7.9
+     - -5.2
+     - -7.8
+     - -12.3
+     - -15.2
+     - -9.9
+   * - amp: DC gain (dB), loaded GBW (MHz), vc = 0.3 V
+     - 93.7, 26.2
+     - 93.5, 23.6
+     - 88.0, 15.3
+     - 87.9, 15.1
+     - 92.3, 20.9
+     - 92.2, 19.7
+   * - amp: margin DM, CM (deg), vc = 0.3 V
+     - 84.2, 75.0
+     - 72.7, 70.1
+     - 67.9, 65.2
+     - 77.3, 70.8
+     - 81.9, 73.7
+     - 71.3, 68.6
+   * - amp: common-mode error (mV)
+     - -0.07
+     - -0.07
+     - -0.17
+     - -0.19
+     - -0.11
+     - -0.10
+   * - shifter: delay rising, falling (ns)
+     - 1.47, 4.75
+     - 1.46, 4.74
+     - 1.26, 4.10
+     - 1.27, 4.11
+     - 1.13, 3.40
+     - 1.12, 3.39
+   * - shifter: current low, high (nA)
+     - 0.68, 0.09
+     - 0.68, 0.09
+     - 1.60, 1.08
+     - 1.60, 1.08
+     - 1.22, 0.13
+     - 1.22, 0.13
+   * - detect: trip rising, falling (V)
+     - 0.895, 0.874
+     - 0.895, 0.874
+     - 0.722, 0.678
+     - 0.722, 0.678
+     - 0.860, 0.826
+     - 0.861, 0.826
+   * - detect: current with vddd valid (uA)
+     - 1.06
+     - 1.06
+     - 0.79
+     - 0.79
+     - 1.17
+     - 1.17
+   * - mux_leak: leakage into sump and fbmid (pA)
+     - 0.85
+     - 0.85
+     - 46.0
+     - 46.0
+     - 0.88
+     - 0.88
+   * - mux_leak: load on sump (fF)
+     - 35.1
+     - 29.1
+     - 29.0
+     - 35.0
+     - 35.0
+     - 29.0
+   * - mux_leak: force, sense on-resistance (kOhm)
+     - 4.1, 8.6
+     - 4.1, 8.6
+     - 7.4, 15.0
+     - 7.4, 15.0
+     - 4.7, 9.6
+     - 4.7, 9.6
+
+The loop and op-amp margins are the least over vc = 0.3 and 0.8 V and over the R_F and R_in gate
+loads. The op-amp testbench's ideal R_F and C_F stand-ins take the value of the lock corner with
+the same temperature, with C_F as the kit's MIM capacitor, so it follows the cap corner. The
+leakage below 1 pA at 27 C and -40 C is the 1 TOhm shunt on every node (rshunt of the
+configuration), not the switches.
+
+What the crossings show
+-----------------------
+
+- Every block works at every crossing, and every figure that has a limit in the configuration
+  meets it there: the generator loops and the replica loops hold at least 55 degrees, eps stays in
+  its window, the shifters and the detector switch, and the generator keeps its headroom at 3.0 V.
+- Fast passives with slow transistors leave the generator's output loop 55.3 degrees (limit 55)
+  and its followers 57.0 and 57.4 degrees, the thinnest margins met here: the fast MIM and rppd
+  corners shrink the compensation that the slow transistors need. The same crossing shows the
+  largest replica vtr error, -4.3 mV. Neither is a row of the lock, and the case is not a row of
+  the configuration, because it meets the row's limit.
+- Fast passives raise the generator's step overshoot to 19 to 25%, with 1.7 to 1.9 dB of peaking
+  into 4 pF, against 5 to 12% with slow ones.
+- The source-loop margin of 435.3 degrees at tt with slow passives is not a margin. The loop gain
+  opened at the source has a pole-zero doublet near 10 kHz, 70 dB above unity, and the sweep's 20
+  points a decade step over it: the phase moves by +173 degrees between 3.98 and 10 kHz, where at
+  every other corner it moves by about -175 degrees and comes back. Read with the other branch,
+  the margin is 75.3 degrees. The measurement script follows the phase from the low end and
+  cannot tell the two branches apart; this stays open.
