@@ -38,35 +38,42 @@ PCells (layout/vcfr_array.py) and extracted for every transistor row. Routes 1 a
 
 ## Results
 
-All figures below come from the schematic (no layout exists yet), with the kit's models. The
-rows and limits are the specification's. `signoff run signoff/agave.toml` ends in SIGNOFF OPEN:
-every row it could not meet is listed, with its figure, in [signoff/pending](signoff/pending).
-Only SIGNOFF PASS is signed off.
+The transistor rows run with the VCFR array extracted from its layout (capacitance only) and every
+other block from its schematic, with the kit's models. The rows and limits are the specification's.
+`signoff run signoff/agave.toml` ends in SIGNOFF OPEN: every row it could not meet is listed, with
+its figure or the part it waits for, in [signoff/pending](signoff/pending). Only SIGNOFF PASS is
+signed off.
 
-Figures from the `make test` run of 2026-12-24 on a clean clone, which ran `signoff run
-signoff/agave.toml` (schematic, every corner of the lock, fixed-seed mismatch samples where a row
-asks for them; 20 minutes on 8 cores):
+Figures from the clean-clone run of `.ci/run` on commit dbb4e39 (2026-12-24, 27.7 minutes on 8
+cores), which ran `signoff run signoff/agave.toml` (every corner of the lock, fixed-seed mismatch
+samples where a row asks for them) and `signoff run signoff/vcfr_array.toml`:
 
 | row | limit | figure | where |
 |---|---|---|---|
-| function_tt, function_corners: gain error in transient, both ends of vc | within 3% | -1.08% (tt), -1.15% (worst) | slow_cold, vc = 0.8 V |
-| gain_error: gain error at 1 kHz, mean and 3 sigma | within 3% | **-3.02%, missed** | fast_hot, 30 samples |
-| thd: 1 kHz, 1 Vpp differential | at most -50 dBc | **-49.06 dBc, missed** (-49.97 dBc at tt) | slow_cold |
-| offset: input-referred, mean and 3 sigma | within 6 mV | 2.28 mV | fast_hot, 30 samples |
+| function_tt, function_corners: gain error in transient, both ends of vc | within 3% | -0.48% (tt), -0.57% (worst) | fast_hot |
+| gain_error: gain error at 1 kHz, mean and 3 sigma | within 3% (1.5% stretch) | -1.18% | fast_hot, vc = 0.3 V, 30 samples |
+| thd: 1 kHz, 1 Vpp differential | at most -50 dBc (-60 dBc stretch) | -58.04 dBc (stretch missed) | slow_cold, vc = 0.3 V |
+| offset: input-referred, mean and 3 sigma | within 6 mV | -3.13 mV | fast_hot, 30 samples |
 | pole_ratio | at least 2.4 | 2.68 | slow_cold |
-| pole_low, pole_high | at most 25 kHz, at least 50 kHz | 21.9 kHz, 59.3 kHz | tt |
-| pole_drift (reported) | none | 13.6 kHz at 125 C, 32.6 kHz at -40 C | tt, vc = 0.3 V |
-| mux_read: Kelvin read against in-circuit value | within 2% | -0.55% | fast_hot, vc = 0.3 V |
-| stability_dm, stability_cm: loop phase margin | at least 55 deg | 75.2 deg, 56.6 deg | fast_hot |
-| power at idle | at most 4 mW | 1.99 mW | tt |
-| startup: supply ramp to settled outputs | at most 200 us | 22.5 us | slow_cold |
+| pole_low, pole_high | at most 25 kHz, at least 50 kHz | 22.46 kHz, 60.80 kHz | tt |
+| pole_drift (reported) | none | 14.12 kHz at 125 C, 33.41 kHz at -40 C | tt, vc = 0.3 V |
+| mux_read: Kelvin read against in-circuit value, all six VCFRs | within 2% | +0.73% | slow_cold, vc = 0.8 V |
+| stability_dm, stability_cm: loop phase margin | at least 55 deg | 74.3 deg, 63.6 deg | fast_hot |
+| power at idle | at most 4 mW | 2.51 mW | tt |
+| startup: supply ramp to settled outputs | at most 200 us | 83.0 us | slow_cold |
 | model_f3db, logic_bench, logic_reset, flow rows | | not built yet | |
-| thd_mismatch (the project's own row) | at most -50 dBc | **-49.96 dBc, missed** | fast_hot, 10 samples |
-| mux_return (the project's own row): output common mode after the tester procedure | within 5 mV of 0.6 V | -0.18 mV | fast_hot, vc = 0.3 V |
+| thd_mismatch (project row) | at most -50 dBc | -58.14 dBc | tt, 10 samples |
+| mux_return (project row): output common mode after the tester procedure | within 5 mV of 0.6 V | -0.18 mV | fast_hot, vc = 0.3 V |
+| gen_*_pm, replica_*_pm (project rows): every inner loop of the generator and the replica | at least 55 deg | 62.0 deg (generator averager), 62.9 deg (replica vtr loop) | fast_hot, vc = 0.8 V |
+| array_ratio (vcfr_array.toml): R_in against R_F on the extracted array | 4 within 0.2% | 4 within 2.3e-5% | vc = 0.3 and 0.8 V |
 
-The loaded GBW of the op-amp in the stage is 22.1 MHz at tt and vc = 0.3 V, and at least
-16.3 MHz at every corner (fast_hot, vc = 0.8 V), from the loop testbench in the same run. The
-block figures that set the sizing are in [doc/measurements.rst](doc/measurements.rst).
+In that run thd_mismatch ran at tt. It now runs at slow_cold and fast_hot, where `signoff sim
+signoff/agave.toml thd --corner tt,slow_cold,fast_hot` on the same samples gives -57.84 and
+-57.95 dBc at worst. The array passes DRC and LVS (104 devices) and its planted fault is caught;
+the stage's planted generator fault is caught by pole_low. The op-amp's loaded GBW in the stage is
+21.2 MHz at tt and at least 15.7 MHz at every corner (loop testbench, same run). The block figures
+are in [doc/measurements.rst](doc/measurements.rst), the crossings of process, supply and passives
+in [doc/crossings.rst](doc/crossings.rst).
 
 ## Tools
 
@@ -85,7 +92,7 @@ On a fresh machine with these tools, two commands do all the set-up:
 
 ```
 make        # the whole stage at typical: gain in transient with the controller, both -3 dB points
-make test   # what CI runs: unit tests, controller testbench, then signoff run and signoff/pending
+make test   # what CI runs: unit tests, controller testbench, the array's layout and rule check, then both signoff runs and signoff/pending
 ```
 
 `.ci/run` installs the Debian packages it needs and runs `make test`. A single testbench runs at
