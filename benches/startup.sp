@@ -4,10 +4,14 @@ AGAVE start-up with vdd first and with vddd first
 .include ../cells/agave.spice
 
 * SHARED REFERENCES
+* Each copy has its own 1 kOhm to vc and vcm, so that one copy's start-up current does not move
+* the other's references.
 vvc vc_source 0 {vc}
-rvc vc_source vc 1k
+rvc_a vc_source vc_a 1k
+rvc_b vc_source vc_b 1k
 vvcm vcm_source 0 0.6
-rvcm vcm_source vcm 1k
+rvcm_a vcm_source vcm_a 1k
+rvcm_b vcm_source vcm_b 1k
 vvss vss 0 0
 vctl ctl_low 0 0
 vinp inp_source 0 0.6
@@ -29,7 +33,7 @@ rtsh_a tsh_a 0 1k
 rtsl_a tsl_a 0 1k
 cloadp_a outp_a 0 2p
 cloadn_a outn_a 0 2p
-xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a outp_a outn_a vc vcm ibias_a tfh_a tfl_a tsh_a tsl_a
+xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a outp_a outn_a vc_a vcm_a ibias_a tfh_a tfl_a tsh_a tsl_a
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 * VDDD FIRST
@@ -46,7 +50,7 @@ rtsh_b tsh_b 0 1k
 rtsl_b tsl_b 0 1k
 cloadp_b outp_b 0 2p
 cloadn_b outn_b 0 2p
-xsecond vdd_b vddd_b vss inp_b inn_b outp_b outn_b outp_b outn_b vc vcm ibias_b tfh_b tfl_b tsh_b tsl_b
+xsecond vdd_b vddd_b vss inp_b inn_b outp_b outn_b outp_b outn_b vc_b vcm_b ibias_b tfh_b tfl_b tsh_b tsl_b
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 .control

@@ -221,3 +221,14 @@ and read a generator offset of -218 mV (make crossings). The value is now picked
 temperature, which pairs with the process at every corner, and the same crossing reads -25.7 mV.
 The op-amp testbenches picked their R_F stand-ins the same way and now follow the temperature
 too, with the kit's MIM capacitor for C_F.
+
+Start-up testbench: one copy disturbing the other
+-------------------------------------------------
+
+The start-up testbench runs the stage twice, vdd first and vddd first, and both copies took vc
+and vcm through the same 1 kOhm. In the clean-clone run of dbb4e39 the vdd-first copy read
+83.0 us at slow_cold: it had settled by 40 us, and then its outputs moved together by +17 mV and
+-5 mV while the other copy's vdd ramped from 50 to 70 us, because that copy's start-up current
+flowed through the shared resistor. Each copy now has its own 1 kOhm to both references, and the
+figure is 38.2 us at slow_cold, 20.9 us at fast_hot (``signoff sim signoff/agave.toml startup
+--corner slow_cold,tt,fast_hot``, extracted array).

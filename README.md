@@ -60,14 +60,17 @@ samples where a row asks for them) and `signoff run signoff/vcfr_array.toml`:
 | mux_read: Kelvin read against in-circuit value, all six VCFRs | within 2% | +0.73% | slow_cold, vc = 0.8 V |
 | stability_dm, stability_cm: loop phase margin | at least 55 deg | 74.3 deg, 63.6 deg | fast_hot |
 | power at idle | at most 4 mW | 2.51 mW | tt |
-| startup: supply ramp to settled outputs | at most 200 us | 83.0 us | slow_cold |
+| startup: supply ramp to settled outputs | at most 200 us | 38.2 us (83.0 us in that run, see below) | slow_cold |
 | model_f3db, logic_bench, logic_reset, flow rows | | not built yet | |
 | thd_mismatch (project row) | at most -50 dBc | -58.14 dBc | tt, 10 samples |
 | mux_return (project row): output common mode after the tester procedure | within 5 mV of 0.6 V | -0.18 mV | fast_hot, vc = 0.3 V |
 | gen_*_pm, replica_*_pm (project rows): every inner loop of the generator and the replica | at least 55 deg | 62.0 deg (generator averager), 62.9 deg (replica vtr loop) | fast_hot, vc = 0.8 V |
 | array_ratio (vcfr_array.toml): R_in against R_F on the extracted array | 4 within 0.2% | 4 within 2.3e-5% | vc = 0.3 and 0.8 V |
 
-In that run thd_mismatch ran at tt. It now runs at slow_cold and fast_hot, where `signoff sim
+In that run the start-up testbench's two copies shared their vc and vcm resistors, and one copy's
+start-up moved the other's outputs (doc/failures.rst); with a resistor each, `signoff sim
+signoff/agave.toml startup --corner slow_cold,tt,fast_hot` reads 38.2 us at worst. In that run
+thd_mismatch ran at tt. It now runs at slow_cold and fast_hot, where `signoff sim
 signoff/agave.toml thd --corner tt,slow_cold,fast_hot` on the same samples gives -57.84 and
 -57.95 dBc at worst. The array passes DRC and LVS (104 devices) and its planted fault is caught;
 the stage's planted generator fault is caught by pole_low. The op-amp's loaded GBW in the stage is
