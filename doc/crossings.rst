@@ -247,8 +247,13 @@ What the crossings show
 - Fast passives raise the generator's step overshoot to 19 to 25%, with 1.7 to 1.9 dB of peaking
   into 4 pF, against 5 to 12% with slow ones.
 - The source-loop margin of 435.3 degrees at tt with slow passives is not a margin. The loop gain
-  opened at the source has a pole-zero doublet near 10 kHz, 70 dB above unity, and the sweep's 20
-  points a decade step over it: the phase moves by +173 degrees between 3.98 and 10 kHz, where at
-  every other corner it moves by about -175 degrees and comes back. Read with the other branch,
-  the margin is 75.3 degrees. The measurement script follows the phase from the low end and
-  cannot tell the two branches apart; this stays open.
+  opened at the replica's source has a sharp resonance near 9.8 kHz, 40 dB above its flat gain of
+  70 dB. At every other corner its phase falls through it by about 180 degrees and recovers, as a
+  lightly damped pair in the left half-plane does. At tt with slow passives the phase rises by 175
+  degrees instead (5.8 to 180.1 degrees between 9.1 and 10.5 kHz, ``replica_loop`` rerun with 100
+  points a decade), so that pair lies in the right half-plane: with the source loop opened, the rest
+  of the replica is unstable at that corner. Closed, the replica is stable there, and the replica
+  testbench settles a 20 mV step in 25.7 us without overshoot. Read modulo 360 degrees the margin
+  is 75.3 degrees, but with poles of the opened loop in the right half-plane the phase at crossover
+  does not decide stability, and the measurement script cannot tell. Which inner path of the
+  replica resonates near 10 kHz is not found yet, and this stays open.

@@ -66,11 +66,11 @@ set zhold = $&zop
 
 foreach point z n1s
   alter @v{$point}[acmag] = 1
-  ac dec 20 1 1g
+  ac dec 100 1 1g
   wrdata loop_{$point}_v v({$point}) v({$point}_fb) i(v{$point})
   alter @v{$point}[acmag] = 0
   alter @i{$point}[acmag] = 1
-  ac dec 20 1 1g
+  ac dec 100 1 1g
   wrdata loop_{$point}_i v({$point}) v({$point}_fb) i(v{$point})
   alter @i{$point}[acmag] = 0
   alter vhold dc = $zhold
