@@ -234,6 +234,37 @@ The CM margins include the CMFB's 15 pF lead capacitor. Op-amp and CMFB draw 221
 0.71 to 0.74 mV and the common-mode error reaches 2.5 mV (mean plus three sigma, fast_hot). With
 amp_off high each output leaks 0.29 pA at fast_hot, and the stage recovers in 3.7 to 5.9 us.
 
+Gain at 1 Vpp against small-signal gain
+---------------------------------------
+
+R_F's cubic term compresses the gain at full swing. At vc = 0.3 V, the function testbench's gain
+error in transient at 1 Vpp (clean-clone CI run of dbb4e39) against the gain testbench's
+small-signal error at 1 kHz on the nominal circuit (``signoff sim signoff/agave.toml gain --corner
+tt,slow_cold,fast_hot --samples 0``), both on the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 Vpp, transient
+     - small signal
+     - difference
+   * - tt
+     - -0.476%
+     - -0.113%
+     - 0.36%
+   * - slow_cold
+     - -0.454%
+     - -0.077%
+     - 0.38%
+   * - fast_hot
+     - -0.568%
+     - -0.196%
+     - 0.37%
+
+With one R_F a half the difference was 0.85% at tt. Splitting R_F halved the voltage across each
+string, and the difference fell by more than half.
+
 Random gain error
 -----------------
 
