@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test breakdown crossings clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings clean
 
 all: main
 
@@ -31,6 +31,12 @@ layout-rules: layout
 
 layout-png: layout
 	$(KLAYOUT) -r layout/vcfr_array_png.py -rd gds=$(ARRAY_GDS) -rd png=layout/vcfr_array.png
+
+# CONTROLLER FLOW
+# The kit's stock OpenROAD flow on the controller, then timing at the slow and fast corners.
+# signoff runs the same script as the testbench flow.
+flow:
+	sh flow/run.sh
 
 # TESTS
 generated:
