@@ -232,3 +232,21 @@ and vcm through the same 1 kOhm. In the clean-clone run of dbb4e39 the vdd-first
 flowed through the shared resistor. Each copy now has its own 1 kOhm to both references, and the
 figure is 38.2 us at slow_cold, 20.9 us at fast_hot (``signoff sim signoff/agave.toml startup
 --corner slow_cold,tt,fast_hot``, extracted array).
+
+Controller hold repair
+----------------------
+
+In the first run of the controller through the stock OpenROAD flow (flow/run.sh), 0.2 ns of clock
+uncertainty for both setup and hold with a 0.1 ns hold margin left 0.093 ns of hold slack at the
+fast corner after routing. Raising the margin to 0.2 ns cost 64 hold delay cells on 35 flip-flops.
+The hold uncertainty was set to 0.1 ns instead, with the setup uncertainty at 0.2 ns and the margin
+back at 0.1 ns: 22 delay cells and 0.098 ns of hold slack.
+
+Controller testbench: a procedure that hides a lock fault
+---------------------------------------------------------
+
+The tester procedure deselects with 0x80 before it locks with 0x00, so a lock that leaves the
+selected route closed passes the procedure. The controller testbench therefore also locks from
+every route with 0x00, with other bytes and with reset, and sends all 256 bytes from the
+unlocked, locked and armed states. These cases catch the planted logic fault
+(tests/faults/lock_keeps_route.patch).
