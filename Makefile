@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test breakdown crossings clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test breakdown crossings model-records clean
 
 all: main
 
@@ -92,6 +92,17 @@ crossings: rtl
 		echo "$$bench: signoff sim exit $$?" >> build/crossings/$$bench.log; \
 		tail -n 8 build/crossings/$$bench.log; \
 	done
+
+# MODEL RECORDS
+# Outside CI. The model testbench at the lock's corners and at both ends of the temperature range
+# leaves its parameters in each run folder; the model then gives its pole against vc and
+# temperature, its gain, and the tester procedure with the vc that it sets for each pole target.
+MODEL_RECORDS := build/model-records
+
+model-records: rtl layout
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 2 --out $(MODEL_RECORDS)/corners
+	signoff sim $(CONFIG) model --corner tt --at temp=-40,125 -j 2 --out $(MODEL_RECORDS)/temperature
+	$(PYTHON) benches/model_records.py $(MODEL_RECORDS)/corners/spec $(MODEL_RECORDS)/temperature/spec --out $(MODEL_RECORDS)
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -330,6 +331,7 @@ def measure(header, netlist, folder):
     figures += [("c_f_pf", found["c_f"] * 1e12)]
 
     # STAGE RESPONSE
+    ends = []
     ngspice(response_deck(header, netlist), folder, "response")
     for vc in VC_ENDS:
         suffix = "low" if vc == VC_ENDS[0] else "high"
@@ -344,6 +346,11 @@ def measure(header, netlist, folder):
         figures += [(f"c_f_eff_{suffix}_pf", c_f_eff[vc] * 1e12), (f"gbw_{suffix}_mhz", gbw / 1e6),
                     (f"transistors_{suffix}_khz", transistors / 1e3), (f"model_{suffix}_khz", model / 1e3),
                     ("f3db_error_pct", (model / transistors - 1) * 100)]
+        ends.append({"vc": vc, **parameters, "C_F": found["c_f"], "transistors_hz": transistors, "model_hz": model})
+
+    # The model records (make model-records) start from these.
+    (folder / "model_parameters.json").write_text(json.dumps({"corner": os.environ.get("SIGNOFF_CORNER", ""),
+                                                               "temp": os.environ.get("SIGNOFF_TEMP", ""), "ends": ends}, indent=1) + "\n")
     return figures
 
 
