@@ -17,7 +17,7 @@ VC_ENDS = (0.3, 0.8)
 GAIN = 4.0                 # R_in is four strings of R_F's ten units in parallel
 FORCE = 50e-9              # tester current, each polarity, about 0.6 V
 RAMP = 5e-6
-SETTLE = 100e-6            # nine time constants of R_F with the output's 7.6 pF at vc = 0.3 V
+SETTLE = 100e-6            # eight time constants of R_F and the output's 7 pF at vc = 0.3 V, fast_hot
 WINDOW = 20e-6
 READ_ROUTES = {"f1": 3, "f2": 6}   # R_F1 and R_F2 of the p half
 UNIT_VOLTS = 1e-3          # across the unit whose channel capacitance is measured

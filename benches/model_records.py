@@ -29,7 +29,7 @@ def load_sets(folders):
                 ends = sorted(found["ends"], key=lambda end: end["vc"])
                 if len(ends) != 2 or any(not all(isinstance(end.get(key), (int, float)) for key in KEYS) for end in ends):
                     raise BenchError(f"{path}: each of the two ends needs {', '.join(KEYS)}")
-                sets.append({"name": f"{found['corner']} {found['temp']} C", "ends": ends})
+                sets.append({"name": f"{found['corner']} {float(found['temp']):g} C", "ends": ends})
             except (ValueError, KeyError, TypeError) as error:
                 raise BenchError(f"{path}: {error}") from None
     if not sets:
