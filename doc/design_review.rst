@@ -29,7 +29,7 @@ and of the revision that split R_F.
      - high
      - The model carries the op-amp's omega_t and C_F,eff = C_F + C_gF/12, both from block
        simulations. Nothing is fitted to the compared figure.
-     - row model_f3db (the model is not built yet, and the row is pending)
+     - row model_f3db at every corner (the model testbench, benches/model.py)
    * - R3
      - A VCFR's conductance seen from one terminal is k(V_C - beta u), so a 10 mV difference
        between the input and output common modes moves the gain by 0.73%.

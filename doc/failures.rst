@@ -250,3 +250,27 @@ selected route closed passes the procedure. The controller testbench therefore a
 every route with 0x00, with other bytes and with reset, and sends all 256 bytes from the
 unlocked, locked and armed states. These cases catch the planted logic fault
 (tests/faults/lock_keeps_route.patch).
+
+Model testbench: reads with the routes closed from the start
+------------------------------------------------------------
+
+The model testbench reads R_F1 and R_F2 through the mux, as the tester does. With amp_off high
+and route 3 closed from t = 0, the transient operating point stopped with "timestep too small"
+near vcm after three minutes. The operating point is now found with every route open and the
+amplifier on, and the tester's sequence then runs in the transient (100 us to settle, a 20 us
+window for each read).
+
+Model testbench: the op-amp's unity-gain frequency as omega_t
+-------------------------------------------------------------
+
+The loaded unity-gain frequency of the op-amp is 21.1 MHz at tt, but its gain-frequency product
+at the stage's pole is 13.07 MHz, because the compensation zero lifts |A| f toward crossover. With
+the unity-gain figure, the model read 1.66% and 1.81% above the transistors at tt. The testbench
+now takes the product where the op-amp's phase passes -90 degrees, and the error is 1.39% and
+1.10%.
+
+Model testbench: leakage in the model's response
+------------------------------------------------
+
+The model's gain is read by a single-bin DFT of its output in Icarus. A window that was not a
+whole number of steps leaked up to 4e-4 into |H|. A Hann weight brought it to about 1e-5.
