@@ -419,3 +419,75 @@ The hv models flag V_GS, V_GD and V_DS above 3.0 V and V_SB and V_DB above 1.6 V
 
 A closed mux switch sees up to 3.25 V of V_GS at fast_hot. These are listed for the datasheet and
 have not been judged against the kit's reliability rules.
+
+Model against the transistors
+-----------------------------
+
+model/agave_model.sv integrates H(s) = -G/(1 + s/w_p + (1 + G)s/w_t + s^2/(w_p w_t)) with
+w_p = k_f(V_C + eps)/C_F,eff and C_F,eff = C_F + C_g/48 (derived in the model's notes). The model
+testbench (benches/model.py, ``signoff sim signoff/agave.toml model --corner
+tt,slow_cold,fast_hot -j 2``) takes every parameter from the transistors at the corner: k_f and
+eps from the tester's reads of R_F1 and R_F2 through the mux at +-50 nA and vc = 0.3 and 0.8 V,
+C_F from a simulation of the cap_cmim, the channel share from the extracted unit, and w_t as the
+op-amp's gain-frequency product where its phase passes -90 degrees. Nothing is fitted to the
+-3 dB frequency it is then compared on, which comes from the stage's own .ac on the extracted
+array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - k_f
+     - eps
+     - C_F, C_F,eff
+     - w_t / 2 pi
+     - transistors at vc = 0.3, 0.8 V
+     - model
+     - error
+   * - tt
+     - 2.802 uA/V2
+     - -11.5 mV
+     - 5.591, 5.612 pF
+     - 13.07 MHz
+     - 22.456, 60.796 kHz
+     - 22.767, 61.463 kHz
+     - +1.39, +1.10%
+   * - slow_cold
+     - 3.747 uA/V2
+     - -8.3 mV
+     - 6.148, 6.168 pF
+     - 13.70 MHz
+     - 27.643, 74.181 kHz
+     - 27.971, 74.848 kHz
+     - +1.19, +0.90%
+   * - fast_hot
+     - 1.879 uA/V2
+     - -7.3 mV
+     - 5.035, 5.055 pF
+     - 11.90 MHz
+     - 16.934, 45.533 kHz
+     - 17.213, 46.143 kHz
+     - +1.65, +1.34%
+
+At tt and -40 C the model is 1.02 to 1.38% high (33.87 against 33.41 kHz at vc = 0.3 V), and at
+125 C 1.14 to 1.45% (14.32 against 14.12 kHz), from the same command with ``--corner tt --at
+temp=-40,125``. The reads agree with the stage's in-circuit input conductance within 0.06%.
+
+The model sits 0.9 to 1.65% high everywhere. C_F,eff as defined leaves out the capacitance from d
+to s of the two feedback generators, about 0.23 pF each at 10 kHz in a scratch deck of the
+generator (not committed), or about 0.12 pF across R_F. With it, the error would be about -0.7 to
+-1.0%. It was not added, since it changes the definition of C_F,eff.
+
+Records on the model (``make model-records``, outside CI) with the parameters of each corner:
+
+- The pole rises from 22.77 to 61.46 kHz over vc = 0.3 to 0.8 V at tt, nearly linearly (26.68,
+  30.58, 34.48, 38.36, 42.23, 46.10, 49.95, 53.80 and 57.64 kHz at 0.35 to 0.75 V), from 27.97 to
+  74.85 kHz at slow_cold and from 17.21 to 46.14 kHz at fast_hot.
+- At tt the pole runs from 33.87 to 89.47 kHz at -40 C and from 14.32 to 38.51 kHz at 125 C.
+- The gain at 1 kHz is 3.99615 to 3.99947 over vc at tt, which is the pole's droop alone, and it
+  is flat from 1.25 to 250 mV of input, since the model is linear.
+- The tester's procedure on the model recovers k_f and eps to 2e-7% and 5e-9 mV.
+- Setting vc for a wanted pole from the two-point read with C_F taken as 5.6 pF misses by -0.99%
+  at 25 kHz and -1.74% at 50 kHz at tt, but by +9.7% at fast_hot (25 kHz) and -10.4% at
+  slow_cold (50 kHz). The read cannot see the MIM capacitor's +-10%, so a part that needs its pole
+  closer than that needs a pole measurement as well.
