@@ -491,3 +491,23 @@ Records on the model (``make model-records``, outside CI) with the parameters of
   at 25 kHz and -1.74% at 50 kHz at tt, but by +9.7% at fast_hot (25 kHz) and -10.4% at
   slow_cold (50 kHz). The read cannot see the MIM capacitor's +-10%, so a part that needs its pole
   closer than that needs a pole measurement as well.
+
+Controller
+----------
+
+The controller testbench (tests/ctrl/agave_system_tb.sv, command testbench ``logic``) runs
+rtl/agave_ctrl.sv around the real-number model with tt parameters and makes 7299 checks: the
+tester procedure on all six VCFRs, locking from every route with 0x00, other bytes and reset,
+all 256 bytes from the unlocked, locked and armed states, frames cut after 1 to 7 bits, and
+routes that close two cycles after tck restarts. The reset test (tests/ctrl/agave_reset_tb.sv)
+samples every output every 5 ns from the first reset, through power-up with the tester's lines
+unknown, reset in mid-frame and in the switching gap. ``signoff sim signoff/agave.toml logic flow
+--corner tt -j 2`` gave 0 failures and 0 unknown outputs. The RTL-only testbench (tests/ctrl) still
+makes 269 checks.
+
+flow/run.sh takes the controller through the kit's stock OpenROAD flow at a tck of 10 MHz: 35
+flip-flops and 22 hold delay cells in 3324 um2 at 39% utilisation. Routed and extracted, it has
+28.26 ns of setup slack at the slow corner (1.08 V, 125 C) and 0.098 ns of hold slack at the fast
+corner (1.32 V, -40 C), with 5% cell and net derates, and no routing or antenna violation (same
+run). The flow ships one RC rule set, so the slow and fast corners scale it by +11% and -11%. The
+flow's own make lvs fails as installed and is not used, so no LVS was run on the controller.
