@@ -87,6 +87,8 @@ The project needs:
 - ngspice 45 with XSPICE `d_cosim` and its Icarus Verilog bridge (ivlng), and Icarus Verilog 13;
 - the IHP SG13G2 kit under `$PDK_ROOT` (ngspice models, OSDI files and the KLayout PCells);
 - KLayout with its Python module, which draws the array and runs the project's own rule check;
+- Yosys and OpenROAD with the OpenROAD flow scripts and their IHP SG13G2 platform under
+  `$FLOW_HOME` (default /opt/orfs/flow), for the controller's flow;
 - Python 3 with NumPy, for the testbenches' own measurements, and GNU make.
 
 ## Use
@@ -107,9 +109,11 @@ one corner with `signoff sim signoff/agave.toml BENCH --corner tt`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; agave.spice is the top; vcfr_array.spice is typed out by vcfr_array.py |
 | rtl/ | agave_ctrl.sv, the test-access controller |
+| model/ | agave_model.sv, the real-number model of the stage with its test access |
+| flow/ | the controller's run through the stock OpenROAD flow and its timing at the slow and fast corners |
 | layout/ | vcfr_array.py (the array's layout script), check_rules.py (LU.b and wide-line spacing), the layout PNG and its script |
 | benches/ | stage testbenches (plain ngspice decks), their measurement scripts, and block testbenches in blocks/ |
-| tests/ | unit tests of the measurement scripts, the controller testbench, test cases and planted faults |
+| tests/ | unit tests of the measurement scripts, the controller testbenches and reset test (ctrl/), test cases and planted faults |
 | signoff/ | the sign-off configurations (the stage, and the array of kind analog), the locked limits and the list of open items |
 | doc/ | measurements, design review, design failures |
 
