@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test breakdown crossings clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png signoff-array signoff test breakdown crossings plots model-flags clean
 
 all: main
 
@@ -92,6 +92,30 @@ crossings: rtl
 		echo "$$bench: signoff sim exit $$?" >> build/crossings/$$bench.log; \
 		tail -n 8 build/crossings/$$bench.log; \
 	done
+
+# DATASHEET
+# Outside CI. The plots of doc/datasheet.rst from the transistors at tt with the extracted array,
+# and the transistors past the kit's model flags at 3.6 V. The plot scripts need matplotlib.
+PLOTS := build/plots
+DATASHEET := benches/datasheet/datasheet.toml
+VC_STEPS := vc=0.3,0.4,0.5,0.6,0.7,0.8
+
+plots: rtl layout
+	signoff sim $(DATASHEET) response --corner tt --at $(VC_STEPS) -j 2 --out $(PLOTS)/response
+	signoff sim $(DATASHEET) response --corner tt --at temp=-40 --at vc=0.3,0.8 -j 2 --out $(PLOTS)/cold
+	signoff sim $(DATASHEET) response --corner tt --at temp=125 --at vc=0.3,0.8 -j 2 --out $(PLOTS)/hot
+	signoff sim $(CONFIG) thd --corner tt --samples 0 --at $(VC_STEPS) -j 2 --out $(PLOTS)/thd
+	$(PYTHON) doc/plots/bode.py $(PLOTS)/response doc/plots/bode.png
+	$(PYTHON) doc/plots/tuning.py $(PLOTS)/response doc/plots/tuning.png
+	$(PYTHON) doc/plots/drift.py $(PLOTS)/response $(PLOTS)/cold $(PLOTS)/hot doc/plots/drift.png
+	$(PYTHON) doc/plots/thd.py $(PLOTS)/thd doc/plots/thd.png
+
+model-flags: rtl layout
+	signoff sim $(DATASHEET) model_flags --corner fast_hot,slow_cold --at vdd=3.6 --at route=0,1,2,3,4,5,6,7 \
+		--at vc=0.3,0.8 -j 2 --out $(PLOTS)/model_flags
+	$(PYTHON) benches/datasheet/model_flags.py $$(find $(PLOTS)/model_flags -name flags_netlist -printf '%h\n' | sort) \
+		> $(PLOTS)/model_flags.txt
+	cat $(PLOTS)/model_flags.txt
 
 clean:
 	rm -rf build

@@ -1,0 +1,159 @@
+import pathlib
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc" / "plots"))
+import bode  # noqa: E402
+import runs  # noqa: E402
+
+
+def response_run(folder, vc, temperature, f3db_khz, record=True):
+    """A run folder as the response testbench leaves it, with a one-pole inverting gain of 4."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(
+        f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000\n"
+        f"flat                =  3.999400e+00\n"
+        f"vc_volts = {vc:.10e}\nf3db_khz = {f3db_khz:.10e}\n")
+    if record:
+        frequency = np.logspace(2, 8, 61)
+        gain = -4 / (1 + 1j * frequency / (f3db_khz * 1e3))
+        np.savetxt(folder / "response_record", np.column_stack([frequency, gain.real, gain.imag]))
+    return folder
+
+
+def thd_run(folder, vc, thd_dbc):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    (folder / "run.sp").write_text(f"* run at tt\n.param vc={vc}\n.param vdd=3.3\n.param vc=0.3\n.param vc={vc}\n")
+    (folder / "post.log").write_text(f"thd_dbc = {thd_dbc}\n")
+    return folder
+
+
+class Figures(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def test_known_figures_and_temperature(self):
+        run = response_run(self.folder / "a", 0.4, -40.0, 29.789)
+        values = runs.figures(run / "run.log")
+        self.assertEqual(values["vc_volts"], 0.4)
+        self.assertEqual(values["f3db_khz"], 29.789)
+        self.assertEqual(runs.temperature(run / "run.log"), -40.0)
+
+    def test_garbled_figure_fails(self):
+        path = self.folder / "run.log"
+        path.write_text("f3db_khz = 2.2x\n")
+        with self.assertRaises(ValueError):
+            runs.figures(path)
+
+    def test_figure_printed_twice_with_two_values_fails(self):
+        path = self.folder / "run.log"
+        path.write_text("f3db_khz = 22.4\nf3db_khz = 60.8\n")
+        with self.assertRaises(ValueError):
+            runs.figures(path)
+
+    def test_two_temperatures_in_one_log_fail(self):
+        path = self.folder / "run.log"
+        path.write_text("Doing analysis at TEMP = 27.000000\nDoing analysis at TEMP = 125.000000\n")
+        with self.assertRaises(ValueError):
+            runs.temperature(path)
+
+    def test_last_vc_of_the_deck_counts(self):
+        run = thd_run(self.folder / "a", 0.7, -67.9)
+        self.assertEqual(runs.deck_vc(run / "run.sp"), 0.7)
+
+    def test_deck_without_vc_fails(self):
+        path = self.folder / "run.sp"
+        path.write_text(".param vdd=3.3\n")
+        with self.assertRaises(ValueError):
+            runs.deck_vc(path)
+
+
+class Runs(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def test_runs_are_found_by_what_they_printed_in_both_orders(self):
+        response_run(self.folder / "spec" / "response" / "b", 0.8, 27.0, 60.8)
+        response_run(self.folder / "spec" / "response" / "a", 0.3, 27.0, 22.46)
+        found = runs.response_runs(self.folder)
+        self.assertEqual(set(found), {(0.3, 27.0), (0.8, 27.0)})
+        self.assertEqual(runs.f3db_khz(found[(0.3, 27.0)]), 22.46)
+        self.assertEqual(runs.f3db_khz(found[(0.8, 27.0)]), 60.8)
+
+    def test_same_point_twice_fails(self):
+        response_run(self.folder / "a", 0.3, 27.0, 22.46)
+        response_run(self.folder / "b", 0.3, 27.0, 22.50)
+        with self.assertRaises(ValueError):
+            runs.response_runs(self.folder)
+
+    def test_run_without_its_record_fails(self):
+        response_run(self.folder / "a", 0.3, 27.0, 22.46, record=False)
+        with self.assertRaises(ValueError):
+            runs.response_runs(self.folder)
+
+    def test_missing_folder_fails(self):
+        with self.assertRaises(ValueError):
+            runs.response_runs(self.folder / "none")
+
+    def test_missing_point_fails(self):
+        response_run(self.folder / "a", 0.3, 27.0, 22.46)
+        with self.assertRaises(ValueError):
+            runs.require(runs.response_runs(self.folder), [(0.3, 27.0), (0.8, 27.0)], "response")
+
+    def test_thd_by_vc(self):
+        thd_run(self.folder / "a", 0.3, -58.4)
+        thd_run(self.folder / "b", 0.8, -69.6)
+        self.assertEqual(runs.thd_runs(self.folder), {0.3: -58.4, 0.8: -69.6})
+
+    def test_thd_without_its_figure_fails(self):
+        run = thd_run(self.folder / "a", 0.3, -58.4)
+        (run / "post.log").write_text("Error: no record\n")
+        with self.assertRaises(ValueError):
+            runs.thd_runs(self.folder)
+
+
+class Response(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def test_known_one_pole_response(self):
+        run = response_run(self.folder / "a", 0.3, 27.0, 22.46)
+        frequency, gain = bode.read_response(run)
+        at_pole = np.interp(np.log(22.46e3), np.log(frequency), np.abs(gain))
+        self.assertAlmostEqual(abs(gain[0]), 4.0, delta=1e-3)
+        self.assertAlmostEqual(at_pole, 4 / np.sqrt(2), delta=0.03)
+        self.assertAlmostEqual(np.degrees(np.angle(gain[0])), 180, delta=0.5)
+
+    def test_record_without_its_imaginary_column_fails(self):
+        run = response_run(self.folder / "a", 0.3, 27.0, 22.46)
+        data = np.loadtxt(run / "response_record")
+        np.savetxt(run / "response_record", data[:, :2])
+        with self.assertRaises(ValueError):
+            bode.read_response(run)
+
+    def test_scripts_fail_without_their_runs(self):
+        for script in ("bode.py", "tuning.py", "drift.py", "thd.py"):
+            done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / script), str(self.folder / "none"),
+                                   str(self.folder / "out.png")], capture_output=True, text=True)
+            self.assertEqual(done.returncode, 1, script)
+            self.assertFalse((self.folder / "out.png").exists())
+
+    def test_tuning_fails_with_a_step_missing(self):
+        for index, vc in enumerate((0.3, 0.4, 0.5, 0.6, 0.8)):
+            response_run(self.folder / "runs" / str(index), vc, 27.0, 22.46 + 76 * (vc - 0.3))
+        done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / "tuning.py"), str(self.folder / "runs"),
+                               str(self.folder / "out.png")], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("0.7", done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
