@@ -1,0 +1,527 @@
+AGAVE datasheet
+===============
+
+AGAVE is a fully differential, inverting anti-alias gain stage for IHP SG13G2. Its gain is 4 and
+its one pole is tuned by a control voltage vc from 0.3 to 0.8 V, which moves the -3 dB frequency
+from about 22 to 61 kHz at typical and 27 C. The gain does not move with vc, because it is the
+ratio of two voltage-tuned floating resistors (VCFRs) of the same kind.
+
+Each VCFR is a string of triode sg13_hv_nmos units (W 2 um, L 10 um, bulk at vss). A generator of
+its own holds the string's gate at (V_D + V_S)/2 + vc + V_TN, with V_TN from one shared threshold
+replica, so the string's conductance is k (vc + eps). Here k is set by the unit count and eps is
+the small residual error of the generator and the replica. The input resistor R_in is four
+parallel strings of ten units. The feedback resistor R_F is one string of ten units split into two
+VCFRs of five, R_F1 from the summing node to fbmid and R_F2 from fbmid to the output, so that each
+sees half of the feedback swing. A 5.6 pF cap_cmim capacitor C_F lies across R_F. A key-protected
+controller routes each VCFR, or the outputs, to Kelvin test pins, so that a tester can read k and
+eps of every VCFR and the offset of the part, and then set vc for the pole it wants.
+
+Block diagram
+-------------
+
+::
+
+                            C_F (cap_cmim, 5.6 pF)
+                    +-----------||-------------+
+                    |                          |
+  inp --100R--+--[R_in]--+--[R_F1]--+--[R_F2]--+----+-- outp (2 pF)
+              |    ^     |    ^   fbmid   ^         |
+              |  gen_in  |  gen_f1       gen_f2     |     vc   vcm   ibias
+              |          |                          |      |    |      |
+              |         (-) op-amp (+)              |  +---------------------+
+              |        sump   + cmfb                |  | bias -> nbias pbias |
+              |                                     |  | vt_replica -> vtr   |
+  inn -- mirror image of the half above ---------- outn +---------------------+
+
+  tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x8 (vdd_ok from vddd_detect)
+      -> route1..7, amp_off -> test_mux -> tfh tfl tsh tsl
+
+The six VCFRs and the replica's four units are one common-centroid array of the kit's
+sg13_hv_nmos cells, drawn by layout/vcfr_array.py:
+
+.. image:: ../layout/vcfr_array.png
+   :alt: VCFR array layout
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - pin
+     - type
+     - function
+   * - vdd, vss
+     - supply
+     - analog supply, 3.0 to 3.6 V, and ground
+   * - vddd
+     - supply
+     - controller supply, 1.08 to 1.32 V
+   * - inp, inn
+     - input
+     - signal inputs, biased at vcm, driven from 100 Ohm per side
+   * - outp, outn
+     - output
+     - outputs at a 0.6 V common mode, 1 Vpp differential into 2 pF per side
+   * - vc
+     - input
+     - control voltage, 0.3 to 0.8 V
+   * - vcm
+     - input
+     - 0.6 V common-mode reference
+   * - ibias
+     - input
+     - 10 uA sunk into the stage
+   * - tfh, tfl
+     - analog
+     - Kelvin force pins of the test mux
+   * - tsh, tsl
+     - analog
+     - Kelvin sense pins of the test mux
+   * - tck, tcs_n, tdi
+     - input
+     - controller clock, frame select (low active) and data, vddd levels
+   * - rst_n
+     - input
+     - controller reset, low active, held low by the chip's power-on reset until vddd is valid
+   * - tdo
+     - output
+     - controller status, vddd levels
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - vdd
+     - 3.0 to 3.6 V
+   * - vddd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 125 C
+   * - vc
+     - 0.3 to 0.8 V
+   * - vcm, and the input common mode
+     - 0.6 V
+   * - ibias
+     - 10 uA
+   * - source impedance
+     - 100 Ohm per side
+   * - load
+     - 2 pF per output
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from the transistors, with the VCFR array extracted from its layout
+(capacitance only) and every other block as its schematic, and with the kit's models. They are from
+the clean-clone CI run of dbb4e39, which ran ``signoff run signoff/agave.toml`` at the three
+corners of the lock (tt at 3.3 V and 27 C, slow_cold at ss, 3.0 V and -40 C with slow passives,
+fast_hot at ff, 3.6 V and 125 C with fast passives), with 30 fixed-seed mismatch samples a corner
+where a row asks for them. Mismatch figures give the mean plus and minus three sigma. The limits
+are the specification's. Unless stated, vc is 0.3 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 38
+
+   * - parameter
+     - limit
+     - tt
+     - worst corner
+   * - gain error from 4 in transient at 1 kHz, whole circuit with the controller, vc = 0.3 and 0.8 V
+     - within 3%
+     - -0.48%, -0.13%
+     - -0.57% (fast_hot, vc = 0.3 V)
+   * - gain error from 4 at 1 kHz, mean and 3 sigma of 30 samples
+     - within 3% (stretch 1.5%)
+     - -1.09% to +0.59%
+     - -1.18% (fast_hot)
+   * - THD at 1 kHz, 1 Vpp differential output
+     - at most -50 dBc (stretch -60 dBc)
+     - -58.4 dBc
+     - -58.0 dBc (slow_cold); -58.1 dBc at worst over 10 mismatch samples at tt
+   * - input-referred offset, mean and 3 sigma of 30 samples
+     - within 6 mV
+     - -3.00 to +2.04 mV
+     - -3.13 mV (fast_hot)
+   * - -3 dB frequency at vc = 0.3 V
+     - at most 25 kHz at tt
+     - 22.46 kHz
+     - 16.94 kHz (fast_hot) to 27.64 kHz (slow_cold)
+   * - -3 dB frequency at vc = 0.8 V
+     - at least 50 kHz at tt
+     - 60.80 kHz
+     - 45.54 kHz (fast_hot) to 74.18 kHz (slow_cold)
+   * - ratio of the two -3 dB frequencies
+     - at least 2.4
+     - 2.71
+     - 2.68 (slow_cold)
+   * - resistance read through the mux against its in-circuit value, all six VCFRs, vc = 0.3 and 0.8 V
+     - within 2%
+     - -0.50% to +0.59%
+     - +0.73% (slow_cold, vc = 0.8 V)
+   * - differential loop phase margin, vc = 0.3 and 0.8 V
+     - at least 55 deg
+     - 83.0 deg
+     - 74.3 deg (fast_hot)
+   * - common-mode loop phase margin, vc = 0.3 and 0.8 V
+     - at least 55 deg
+     - 69.4 deg
+     - 63.6 deg (fast_hot, vc = 0.8 V)
+   * - op-amp loaded unity-gain frequency
+     -
+     - 21.2 MHz (20.8 MHz at vc = 0.8 V)
+     - 15.7 MHz (fast_hot, vc = 0.8 V)
+   * - supply power at idle, vdd and vddd
+     - at most 4 mW at tt
+     - 2.51 mW
+     -
+   * - supply ramp to outputs settled at the common mode
+     - at most 200 us
+     - 80.7 us
+     - 83.0 us (slow_cold)
+   * - output common mode after the tester procedure
+     - within 5 mV
+     - -0.11 mV
+     - -0.18 mV (fast_hot)
+
+The inner loops of the generator and the replica have at least 62.0 degrees of phase margin at
+every corner (generator averager, fast_hot, vc = 0.8 V). The figures of each block are in
+doc/measurements.rst, and the crossings of process, supply and passives that the lock does not run
+in doc/crossings.rst.
+
+The stage's real-number model is not built yet, so no figure here comes from a model.
+
+Curves
+------
+
+The curves come from the transistors at tt (3.3 V), with the extracted array, from ``make plots``.
+It runs the testbench benches/datasheet/response.sp (an .ac sweep from 100 Hz to 100 MHz at one
+value of vc, with the stage and fixture of the pole testbench) and the thd testbench through
+``signoff sim``, and the scripts under doc/plots/ draw the PNGs from those runs. Where a figure of
+these runs is also in the CI run, the two agree to the printed digits.
+
+.. image:: plots/bode.png
+   :alt: gain and phase at vc = 0.3 and 0.8 V
+
+Above the pole the response falls as one pole only to about 200 kHz. Beyond it the roll-off slows,
+dips near 6 MHz and settles at a floor of about -28 dB, 40 dB below the passband, from 10 to
+100 MHz. The stage therefore rejects at most about 40 dB anywhere above its pole, and 22 dB at
+500 kHz with vc = 0.3 V. The gain read from the same records (100 Ohm source, 2 pF loads):
+
+.. list-table:: Differential gain, tt, 27 C
+   :header-rows: 1
+
+   * - frequency
+     - 1 kHz
+     - 100 kHz
+     - 500 kHz
+     - 1 MHz
+     - 10 MHz
+     - 100 MHz
+   * - vc = 0.3 V
+     - 12.0 dB
+     - -0.8 dB
+     - -9.9 dB
+     - -16.1 dB
+     - -29.9 dB
+     - -28.4 dB
+   * - vc = 0.8 V
+     - 12.0 dB
+     - 6.4 dB
+     - -4.3 dB
+     - -7.8 dB
+     - -27.9 dB
+     - -28.1 dB
+
+.. image:: plots/tuning.png
+   :alt: -3 dB frequency against vc
+
+.. list-table:: -3 dB frequency against vc, tt, 27 C
+   :header-rows: 1
+
+   * - vc
+     - 0.3 V
+     - 0.4 V
+     - 0.5 V
+     - 0.6 V
+     - 0.7 V
+     - 0.8 V
+   * - -3 dB frequency
+     - 22.46 kHz
+     - 29.79 kHz
+     - 37.43 kHz
+     - 45.22 kHz
+     - 53.04 kHz
+     - 60.80 kHz
+
+.. image:: plots/thd.png
+   :alt: THD against vc
+
+.. list-table:: THD at 1 kHz and 1 Vpp differential output, tt, 27 C
+   :header-rows: 1
+
+   * - vc
+     - 0.3 V
+     - 0.4 V
+     - 0.5 V
+     - 0.6 V
+     - 0.7 V
+     - 0.8 V
+   * - THD
+     - -58.4 dBc
+     - -61.3 dBc
+     - -63.8 dBc
+     - -66.0 dBc
+     - -67.9 dBc
+     - -69.6 dBc
+
+THD falls as vc rises, because a larger overdrive keeps every channel further from moderate
+inversion at the signal peaks. vc = 0.3 V is the worst case, which is where the specification
+places its row.
+
+Pole drift with temperature
+---------------------------
+
+At fixed vc the pole follows the mobility of the VCFR channels, so it falls as the temperature
+rises. The drift is reported and not bound. From the clean-clone CI run of dbb4e39 (pole
+testbench at tt and 3.3 V, row pole_drift, which prints both ends of vc), and again from ``make
+plots`` with the same figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - -40 C
+     - 27 C
+     - 125 C
+   * - -3 dB frequency, vc = 0.3 V
+     - 33.41 kHz (+48.8%)
+     - 22.46 kHz
+     - 14.12 kHz (-37.1%)
+   * - -3 dB frequency, vc = 0.8 V
+     - 88.57 kHz (+45.7%)
+     - 60.80 kHz
+     - 38.08 kHz (-37.4%)
+
+.. image:: plots/drift.png
+   :alt: -3 dB frequency against temperature
+
+The pole ratio holds at 2.65 to 2.71 over temperature, so the drift acts like a change of k. A
+part set to 22.5 kHz at 27 C needs vc near 0.47 V to keep that pole at 125 C, and vc near 0.21 V
+at -40 C, which is below the range (worked from the table with f proportional to vc + eps and eps
+= -11.5 mV). A vc source that tracks mobility is not part of this IP.
+
+Tester procedure
+----------------
+
+The controller holds the test mux open and the amplifier on after reset, and only a key sequence
+gives access. The tester then reads every VCFR on its own through Kelvin paths, reads the offset
+at the outputs, locks the controller again and sets vc for the part. The whole procedure runs in
+the mux testbench (benches/mux.sp), with the RTL of the controller in ngspice's d_cosim and the
+stage as transistors, at every corner of the lock and at vc = 0.3 and 0.8 V.
+
+Frames
+~~~~~~
+
+A frame is one byte on tdi, most significant bit first, sampled on the rising edge of tck while
+tcs_n is low. tcs_n must rise after the eighth rising edge, and only a complete frame of eight bits
+acts. After each frame the tester gives at least three tck cycles with tcs_n high, because a new
+route closes two tck cycles after its frame. During each frame tdo returns the status byte, most
+significant bit first, which the tester samples on the rising edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - byte
+     - action
+   * - 0xA5, then 0x3C
+     - unlock (any other byte after 0xA5 leaves the controller locked)
+   * - 0x80 + r (r = 1 to 7)
+     - open the present route at once, then close route r; amp_off is raised for every route but 5
+   * - 0x80
+     - open every route and clear amp_off, still unlocked
+   * - 0x00, or any other byte
+     - lock, open every route and clear amp_off
+   * - status on tdo
+     - bit 7 is 1 while locked, bits 2 to 0 give the route as switched, bits 6 to 3 are 0
+
+The mux testbench runs tck at 250 kHz with four idle cycles after each frame.
+
+Routes
+~~~~~~
+
+With a VCFR routed, amp_off floats the op-amp's outputs, so the forced current flows through that
+VCFR alone. The force pins carry the current and the sense pins read the voltage, so the switch
+resistance drops out. The sense meter must draw no current (the testbench uses 100 GOhm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - route
+     - reads
+     - force, tfh to tfl
+     - sense, tsh to tsl
+     - at tt, vc = 0.3 and 0.8 V
+   * - 1, 2
+     - R_in of the p, n half
+     - sump to inp (sumn to inn)
+     - the same nodes
+     - 309.2, 113.1 kOhm
+   * - 3, 4
+     - R_F1 of the p, n half
+     - fbmidp to sump (fbmidn to sumn)
+     - the same nodes
+     - 618.4, 226.3 kOhm
+   * - 6, 7
+     - R_F2 of the p, n half
+     - outp to fbmidp (outn to fbmidn)
+     - the same nodes
+     - 618.4, 226.3 kOhm
+   * - 5
+     - output offset, amplifier on
+     - none
+     - outp to outn
+     - 0.0 mV without mismatch
+
+The resistances are the Kelvin reads of the mux testbench at tt in the clean-clone CI run of
+dbb4e39 (transistors, extracted array).
+
+Steps
+~~~~~
+
+1. Power the part, with rst_n low until vddd is valid. The controller is then locked, every route
+   is open and the amplifier is on.
+2. Send 0xA5 and 0x3C. The next frame's status shows bit 7 low.
+3. Hold the inputs at vcm (0.6 V), tfl at 0.6 V, and vc at 0.3 V.
+4. For each route r of 1, 2, 3, 4, 6 and 7, send 0x80 + r and wait at least three tck cycles.
+   Force +50 nA into tfh, wait 100 us and average tsh - tsl over 20 us (V_plus). Force -50 nA,
+   wait 100 us and average again (V_minus). The route's resistance is
+   R = (V_plus - V_minus) / (2 x 50 nA). Forcing both polarities about 0.6 V and taking the
+   difference cancels the body-effect term and any constant leakage.
+5. Repeat step 4 at vc = 0.8 V.
+6. Send 0x85 with the inputs at vcm. After 100 us, average tsh - tsl over 20 us. This is the
+   differential output offset, and a quarter of it is the input-referred offset.
+7. Send 0x80, then 0x00. The outputs return to the common mode within 5 mV (row mux_return).
+8. Set vc for the part, as below.
+
+The mux testbench uses exactly these levels and times, and forces the current through ramps of
+5 us.
+
+k and eps of each VCFR
+~~~~~~~~~~~~~~~~~~~~~~
+
+With G = 1/R read at vc_1 = 0.3 V and vc_2 = 0.8 V, the conductance line G = k (vc + eps) gives
+
+- k = (G_2 - G_1) / (vc_2 - vc_1)
+- eps = (vc_2 G_1 - vc_1 G_2) / (G_2 - G_1)
+
+At tt the clean-clone CI run of dbb4e39 gives k = 11.22 uA/V2 and eps = -11.7 mV for R_in, and
+k = 5.60 uA/V2 and eps = -11.5 mV for R_F1 and R_F2 (worked from the resistances above). The
+generator and replica are designed to hold eps between -20 and 0 mV at every corner, and all 60
+mismatch samples of the eps testbench stayed inside it (doc/measurements.rst). An eps outside that window points to a faulty generator or replica, and because every
+VCFR is read on its own, the tester sees which one.
+
+Setting vc
+~~~~~~~~~~
+
+The pole is set by the whole feedback resistance R_F = R_F1 + R_F2 and the effective feedback
+capacitance, f_p = k_f (vc + eps_f) / (2 pi C_F,eff). The tester sums the reads of routes 3 and 6
+(4 and 7 for the n half) at each vc, takes k_f and eps_f of R_F from the two sums as above,
+averages the two halves, and sets
+
+    vc = 2 pi C_F,eff f_p / k_f - eps_f
+
+for the wanted pole f_p. At tt, R_F reads 1236.8 and 452.6 kOhm, so k_f = 2.80 uA/V2 and eps_f =
+-11.5 mV. With the pole testbench's 22.46 kHz at vc = 0.3 V this gives C_F,eff = 5.73 pF, against
+5.58 pF for the drawn C_F (61 um square of cap_cmim at 1.5 fF/um2, fringe not counted). The rule
+then predicts 61.4 kHz at vc = 0.8 V, where the pole testbench reads 60.8 kHz. We attribute the
+0.9% to the op-amp's finite bandwidth, which lowers the higher pole more.
+
+The tester does not read C_F. The same reading at the other corners of the CI run gives C_F,eff =
+6.29 pF at slow_cold (MIM capacitance at its high corner) and 5.17 pF at fast_hot (low corner),
+so a vc set with the typical C_F,eff leaves the pole within the spread of the MIM capacitance,
+about +-10%.
+
+Devices past the kit's model flags
+----------------------------------
+
+The kit's hv MOS models flag V_GS, V_GD, V_GB and V_DS above 3.0 V, and V_SB and V_DB above
+1.6 V. On a 3.6 V supply the devices below pass these flags. The flags mark where the models are
+characterised. They are not the kit's reliability rules, which have not been checked here.
+
+We checked every transistor of the stage (637, with the array extracted) with the testbench
+benches/datasheet/model_flags.sp at fast_hot and at slow_cold with vdd raised to 3.6 V, at vc =
+0.3 and 0.8 V. It solves 64 operating points: normal operation with the inputs held at either peak
+of 1 Vpp differential output, and each of routes 1 to 7 closed with +50 nA and -50 nA forced (the
+amplifier on for route 5). For each point ngspice writes its expanded netlist and every node
+voltage, and benches/datasheet/model_flags.py takes each transistor's six terminal voltages, keeps
+the largest of each over all points and lists those past the flags (``make model-flags``). 212
+transistors pass at least one flag.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 16 40
+
+   * - block and devices
+     - voltages past the flags
+     - largest
+     - reason
+   * - level shifters (8), vddd detector, the op-amp's amp_off inverter (xinvn, xinvp)
+     - V_GS, V_GD, V_GB, V_DS, V_DB, and V_SB in the detector's xp4
+     - 3.60 V
+     - vdd-domain logic swings from vss to vdd
+   * - op-amp output switches xswn, xswp
+     - V_GS, V_GD, V_GB
+     - 3.25 V (V_GS), 3.60 V (V_GB)
+     - gate at vdd while the amplifier is on, output at 0.35 V at the signal peak
+   * - op-amp output PMOS xsrcn, xsrcp
+     - V_DS, V_DB
+     - 3.25 V
+     - source at vdd, drain at the output, 0.35 V at the signal peak
+   * - op-amp park devices xparkn, xparkp
+     - V_GB
+     - 3.60 V
+     - gate at vdd while amp_off is high, only while a VCFR is routed under test
+   * - op-amp tail xtail, CMFB tails xtaila and xtailb, bias xm2 and xm4
+     - V_DB
+     - 2.41 V
+     - drain far from the bulk at vdd or vss
+   * - each generator: averager load xa8
+     - V_DS, V_DB
+     - 3.24 V (R_F2's, fast_hot, vc = 0.8 V), 3.04 V (R_in's)
+     - source at vdd, drain at the averager output, which follows the channel midpoint down to
+       about 0.36 V
+   * - each generator: 13 further current sources, sinks and shunts (xbn, xc3, xc4, xf4, xfo,
+       xo4, xo6, xo7, xta1, xta2, xtv, xv5, xv6)
+     - V_DB
+     - 2.76 V
+     - drain far from the bulk at vdd or vss
+   * - replica: bleed reference xib
+     - V_DS, V_DB
+     - 3.02 V
+     - source at vdd, drain at the local NMOS reference diode
+   * - replica: 13 cascodes, bleeds, driver and tails
+     - V_DB
+     - 2.61 V
+     - drain far from the bulk at vdd or vss
+   * - test mux, each of the 26 switches while its route is closed
+     - V_GS, V_GD, V_GB
+     - 3.05 V (V_GS, fast_hot), 3.60 V (V_GB)
+     - gate at vdd for a low on-resistance, only while a route is closed under test
+
+No unit of the VCFR array passes a flag. Its highest gate sits 2.59 V above the bulk (slow_cold,
+vc = 0.8 V, at the signal peak), and its sources and drains at most 0.85 V.
+
+Against the list of doc/measurements.rst, which was made before the generator and the replica were
+rebuilt, the logic devices, the op-amp's output PMOS and switches, the replica's xib and the V_DB
+of the current sources stand. The generator's servo load xv6 no longer passes V_DS (2.46 V at
+most), and the averager's load xa8 does instead. A closed mux switch sees 3.05 V of V_GS, not
+3.25 V. The V_GB flag, which that list did not cover, is passed by every device whose gate is
+driven to vdd over a bulk at vss. NMOS drains above 1.6 V (generator, replica, bias) pass V_DB as
+well as the PMOS current sources.
