@@ -144,7 +144,7 @@ are the specification's. Unless stated, vc is 0.3 V.
    * - THD at 1 kHz, 1 Vpp differential output
      - at most -50 dBc (stretch -60 dBc)
      - -58.4 dBc
-     - -58.0 dBc (slow_cold); -58.1 dBc at worst over 10 mismatch samples at tt
+     - -58.0 dBc (slow_cold); -57.8 dBc at worst over 10 mismatch samples a corner (slow_cold, from ``signoff sim signoff/agave.toml thd --corner tt,slow_cold,fast_hot``)
    * - input-referred offset, mean and 3 sigma of 30 samples
      - within 6 mV
      - -3.00 to +2.04 mV
@@ -181,10 +181,10 @@ are the specification's. Unless stated, vc is 0.3 V.
      - at most 4 mW at tt
      - 2.51 mW
      -
-   * - supply ramp to outputs settled at the common mode
+   * - supply ramp to outputs settled at the common mode, either supply first
      - at most 200 us
-     - 80.7 us
-     - 83.0 us (slow_cold)
+     - 32.4 us
+     - 38.2 us (slow_cold)
    * - output common mode after the tester procedure
      - within 5 mV
      - -0.11 mV
@@ -195,7 +195,15 @@ every corner (generator averager, fast_hot, vc = 0.8 V). The figures of each blo
 doc/measurements.rst, and the crossings of process, supply and passives that the lock does not run
 in doc/crossings.rst.
 
-The stage's real-number model is not built yet, so no figure here comes from a model.
+The start-up figures come from ``signoff sim signoff/agave.toml startup --corner
+tt,slow_cold,fast_hot`` after the testbench gave each of its two copies its own resistor to vc and
+vcm. In the CI run the copies shared them, and one copy's start-up moved the other's outputs
+(80.7 us at tt, 83.0 us at slow_cold).
+
+The real-number model (model/agave_model.sv), with every parameter read from the transistors at
+the same corner, gives -3 dB frequencies 0.90 to 1.65% above these at the three corners and at
+-40 and 125 C (model testbench, ``signoff sim signoff/agave.toml model``; the row model_f3db
+allows 5%). doc/measurements.rst gives its parameters and records.
 
 Curves
 ------
