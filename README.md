@@ -40,13 +40,13 @@ PCells (layout/vcfr_array.py) and extracted for every transistor row. Routes 1 a
 
 The transistor rows run with the VCFR array extracted from its layout (capacitance only) and every
 other block from its schematic, with the kit's models. The rows and limits are the specification's.
-`signoff run signoff/agave.toml` ends in SIGNOFF OPEN: every row it could not meet is listed, with
-its figure or the part it waits for, in [signoff/pending](signoff/pending). Only SIGNOFF PASS is
-signed off.
+`signoff run signoff/agave.toml` ends in SIGNOFF PASS, and so does `signoff run
+signoff/vcfr_array.toml`. Only SIGNOFF PASS is signed off; an open item would be listed, with its
+figure, in [signoff/pending](signoff/pending).
 
-Figures from the clean-clone run of `.ci/run` on commit dbb4e39 (2026-12-24, 27.7 minutes on 8
-cores), which ran `signoff run signoff/agave.toml` (every corner of the lock, fixed-seed mismatch
-samples where a row asks for them) and `signoff run signoff/vcfr_array.toml`:
+Figures from the clean-clone run of `.ci/run` on commit 89cfd5f (2026-12-24, 32 minutes on 8
+cores), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
+a row asks for them):
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -60,23 +60,22 @@ samples where a row asks for them) and `signoff run signoff/vcfr_array.toml`:
 | mux_read: Kelvin read against in-circuit value, all six VCFRs | within 2% | +0.73% | slow_cold, vc = 0.8 V |
 | stability_dm, stability_cm: loop phase margin | at least 55 deg | 74.3 deg, 63.6 deg | fast_hot |
 | power at idle | at most 4 mW | 2.51 mW | tt |
-| startup: supply ramp to settled outputs | at most 200 us | 38.2 us (83.0 us in that run, see below) | slow_cold |
-| model_f3db, logic_bench, logic_reset, flow rows | | not built yet | |
-| thd_mismatch (project row) | at most -50 dBc | -58.14 dBc | tt, 10 samples |
+| startup: supply ramp to settled outputs | at most 200 us | 38.2 us | slow_cold |
+| model_f3db: model against transistors, -3 dB frequency | within 5% | +1.65% | fast_hot, vc = 0.3 V |
+| logic_bench, logic_reset: controller testbench around the model, reset test | 0 | 0 failures in 7299 checks, 0 unknown outputs | RTL in Icarus |
+| flow_setup, flow_hold, flow_violations: routed controller, 5% derate | at least 0 ns, 0 | 28.26 ns, 0.098 ns, 0 | slow, fast corner |
+| thd_mismatch (project row) | at most -50 dBc | -57.84 dBc | slow_cold, 10 samples a corner |
 | mux_return (project row): output common mode after the tester procedure | within 5 mV of 0.6 V | -0.18 mV | fast_hot, vc = 0.3 V |
-| gen_*_pm, replica_*_pm (project rows): every inner loop of the generator and the replica | at least 55 deg | 62.0 deg (generator averager), 62.9 deg (replica vtr loop) | fast_hot, vc = 0.8 V |
+| gen_*_pm, replica_*_pm (project rows): every inner loop of the generator and the replica | at least 55 deg | 62.0 deg (generator averager), 63.0 deg (replica vtr loop) | fast_hot, vc = 0.8 V |
 | array_ratio (vcfr_array.toml): R_in against R_F on the extracted array | 4 within 0.2% | 4 within 2.3e-5% | vc = 0.3 and 0.8 V |
 
-In that run the start-up testbench's two copies shared their vc and vcm resistors, and one copy's
-start-up moved the other's outputs (doc/failures.rst); with a resistor each, `signoff sim
-signoff/agave.toml startup --corner slow_cold,tt,fast_hot` reads 38.2 us at worst. In that run
-thd_mismatch ran at tt. It now runs at slow_cold and fast_hot, where `signoff sim
-signoff/agave.toml thd --corner tt,slow_cold,fast_hot` on the same samples gives -57.84 and
--57.95 dBc at worst. The array passes DRC and LVS (104 devices) and its planted fault is caught;
-the stage's planted generator fault is caught by pole_low. The op-amp's loaded GBW in the stage is
-21.2 MHz at tt and at least 15.7 MHz at every corner (loop testbench, same run). The block figures
-are in [doc/measurements.rst](doc/measurements.rst), the crossings of process, supply and passives
-in [doc/crossings.rst](doc/crossings.rst).
+The array passes DRC and LVS (104 devices). Four planted faults are caught: the generator slip
+by pole_low, a C_F sized for half of R_F by pole_high, a lock that leaves its route closed by
+logic_bench, and two swapped gate lines in the array by its LVS. The op-amp's loaded GBW in the
+stage is 21.2 MHz at tt and at least 15.7 MHz at every corner (loop testbench, same run). The
+[datasheet](doc/datasheet.rst) has the tester procedure and the curves, the block figures are in
+[doc/measurements.rst](doc/measurements.rst), and the crossings of process, supply and passives in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Tools
 
@@ -101,7 +100,9 @@ make test   # what CI runs: unit tests, controller testbench, the array's layout
 ```
 
 `.ci/run` installs the Debian packages it needs and runs `make test`. A single testbench runs at
-one corner with `signoff sim signoff/agave.toml BENCH --corner tt`.
+one corner with `signoff sim signoff/agave.toml BENCH --corner tt`. Outside CI, `make crossings`,
+`make breakdown`, `make model-records`, `make plots` (which needs matplotlib) and `make
+model-flags` make the records of the documents.
 
 ## Repository
 
