@@ -191,8 +191,9 @@ The figures are the least over the R_F and R_in loads and over vc = 0.3 and 0.8 
      - 73.2
      - 71.3
 
-Each is a row of at least 55 degrees in signoff/agave.toml. doc/crossings.rst gives the same
-loops at the crossings.
+Each is a row of at least 55 degrees in signoff/agave.toml. The replica's figures were taken at
+20 points a decade; its testbench now sweeps 100, and the clean-clone CI run of 89cfd5f reads 63.0
+and 71.3 degrees at fast_hot. doc/crossings.rst gives the same loops at the crossings.
 
 Op-amp, CMFB and bias
 ---------------------
