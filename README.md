@@ -44,8 +44,8 @@ other block from its schematic, with the kit's models. The rows and limits are t
 signoff/vcfr_array.toml`. Only SIGNOFF PASS is signed off; an open item would be listed, with its
 figure, in [signoff/pending](signoff/pending).
 
-Figures from the clean-clone run of `.ci/run` on commit 89cfd5f (2026-12-24, 32 minutes on 8
-cores), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
+Figures from the clean-clone run of `.ci/run` on commit 881f5d3 (2026-12-25, 31 minutes on 8
+cores, every figure the same as in the run on 89cfd5f before it), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
 a row asks for them):
 
 | row | limit | figure | where |
