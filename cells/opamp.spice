@@ -14,8 +14,16 @@ xrtrimn strimn vss vss rppd w=1u l=77u ; 20 kOhm, cuts the offset share of xtrim
 * OUTPUT STAGE
 xdrvp qp xp vss vss sg13_hv_nmos w=80u l=2u ng=8 ; common source, 70 uA
 xdrvn qn xn vss vss sg13_hv_nmos w=80u l=2u ng=8 ; common source, 70 uA
-xsrcp qp pbias vdd vdd sg13_hv_pmos w=56u l=4u ng=7 ; 70 uA, 7x the reference
-xsrcn qn pbias vdd vdd sg13_hv_pmos w=56u l=4u ng=7 ; 70 uA, 7x the reference
+xsrcp cp pbias vdd vdd sg13_hv_pmos w=56u l=4u ng=7 ; 70 uA, 7x the reference
+xsrcn cn pbias vdd vdd sg13_hv_pmos w=56u l=4u ng=7 ; 70 uA, 7x the reference
+
+* OUTPUT CASCODES
+* At 3.6 V an output near 0.3 V put 3.31 V across the loads, past the 3.3 V drain-source maximum.
+* The cascodes take all but about 0.6 V of it.
+xcasp qp pcas cp vdd sg13_hv_pmos w=56u l=1u ng=7 ; cascode of xsrcp
+xcasn qn pcas cn vdd sg13_hv_pmos w=56u l=1u ng=7 ; cascode of xsrcn
+xpcas pcas pcas vdd vdd sg13_hv_pmos w=1u l=8u ; starved diode, sets the loads' drains about 0.6 V below vdd
+xncas pcas nbias vss vss sg13_hv_nmos w=1u l=4u ; 2.5 uA, a quarter of the reference
 
 * MILLER RC
 xrzp xp zp vss rppd w=1u l=12u ; 3.1 kOhm, zero resistor
@@ -46,4 +54,5 @@ xw_xn xn vss cparasitic c=10f
 xw_tail tail vss cparasitic c=15f
 xw_qp qp vss cparasitic c=15f
 xw_qn qn vss cparasitic c=15f
+xw_pcas pcas vss cparasitic c=10f
 .ends opamp

@@ -64,7 +64,7 @@ foreach case 1 2 3
     alter vdiff dc = 0
   end
   op
-  foreach device xamp.xfixp xamp.xfixn xamp.xtrimp xamp.xtrimn xamp.xdrvp xamp.xdrvn xamp.xswp xamp.xswn xamp.xparkp xamp.xparkn xamp.xinvn xcmfb.xdiode xcmfb.xout xbias.xm1 xbias.xm2 xbias.xm3 xbias.xm4
+  foreach device xamp.xfixp xamp.xfixn xamp.xtrimp xamp.xtrimn xamp.xdrvp xamp.xdrvn xamp.xswp xamp.xswn xamp.xparkp xamp.xparkn xamp.xinvn xamp.xncas xcmfb.xdiode xcmfb.xout xbias.xm1 xbias.xm2 xbias.xm3 xbias.xm4
     let vds = abs(@n.{$device}.nsg13_hv_nmos[vds])
     let vgs = abs(@n.{$device}.nsg13_hv_nmos[vgs])
     let vsb = abs(@n.{$device}.nsg13_hv_nmos[vsb])
@@ -85,7 +85,7 @@ foreach case 1 2 3
     end
     let worst = (worst gt each)*worst + (worst le each)*each
   end
-  foreach device xamp.xtail xamp.xinp xamp.xinn xamp.xsrcp xamp.xsrcn xamp.xinvp xcmfb.xtaila xcmfb.xtailb xcmfb.xsensep xcmfb.xrefa xcmfb.xsensen xcmfb.xrefb xbias.xm5
+  foreach device xamp.xtail xamp.xinp xamp.xinn xamp.xsrcp xamp.xsrcn xamp.xcasp xamp.xcasn xamp.xpcas xamp.xinvp xcmfb.xtaila xcmfb.xtailb xcmfb.xsensep xcmfb.xrefa xcmfb.xsensen xcmfb.xrefb xbias.xm5
     let vds = abs(@n.{$device}.nsg13_hv_pmos[vds])
     let vgs = abs(@n.{$device}.nsg13_hv_pmos[vgs])
     let vsb = abs(@n.{$device}.nsg13_hv_pmos[vsb])
