@@ -274,3 +274,15 @@ Model testbench: leakage in the model's response
 
 The model's gain is read by a single-bin DFT of its output in Icarus. A window that was not a
 whole number of steps leaked up to 4e-4 into |H|. A Hann weight brought it to about 1e-5.
+
+Op-amp block testbenches under the transient operating point
+------------------------------------------------------------
+
+Once the stage's operating point came from a 100 us transient (optran in signoff/agave.toml), the
+op-amp testbenches amp_swing and amp_off stopped at every corner with "timestep too small" in
+their DC sweeps, where amp_off's leakage fixture holds the outputs and ibias floats for a moment.
+Both solve by ngspice's ordinary iteration, so each now restores ngspice's default (``optran 1 1
+1 100n 10u 0``) in its control block, and again after each ``reset``. They then ran at tt,
+slow_cold and fast_hot (``signoff sim signoff/agave.toml amp_swing`` and ``amp_off``), with the
+cascoded output stage: swing 0.299 to 0.899 V, least gain 82.0 dB (fast_hot), recovery 4.4 to
+6.2 us.

@@ -58,6 +58,10 @@ xbias ibias nbias pbias vdd vss bias
 .control
 set num_threads=1
 
+* The op-amp alone finds its operating point by iteration, but the stage's transient method
+* (optran in signoff/agave.toml) stops here with 'timestep too small', so ngspice's default is restored.
+optran 1 1 1 100n 10u 0
+
 * LEAKAGE, OUTPUTS TOGETHER AND APART
 dc vhold 0.35 0.85 0.05
 let lp = abs(i(vleakp))*1e9
@@ -65,6 +69,7 @@ let ln = abs(i(vleakn))*1e9
 let leak_same_na = vecmax(lp) gt vecmax(ln) ? vecmax(lp) : vecmax(ln)
 alterparam sel = 0
 reset
+optran 1 1 1 100n 10u 0
 dc vhold 0.35 0.85 0.05
 let lp = abs(i(vleakp))*1e9
 let ln = abs(i(vleakn))*1e9

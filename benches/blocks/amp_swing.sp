@@ -46,6 +46,10 @@ xbias ibias nbias pbias vddb vss bias
 .control
 set num_threads=1
 
+* The op-amp alone finds its operating point by iteration, but the stage's transient method
+* (optran in signoff/agave.toml) stops here with 'timestep too small', so ngspice's default is restored.
+optran 1 1 1 100n 10u 0
+
 * OUTPUTS FROM 0.3 TO 0.9 V
 dc vdiff -0.15 0.15 2m
 let vod = v(outp) - v(outn)
