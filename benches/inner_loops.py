@@ -24,15 +24,15 @@ def read_record(path):
 
 
 def margins(folder, point):
-    """Phase margin and crossover of the loop opened at one point, for each copy, in record order."""
+    """Phase margin, crossover and faults of the loop opened at one point, for each copy, in record order."""
     frequency, voltage_runs = read_record(pathlib.Path(folder) / f"loop_{point}_v")
     other, current_runs = read_record(pathlib.Path(folder) / f"loop_{point}_i")
     if len(other) != len(frequency) or not np.allclose(other, frequency) or len(current_runs) != len(voltage_runs):
         raise ValueError(f"the two records of {point} do not share one sweep and one set of copies")
     found = []
     for voltage_run, current_run in zip(voltage_runs, current_runs):
-        where, phase = loop_gain.crossing(frequency, loop_gain.tian(voltage_run, current_run, 1.0))
-        found.append((180 + phase, where / 1e6))
+        value, where, faults = loop_gain.margin(frequency, loop_gain.tian(voltage_run, current_run, 1.0))
+        found.append((value, where / 1e6, faults))
     return found
 
 
@@ -50,7 +50,9 @@ def main(argv):
         print(f"inner_loops: {error}", file=sys.stderr)
         return 1
     for name, copies in found.items():
-        for margin, crossover in copies:
+        for copy, (margin, crossover, faults) in enumerate(copies):
+            for fault in faults:
+                print(f"inner_loops: {name}, copy {copy + 1}: {fault}", file=sys.stderr)
             print(f"pm_{name}_deg = {margin:.4f}")
             print(f"crossover_{name}_mhz = {crossover:.6g}")
     return 0

@@ -31,14 +31,14 @@ save v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(xdut.sump
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 180
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_dm_v v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(xdut.sump) v(xdut.sumn)
 alter @vprobe_p[acmag] = 0
 alter @vprobe_n[acmag] = 0
 alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 alter @iprobe_n[acphase] = 180
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_dm_i v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(xdut.sump) v(xdut.sumn)
 
 * COMMON MODE, VOLTAGE THEN CURRENT
@@ -47,14 +47,14 @@ alter @iprobe_n[acmag] = 0
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 0
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_cm_v v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(xdut.sump) v(xdut.sumn)
 alter @vprobe_p[acmag] = 0
 alter @vprobe_n[acmag] = 0
 alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 alter @iprobe_n[acphase] = 0
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_cm_i v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(xdut.sump) v(xdut.sumn)
 
 * DIFFERENTIAL, DRIVEN AT THE INPUTS, FOR THE LOADED GBW
@@ -63,7 +63,7 @@ alter @iprobe_n[acmag] = 0
 alter @vinp[acmag] = 0.5
 alter @vinn[acmag] = 0.5
 alter @vinn[acphase] = 180
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_dm_n v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(xdut.sump) v(xdut.sumn)
 .endc
 .end

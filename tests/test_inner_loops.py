@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import inner_loops  # noqa: E402
-from test_loop_gain import FREQUENCY, amplifier, half_circuit, load, true_margin  # noqa: E402
+from test_loop_gain import FREQUENCY, amplifier, half_circuit, load, pole_pair, true_margin  # noqa: E402
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "inner_loops.py"
 
@@ -39,7 +39,8 @@ class Margins(unittest.TestCase):
         for point, order in (("a", (self.wide, self.narrow)), ("b", (self.narrow, self.wide))):
             found = inner_loops.margins(self.folder, point)
             self.assertEqual(len(found), 2)
-            for (margin, crossover), model in zip(found, order):
+            for (margin, crossover, faults), model in zip(found, order):
+                self.assertEqual(faults, [])
                 expected, where = true_margin(*model)
                 self.assertAlmostEqual(margin, expected, delta=0.2)
                 self.assertAlmostEqual(crossover, where / 1e6, delta=0.01 * where / 1e6)
@@ -58,6 +59,46 @@ class Margins(unittest.TestCase):
         self.assertAlmostEqual(values[4], true_margin(*self.wide)[0], delta=0.2)
 
 
+class FailingLoops(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.clean = (amplifier(1000, 1e4, 40e6), 0.9, 100 * np.ones_like(FREQUENCY), load(1e5, 8e-12))
+        self.unstable = (amplifier(1000, 1e4, 1e12) * pole_pair(1e5, -0.1), 0.9, 100 * np.ones_like(FREQUENCY), load(1e5, 0))
+        self.ringing = (amplifier(1000, 1e4, 40e6) * pole_pair(60e6, 0.025), 0.9, 100 * np.ones_like(FREQUENCY), load(1e5, 8e-12))
+
+    def run_script(self, *loops):
+        done = subprocess.run([sys.executable, str(SCRIPT), self.folder, *loops], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        return [float(line.split(" = ")[1]) for line in done.stdout.splitlines()], done.stderr
+
+    def test_right_half_plane_pair_fails_its_own_copy_only(self):
+        write_point(self.folder, "z", [self.clean, self.unstable])
+        write_point(self.folder, "n1s", [self.unstable, self.clean])
+        values, complaints = self.run_script("vtr=z", "source=n1s")
+        margins = values[0::2]
+        clean = true_margin(*self.clean)[0]
+        self.assertAlmostEqual(margins[0], clean, delta=0.2)
+        self.assertEqual(margins[1], -180)
+        self.assertEqual(margins[2], -180)
+        self.assertAlmostEqual(margins[3], clean, delta=0.2)
+        self.assertIn("vtr, copy 2: the phase rises", complaints)
+        self.assertIn("source, copy 1: the phase rises", complaints)
+        self.assertNotIn("vtr, copy 1", complaints)
+        self.assertNotIn("source, copy 2", complaints)
+
+    def test_second_crossing_fails(self):
+        write_point(self.folder, "xo", [self.ringing])
+        values, complaints = self.run_script("output=xo")
+        self.assertEqual(values[0], -180)
+        self.assertIn("output, copy 1: |T| crosses 1 3 times", complaints)
+
+    def test_clean_loop_has_no_complaint(self):
+        write_point(self.folder, "xo", [self.clean])
+        values, complaints = self.run_script("output=xo")
+        self.assertAlmostEqual(values[0], true_margin(*self.clean)[0], delta=0.2)
+        self.assertEqual(complaints, "")
+
+
 class KnownCircuit(unittest.TestCase):
     def test_probe_deck_on_a_known_two_pole_loop(self):
         # tests/cases/inner_loop_known.sp: 60 dB, poles at 10 kHz and 20 MHz, 1 kOhm out, 40k/10k feedback, 20k load
@@ -67,7 +108,8 @@ class KnownCircuit(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stdout[-2000:])
         load_impedance = 1 / (1 / 50e3 + 1 / 20e3) * np.ones_like(FREQUENCY)
         expected, where = true_margin(amplifier(1000, 1e4, 20e6), 0.2, 1e3 * np.ones_like(FREQUENCY), load_impedance)
-        (margin, crossover), = inner_loops.margins(folder, "out")
+        (margin, crossover, faults), = inner_loops.margins(folder, "out")
+        self.assertEqual(faults, [])
         self.assertAlmostEqual(margin, expected, delta=0.2)
         self.assertAlmostEqual(crossover, where / 1e6, delta=0.01 * where / 1e6)
 
@@ -104,6 +146,16 @@ class BadInput(unittest.TestCase):
         data = np.loadtxt(pathlib.Path(self.folder) / "loop_mx_i")
         np.savetxt(pathlib.Path(self.folder) / "loop_mx_i", data[:, :7])
         self.assertNotEqual(self.run_script("averager=mx").returncode, 0)
+
+    def test_record_with_a_word_fails(self):
+        write_point(self.folder, "mx", [self.model])
+        record = pathlib.Path(self.folder) / "loop_mx_i"
+        lines = record.read_text().splitlines()
+        lines[40] = lines[40].rsplit(" ", 1)[0] + " 1.0e-3.5"
+        record.write_text("\n".join(lines) + "\n")
+        done = self.run_script("averager=mx")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
 
     def test_positive_feedback_fails(self):
         write_point(self.folder, "mx", [(-self.model[0], *self.model[1:])])

@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import loop_gain  # noqa: E402
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "loop_gain.py"
-FREQUENCY = np.logspace(3, 9, 121)
+FREQUENCY = np.logspace(3, 9, 601)
 
 
 def amplifier(gain, first_pole, second_pole):
@@ -65,6 +65,19 @@ def load(resistance, capacitance):
     return 1 / (1 / resistance + 2j * np.pi * FREQUENCY * capacitance)
 
 
+def pole_pair(frequency, damping):
+    """Unity-gain pole pair; a negative damping puts it in the right half-plane."""
+    s = 2j * np.pi * FREQUENCY / (2 * np.pi * frequency)
+    return 1 / (s * s + 2 * damping * s + 1)
+
+
+def unwrapped_margin(forward, feedback, driver_impedance, load_impedance):
+    """Margin at the first crossing from the unwrapped phase, as the script took it before R19."""
+    loop = forward * feedback * load_impedance / (driver_impedance + load_impedance)
+    index = np.nonzero(np.abs(loop) < 1)[0][0]
+    return 180 + np.degrees(np.unwrap(np.angle(loop)))[index]
+
+
 class Margins(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -75,7 +88,8 @@ class Margins(unittest.TestCase):
 
     def test_margins_match_the_loops_that_made_them(self):
         write_records(self.folder, self.differential, self.common)
-        found = loop_gain.figures(self.folder)
+        found, faults = loop_gain.figures(self.folder)
+        self.assertEqual(faults, [])
         for name, model in (("dm", self.differential), ("cm", self.common)):
             margin, crossover = true_margin(*model)
             self.assertAlmostEqual(found[f"pm_{name}_deg"], margin, delta=0.2)
@@ -84,7 +98,8 @@ class Margins(unittest.TestCase):
 
     def test_modes_are_not_swapped(self):
         write_records(self.folder, self.common, self.differential)
-        found = loop_gain.figures(self.folder)
+        found, faults = loop_gain.figures(self.folder)
+        self.assertEqual(faults, [])
         self.assertGreater(found["pm_cm_deg"], found["pm_dm_deg"] + 10)
 
     def test_gbw_is_the_loaded_amplifier_unity_gain_frequency(self):
@@ -92,7 +107,7 @@ class Margins(unittest.TestCase):
         forward, _, driver_impedance, load_impedance = self.differential
         gain = np.abs(forward * load_impedance / (driver_impedance + load_impedance))
         expected = np.exp(np.interp(0, -np.log(gain), np.log(FREQUENCY))) / 1e6
-        self.assertAlmostEqual(loop_gain.figures(self.folder)["gbw_mhz"], expected, delta=0.02 * expected)
+        self.assertAlmostEqual(loop_gain.figures(self.folder)[0]["gbw_mhz"], expected, delta=0.02 * expected)
 
     def test_command_prints_every_figure(self):
         write_records(self.folder, self.differential, self.common)
@@ -100,6 +115,105 @@ class Margins(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
         self.assertEqual(names, ["pm_dm_deg", "crossover_dm_mhz", "pm_cm_deg", "crossover_cm_mhz", "gbw_mhz"])
+
+
+class FailingLoops(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.clean = (amplifier(1000, 1e4, 40e6), 0.9, 100 * np.ones_like(FREQUENCY), load(1e5, 8e-12))
+
+    def run_script(self):
+        done = subprocess.run([sys.executable, str(SCRIPT), self.folder], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        return dict((name, float(value)) for name, value in (line.split(" = ") for line in done.stdout.splitlines())), done.stderr
+
+    def test_clean_loop_prints_its_margin_and_no_fault(self):
+        write_records(self.folder, self.clean, self.clean)
+        found, complaints = self.run_script()
+        self.assertEqual(complaints, "")
+        self.assertAlmostEqual(found["pm_dm_deg"], true_margin(*self.clean)[0], delta=0.2)
+        self.assertGreater(found["pm_dm_deg"], 70)
+
+    def test_right_half_plane_pair_fails(self):
+        # Pair at 100 kHz with damping -0.1: the phase rises 180 deg below a crossover near
+        # 0.7 MHz, and the unwrapped margin there is near 270 deg, which once passed.
+        unstable = (amplifier(1000, 1e4, 1e12) * pole_pair(1e5, -0.1), 0.9, 100 * np.ones_like(FREQUENCY), load(1e5, 0))
+        self.assertGreater(unwrapped_margin(*unstable), 200)
+        write_records(self.folder, unstable, self.clean)
+        found, complaints = self.run_script()
+        self.assertEqual(found["pm_dm_deg"], loop_gain.FAILED_MARGIN)
+        self.assertAlmostEqual(found["pm_cm_deg"], true_margin(*self.clean)[0], delta=0.2)
+        self.assertIn("dm loop: the phase rises", complaints)
+        self.assertNotIn("cm loop", complaints)
+
+    def test_second_crossing_fails(self):
+        # A resonance of Q 20 at 60 MHz lifts |T| back above 1 past the 9 MHz crossover.
+        ringing = (amplifier(1000, 1e4, 40e6) * pole_pair(60e6, 0.025), 0.9, 100 * np.ones_like(FREQUENCY), load(1e5, 8e-12))
+        write_records(self.folder, self.clean, ringing)
+        found, complaints = self.run_script()
+        self.assertEqual(found["pm_cm_deg"], loop_gain.FAILED_MARGIN)
+        self.assertAlmostEqual(found["pm_dm_deg"], true_margin(*self.clean)[0], delta=0.2)
+        self.assertIn("cm loop: |T| crosses 1 3 times", complaints)
+        self.assertAlmostEqual(found["crossover_cm_mhz"], true_margin(*ringing)[1] / 1e6, delta=0.02 * true_margin(*ringing)[1] / 1e6)
+
+    def test_lag_past_a_full_turn_fails_instead_of_wrapping(self):
+        # Five coincident poles: about -400 deg at the crossover, a margin of -220 deg that wraps to +140.
+        lagging = (amplifier(1e4, 1e4, 1e12) * amplifier(1, 3e4, 3e4) * amplifier(1, 3e4, 3e4), 1.0,
+                   np.ones_like(FREQUENCY), load(1e9, 0))
+        self.assertLess(unwrapped_margin(*lagging), -180)
+        write_records(self.folder, lagging, self.clean)
+        found, complaints = self.run_script()
+        self.assertEqual(found["pm_dm_deg"], loop_gain.FAILED_MARGIN)
+        self.assertIn("wraps from", complaints)
+
+    def test_margin_past_minus_180_is_printed_as_it_is(self):
+        # Three poles, with -65 deg of margin: an unstable loop that needs no wrapping.
+        unstable = (amplifier(1e4, 1e3, 1e5) * amplifier(1, 1e5, 1e12), 1.0, np.ones_like(FREQUENCY), load(1e9, 0))
+        margin, _ = true_margin(*unstable)
+        self.assertLess(margin, -10)
+        write_records(self.folder, unstable, self.clean)
+        found, complaints = self.run_script()
+        self.assertAlmostEqual(found["pm_dm_deg"], margin, delta=0.3)
+        self.assertEqual(complaints, "")
+
+
+class PhaseRise(unittest.TestCase):
+    """Rises of known size, built from a phase profile with unit magnitude above the crossover."""
+
+    @staticmethod
+    def profile(steps):
+        """A gain of falling magnitude whose phase follows straight segments between (f, degrees) points."""
+        frequency = np.logspace(0, 7, 701)
+        points = np.array(steps)
+        phase = np.interp(np.log10(frequency), np.log10(points[:, 0]), points[:, 1])
+        return frequency, 1e3 / np.sqrt(frequency) * np.exp(1j * np.radians(phase))
+
+    def test_known_rises(self):
+        frequency, gain = self.profile([(1, 0), (1e2, -150), (1e3, -30), (1e6, -30)])
+        self.assertAlmostEqual(loop_gain.phase_rise(frequency, gain, 1e5), 120, delta=0.5)
+        frequency, gain = self.profile([(1, 0), (1e2, -100), (1e3, -40), (1e6, -40)])
+        self.assertAlmostEqual(loop_gain.phase_rise(frequency, gain, 1e5), 60, delta=0.5)
+
+    def test_largest_rise_wins_in_either_order(self):
+        small_first = [(1, 0), (10, -100), (30, -60), (1e2, -170), (1e3, -50), (1e6, -50)]
+        large_first = [(1, 0), (10, -170), (30, -50), (1e2, -100), (1e3, -60), (1e6, -60)]
+        for steps in (small_first, large_first):
+            frequency, gain = self.profile(steps)
+            self.assertAlmostEqual(loop_gain.phase_rise(frequency, gain, 1e5), 120, delta=0.5)
+
+    def test_rise_above_the_crossover_is_not_counted(self):
+        frequency, gain = self.profile([(1, 0), (1e2, -90), (1e4, -90), (1e5, 60), (1e6, 60)])
+        self.assertAlmostEqual(loop_gain.phase_rise(frequency, gain, 5e3), 0, delta=0.5)
+        self.assertAlmostEqual(loop_gain.phase_rise(frequency, gain, 1e6), 150, delta=0.5)
+
+    def test_margin_of_a_rise_of_91_and_89_degrees(self):
+        for rise, fails in ((91, True), (89, False)):
+            frequency, gain = self.profile([(1, 0), (1e2, -150), (1e3, -150 + rise), (1e7, -150 + rise)])
+            value, where, faults = loop_gain.margin(frequency, gain)
+            self.assertEqual(bool(faults), fails)
+            self.assertAlmostEqual(where, 1e6, delta=1e4)
+            if not fails:
+                self.assertAlmostEqual(value, 30 + rise, delta=0.5)
 
 
 class KnownCircuit(unittest.TestCase):
@@ -113,7 +227,8 @@ class KnownCircuit(unittest.TestCase):
         load_impedance = 1 / (1 / 50e3 + 1 / 20e3) * np.ones_like(FREQUENCY)
         model = (forward, 0.2, 1e3 * np.ones_like(FREQUENCY), load_impedance)
         margin, crossover = true_margin(*model)
-        found = loop_gain.figures(folder)
+        found, faults = loop_gain.figures(folder)
+        self.assertEqual(faults, [])
         for name in ("dm", "cm"):
             self.assertAlmostEqual(found[f"pm_{name}_deg"], margin, delta=0.2)
             self.assertAlmostEqual(found[f"crossover_{name}_mhz"], crossover / 1e6, delta=0.01 * crossover / 1e6)
@@ -146,6 +261,22 @@ class BadInput(unittest.TestCase):
     def test_positive_feedback_fails(self):
         inverted = (-self.model[0], *self.model[1:])
         write_records(self.folder, inverted, self.model)
+        self.assertNotEqual(self.run_script().returncode, 0)
+
+    def test_record_with_a_word_fails(self):
+        write_records(self.folder, self.model, self.model)
+        record = pathlib.Path(self.folder) / "loop_cm_v"
+        lines = record.read_text().splitlines()
+        lines[5] = lines[5].replace(" ", " x ", 1)
+        record.write_text("\n".join(lines) + "\n")
+        done = self.run_script()
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
+
+    def test_record_cut_short_fails(self):
+        write_records(self.folder, self.model, self.model)
+        record = pathlib.Path(self.folder) / "loop_dm_i"
+        record.write_text("\n".join(record.read_text().splitlines()[:300]) + "\n")
         self.assertNotEqual(self.run_script().returncode, 0)
 
     def test_loop_that_never_crosses_fails(self):

@@ -76,28 +76,28 @@ alter @vsign[acmag] = 0
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 180
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_dm_v v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(sump) v(sumn)
 alter @vprobe_p[acmag] = 0
 alter @vprobe_n[acmag] = 0
 alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 alter @iprobe_n[acphase] = 180
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_dm_i v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(sump) v(sumn)
 alter @iprobe_p[acmag] = 0
 alter @iprobe_n[acmag] = 0
 alter @vprobe_p[acmag] = 0.5
 alter @vprobe_n[acmag] = 0.5
 alter @vprobe_n[acphase] = 0
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_cm_v v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(sump) v(sumn)
 alter @vprobe_p[acmag] = 0
 alter @vprobe_n[acmag] = 0
 alter @iprobe_p[acmag] = 0.5
 alter @iprobe_n[acmag] = 0.5
 alter @iprobe_n[acphase] = 0
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_cm_i v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(sump) v(sumn)
 
 * DRIVEN AT THE INPUTS, FOR THE LOADED GBW
@@ -106,7 +106,7 @@ alter @iprobe_n[acmag] = 0
 alter @vsigp[acmag] = 0.5
 alter @vsign[acmag] = 0.5
 alter @vsign[acphase] = 180
-ac dec 20 10m 1g
+ac dec 100 10m 1g
 wrdata loop_dm_n v(amp_outp) v(amp_outn) v(outp) v(outn) i(vprobe_p) i(vprobe_n) v(sump) v(sumn)
 .endc
 .end

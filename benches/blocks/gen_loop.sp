@@ -104,13 +104,13 @@ optran 1 1 1 100n 10u 0
 foreach point w fvx xc xo
   alter @v{$point}_f[acmag] = 1
   alter @v{$point}_i[acmag] = 1
-  ac dec 20 1 1g
+  ac dec 100 1 1g
   wrdata loop_{$point}_v v(f_{$point}) v(f_{$point}_fb) i(v{$point}_f) v(i_{$point}) v(i_{$point}_fb) i(v{$point}_i)
   alter @v{$point}_f[acmag] = 0
   alter @v{$point}_i[acmag] = 0
   alter @i{$point}_f[acmag] = 1
   alter @i{$point}_i[acmag] = 1
-  ac dec 20 1 1g
+  ac dec 100 1 1g
   wrdata loop_{$point}_i v(f_{$point}) v(f_{$point}_fb) i(v{$point}_f) v(i_{$point}) v(i_{$point}_fb) i(v{$point}_i)
   alter @i{$point}_f[acmag] = 0
   alter @i{$point}_i[acmag] = 0
@@ -122,13 +122,13 @@ alter chold_i = 1
 foreach point xf
   alter @v{$point}_f[acmag] = 1
   alter @v{$point}_i[acmag] = 1
-  ac dec 20 1 1g
+  ac dec 100 1 1g
   wrdata loop_{$point}_v v(f_{$point}) v(f_{$point}_fb) i(v{$point}_f) v(i_{$point}) v(i_{$point}_fb) i(v{$point}_i)
   alter @v{$point}_f[acmag] = 0
   alter @v{$point}_i[acmag] = 0
   alter @i{$point}_f[acmag] = 1
   alter @i{$point}_i[acmag] = 1
-  ac dec 20 1 1g
+  ac dec 100 1 1g
   wrdata loop_{$point}_i v(f_{$point}) v(f_{$point}_fb) i(v{$point}_f) v(i_{$point}) v(i_{$point}_fb) i(v{$point}_i)
   alter @i{$point}_f[acmag] = 0
   alter @i{$point}_i[acmag] = 0

@@ -22,11 +22,11 @@ iprobe 0 out dc 0 ac 0
 .control
 set wr_singlescale
 alter @vprobe[acmag] = 1
-ac dec 20 1k 1g
+ac dec 100 1k 1g
 wrdata loop_out_v v(amp_out) v(out) i(vprobe)
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 20 1k 1g
+ac dec 100 1k 1g
 wrdata loop_out_i v(amp_out) v(out) i(vprobe)
 .endc
 .end
