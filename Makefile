@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings model-records plots model-flags clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings model-records plots model-flags rejection noise-plot thd-amplitude clean
 
 all: main
 
@@ -133,6 +133,32 @@ model-flags: rtl layout
 	$(PYTHON) benches/datasheet/model_flags.py $$(find $(PLOTS)/model_flags -name flags_netlist -printf '%h\n' | sort) \
 		> $(PLOTS)/model_flags.txt
 	cat $(PLOTS)/model_flags.txt
+
+# VIEWS OF THE DATASHEET
+# Outside CI. Supply and common-mode rejection on 10 mismatch samples at tt (the noise testbench,
+# whose CI rows run without mismatch), the noise spectrum at both ends of vc, and THD against
+# output amplitude up to clipping. Each log keeps the figures that doc/measurements.rst and
+# doc/datasheet.rst give.
+VIEWS := build/views
+THD_AMPLITUDES := vpp=0.5,1,1.5,2,2.25,2.5,2.75,3
+
+rejection: rtl layout
+	mkdir -p $(VIEWS)
+	signoff sim $(CONFIG) noise --corner tt --at vc=0.3 --samples 10 -j 2 --out $(VIEWS)/rejection \
+		> $(VIEWS)/rejection.log 2>&1 || { cat $(VIEWS)/rejection.log; exit 1; }
+	cat $(VIEWS)/rejection.log
+
+noise-plot: rtl layout
+	mkdir -p $(VIEWS)
+	signoff sim $(CONFIG) noise --corner tt --at vc=0.3,0.8 -j 2 --out $(PLOTS)/noise \
+		> $(VIEWS)/noise.log 2>&1 || { cat $(VIEWS)/noise.log; exit 1; }
+	$(PYTHON) doc/plots/noise.py $(PLOTS)/noise doc/plots/noise.png
+
+thd-amplitude: rtl layout
+	mkdir -p $(VIEWS)
+	signoff sim $(DATASHEET) thd_amplitude --corner tt,slow_cold --at vc=0.3,0.8 --at $(THD_AMPLITUDES) -j 2 \
+		--out $(PLOTS)/thd_amplitude > $(VIEWS)/thd_amplitude.log 2>&1 || { cat $(VIEWS)/thd_amplitude.log; exit 1; }
+	$(PYTHON) doc/plots/thd_amplitude.py $(PLOTS)/thd_amplitude doc/plots/thd_amplitude.png
 
 clean:
 	rm -rf build

@@ -9,6 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc" / "plots"))
 import bode  # noqa: E402
+import noise  # noqa: E402
 import runs  # noqa: E402
 
 
@@ -32,6 +33,30 @@ def thd_run(folder, vc, thd_dbc):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
     (folder / "run.sp").write_text(f"* run at tt\n.param vc={vc}\n.param vdd=3.3\n.param vc=0.3\n.param vc={vc}\n")
+    (folder / "post.log").write_text(f"thd_dbc = {thd_dbc}\n")
+    return folder
+
+
+def noise_run(folder, vc, density_nv, corner="tt", temperature=27.0, spectrum=True):
+    """A run folder as the noise testbench leaves it, with a flat density up to a pole at 30 kHz."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(
+        f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000\n"
+        f"noise_1k_nv = {density_nv:.6e}\nnoise_uv = {density_nv * 1e-3 * np.sqrt(30e3 * np.pi / 2):.6e}\n")
+    (folder / "run.sp").write_text(f"* run at {corner}, 3.3 V, 27 C\n.param vc=0.3\n.param vc={vc}\n")
+    if spectrum:
+        frequency = np.logspace(1, 6, 101)
+        density = density_nv * 1e-9 / np.sqrt(1 + (frequency / 30e3) ** 2)
+        np.savetxt(folder / "noise_spectrum", np.column_stack([frequency, density]))
+    return folder
+
+
+def thd_amplitude_run(folder, corner, vc, vpp, thd_dbc):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(f"Doing analysis at TEMP = 27.000000\nvpp_volts = {vpp:.6e}\n")
+    (folder / "run.sp").write_text(f"* run at {corner}, 3.0 V, -40 C\n.param vc={vc}\n")
     (folder / "post.log").write_text(f"thd_dbc = {thd_dbc}\n")
     return folder
 
@@ -120,6 +145,87 @@ class Runs(unittest.TestCase):
             runs.thd_runs(self.folder)
 
 
+class Noise(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def test_runs_by_vc_in_both_orders(self):
+        noise_run(self.folder / "b", 0.8, 560.0)
+        noise_run(self.folder / "a", 0.3, 551.0)
+        found = runs.noise_runs(self.folder)
+        self.assertEqual(runs.figures(found[0.3] / "run.log")["noise_1k_nv"], 551.0)
+        self.assertEqual(runs.figures(found[0.8] / "run.log")["noise_1k_nv"], 560.0)
+
+    def test_known_spectrum(self):
+        frequency, density = noise.read_spectrum(noise_run(self.folder / "a", 0.3, 551.0))
+        self.assertAlmostEqual(density[0] * 1e9, 551.0, delta=0.1)
+        self.assertAlmostEqual(np.interp(np.log(30e3), np.log(frequency), density) * 1e9, 551.0 / np.sqrt(2), delta=3)
+
+    def test_runs_at_two_corners_fail(self):
+        noise_run(self.folder / "a", 0.3, 551.0)
+        noise_run(self.folder / "b", 0.8, 560.0, corner="slow_cold", temperature=-40.0)
+        with self.assertRaises(ValueError):
+            runs.noise_runs(self.folder)
+
+    def test_run_without_its_spectrum_fails(self):
+        noise_run(self.folder / "a", 0.3, 551.0, spectrum=False)
+        with self.assertRaises(ValueError):
+            runs.noise_runs(self.folder)
+
+    def test_negative_density_fails(self):
+        run = noise_run(self.folder / "a", 0.3, 551.0)
+        data = np.loadtxt(run / "noise_spectrum")
+        data[5, 1] = -data[5, 1]
+        np.savetxt(run / "noise_spectrum", data)
+        with self.assertRaises(ValueError):
+            noise.read_spectrum(run)
+
+    def test_deck_without_its_corner_fails(self):
+        path = self.folder / "run.sp"
+        path.write_text("AGAVE output noise\n.param vc=0.3\n")
+        with self.assertRaises(ValueError):
+            runs.deck_corner(path)
+
+    def test_plot_needs_both_ends_of_vc(self):
+        noise_run(self.folder / "runs" / "a", 0.3, 551.0)
+        done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / "noise.py"), str(self.folder / "runs"),
+                               str(self.folder / "out.png")], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("0.8", done.stderr)
+
+
+class ThdAmplitude(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
+
+    def test_runs_by_corner_vc_and_amplitude(self):
+        thd_amplitude_run(self.folder / "a", "tt", 0.3, 1.0, -58.4)
+        thd_amplitude_run(self.folder / "b", "slow_cold", 0.3, 1.0, -58.0)
+        thd_amplitude_run(self.folder / "c", "tt", 0.3, 2.5, -31.0)
+        self.assertEqual(runs.thd_amplitude_runs(self.folder),
+                         {("tt", 0.3, 1.0): -58.4, ("slow_cold", 0.3, 1.0): -58.0, ("tt", 0.3, 2.5): -31.0})
+
+    def test_same_point_twice_fails(self):
+        thd_amplitude_run(self.folder / "a", "tt", 0.3, 1.0, -58.4)
+        thd_amplitude_run(self.folder / "b", "tt", 0.3, 1.0, -58.3)
+        with self.assertRaises(ValueError):
+            runs.thd_amplitude_runs(self.folder)
+
+    def test_plot_needs_every_amplitude(self):
+        for index, vpp in enumerate((0.5, 1.0, 1.5, 2.0, 2.25, 2.5, 3.0)):
+            thd_amplitude_run(self.folder / "runs" / str(index), "tt", 0.3, vpp, -58.4)
+        done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / "thd_amplitude.py"), str(self.folder / "runs"),
+                               str(self.folder / "out.png")], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("2.75", done.stderr)
+
+    def test_run_without_its_amplitude_fails(self):
+        run = thd_amplitude_run(self.folder / "a", "tt", 0.3, 1.0, -58.4)
+        (run / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
+        with self.assertRaises(ValueError):
+            runs.thd_amplitude_runs(self.folder)
+
+
 class Response(unittest.TestCase):
     def setUp(self):
         self.folder = pathlib.Path(tempfile.mkdtemp())
@@ -140,7 +246,7 @@ class Response(unittest.TestCase):
             bode.read_response(run)
 
     def test_scripts_fail_without_their_runs(self):
-        for script in ("bode.py", "tuning.py", "drift.py", "thd.py"):
+        for script in ("bode.py", "tuning.py", "drift.py", "thd.py", "noise.py", "thd_amplitude.py"):
             done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / script), str(self.folder / "none"),
                                    str(self.folder / "out.png")], capture_output=True, text=True)
             self.assertEqual(done.returncode, 1, script)

@@ -5,6 +5,7 @@ import sys
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 VC_PARAMETER = re.compile(r"^\.param\s+vc\s*=\s*(\S+)\s*$", re.IGNORECASE)
+CORNER = re.compile(r"^\* run at ([A-Za-z_]\w*),")
 
 
 def figures(path):
@@ -87,6 +88,51 @@ def thd_runs(folder):
         if vc in found:
             raise ValueError(f"{run}: vc {vc} V ran twice")
         found[vc] = values["thd_dbc"]
+    return found
+
+
+def deck_corner(deck):
+    """Corner of a run from the first line that signoff writes into its deck."""
+    with open(deck) as lines:
+        match = CORNER.match(lines.readline())
+    if not match:
+        raise ValueError(f"{deck}: the first line names no corner")
+    return match.group(1)
+
+
+def noise_runs(folder):
+    """{vc: run folder} for the noise testbench at one corner and temperature."""
+    found = {}
+    corners = set()
+    for run in run_folders(folder, ("run.log", "run.sp", "noise_spectrum")):
+        values = figures(run / "run.log")
+        for name in ("noise_1k_nv", "noise_uv"):
+            if name not in values:
+                raise ValueError(f"{run / 'run.log'}: no {name}")
+        corners.add((deck_corner(run / "run.sp"), temperature(run / "run.log")))
+        vc = round(deck_vc(run / "run.sp"), 6)
+        if vc in found:
+            raise ValueError(f"{run}: vc {vc} V also ran in {found[vc]}")
+        found[vc] = run
+    if len(corners) != 1:
+        raise ValueError(f"{folder}: runs at {len(corners)} corners, expected one")
+    return found
+
+
+def thd_amplitude_runs(folder):
+    """{(corner, vc, vpp): THD in dBc} for the THD-against-amplitude testbench."""
+    found = {}
+    for run in run_folders(folder, ("run.log", "run.sp", "post.log")):
+        values = figures(run / "post.log")
+        if "thd_dbc" not in values:
+            raise ValueError(f"{run / 'post.log'}: no thd_dbc")
+        printed = figures(run / "run.log")
+        if "vpp_volts" not in printed:
+            raise ValueError(f"{run / 'run.log'}: no vpp_volts")
+        key = (deck_corner(run / "run.sp"), round(deck_vc(run / "run.sp"), 6), round(printed["vpp_volts"], 6))
+        if key in found:
+            raise ValueError(f"{run}: {key} ran twice")
+        found[key] = values["thd_dbc"]
     return found
 
 
