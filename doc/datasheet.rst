@@ -325,6 +325,286 @@ part set to 22.5 kHz at 27 C needs vc near 0.47 V to keep that pole at 125 C, an
 at -40 C, which is below the range (worked from the table with f proportional to vc + eps and eps
 = -11.5 mV). A vc source that tracks mobility is not part of this IP.
 
+Output noise
+------------
+
+The output noise comes from the transistors with the extracted array, in the noise testbench
+(benches/noise.sp) of ``signoff sim signoff/agave.toml noise --corner tt,slow_cold,fast_hot``,
+which runs ngspice's .noise on the differential output from 10 Hz to 1 MHz at 20 points a decade.
+The SNR compares a 1 Vpp differential sine (354 mV rms) with the noise from 10 Hz to 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vc
+     - density at 1 kHz
+     - 10 Hz to 1 MHz
+     - SNR at 1 Vpp
+     - VCFR channels
+     - kit resistors
+   * - tt
+     - 0.3 V
+     - 551 nV/rtHz
+     - 119.2 uV
+     - 69.4 dB
+     - 51.6%
+     - 13.8%
+   * - tt
+     - 0.8 V
+     - 415 nV/rtHz
+     - 113.2 uV
+     - 69.9 dB
+     - 54.5%
+     - 18.4%
+   * - slow_cold
+     - 0.3 V
+     - 434 nV/rtHz
+     - 95.2 uV
+     - 71.4 dB
+     - 56.5%
+     - 14.9%
+   * - slow_cold
+     - 0.8 V
+     - 338 nV/rtHz
+     - 88.9 uV
+     - 72.0 dB
+     - 61.5%
+     - 14.4%
+   * - fast_hot
+     - 0.3 V
+     - 737 nV/rtHz
+     - 151.0 uV
+     - 67.4 dB
+     - 48.0%
+     - 11.2%
+   * - fast_hot
+     - 0.8 V
+     - 536 nV/rtHz
+     - 153.3 uV
+     - 67.3 dB
+     - 44.9%
+     - 21.4%
+
+The integrated noise hardly moves with vc, because the density that R_F makes and the band that
+R_F and C_F leave scale inversely. The density at 1 kHz falls as vc rises, with R_F, and flicker
+noise adds to it below a few kHz (3.6 uV/rtHz at 10 Hz at tt). Above the pole the density levels
+off at 72 nV/rtHz (vc = 0.3 V) and 79 nV/rtHz (0.8 V) at 1 MHz at tt, so much of the integrated
+figure comes from above the pole.
+
+The last two columns give each group's share of the output noise power, and show that both the
+VCFR units and the rppd resistors make noise. ngspice lists every noise source of every device
+when its .noise gets a summary count, and benches/noise_groups.py adds the sources' powers by group:
+the units under the array's instance, and the r3_cmc element of each kit resistor (every rppd,
+and the CMFB's one rhigh). The line that ngspice gives for a device as a whole is not used,
+because for the kit's OSDI devices (PSP and r3_cmc) it does not hold the sum of the device's
+sources. The sources themselves add up to the total noise, which the script checks to 0.1%. Most
+of the rest comes from the transistors of the two input generators (24.6% at tt and vc = 0.3 V),
+whose gate noise reaches the summing node through R_in's gate capacitance, and from the op-amp
+(8.2%).
+
+.. image:: plots/noise.png
+   :alt: output noise density at vc = 0.3 and 0.8 V
+
+The plot comes from ``make noise-plot``, which runs the same testbench at tt and both ends of vc.
+
+Supply and common-mode rejection
+--------------------------------
+
+Each rejection is the ratio of a disturbance to the differential output that it causes, so it
+is referred to the output. Referred to the input, both figures are 12 dB higher (the gain of 4).
+The noise testbench gives both: its noise analysis names vdd as its input, so the ratio of the
+output to the input noise is the gain from vdd to the output, and an .ac run then drives both
+inputs together through their 100 Ohm. Without mismatch the two halves are alike, and what is
+left comes from the asymmetry of the extracted array's wiring. From the same run as the noise
+figures (transistors, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vc
+     - from vdd, 1 kHz
+     - from vdd, 100 kHz
+     - from the input common mode, 1 kHz
+   * - tt
+     - 0.3 V
+     - 140.8 dB
+     - 75.6 dB
+     - 92.9 dB
+   * - tt
+     - 0.8 V
+     - 149.6 dB
+     - 78.7 dB
+     - 101.6 dB
+   * - slow_cold
+     - 0.3 V
+     - 142.3 dB
+     - 80.7 dB
+     - 95.5 dB
+   * - slow_cold
+     - 0.8 V
+     - 151.0 dB
+     - 84.1 dB
+     - 104.2 dB
+   * - fast_hot
+     - 0.3 V
+     - 138.0 dB
+     - 72.0 dB
+     - 89.5 dB
+   * - fast_hot
+     - 0.8 V
+     - 145.4 dB
+     - 72.3 dB
+     - 98.2 dB
+
+Mismatch sets the figures a part will show. ``make rejection`` runs the same testbench on 10
+fixed-seed mismatch samples at tt with vc = 0.3 V (transistors, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rejection
+     - least
+     - most
+     - sigma
+   * - from vdd, 1 kHz
+     - 102.9 dB
+     - 129.3 dB
+     - 8.8 dB
+   * - from vdd, 100 kHz
+     - 55.5 dB
+     - 72.9 dB
+     - 5.0 dB
+   * - from the input common mode, 1 kHz
+     - 37.0 dB
+     - 70.9 dB
+     - 9.6 dB
+
+A common-mode input moves both summing nodes alike, and a conductance ratio that differs between
+the halves turns it into a differential output, so the common-mode figure follows the match of
+the VCFRs.
+
+Recovery from overload
+----------------------
+
+The overload testbench (benches/overload.sp) drives the stage at 1 kHz with 62.5 mV a side, which
+gives 1 Vpp between the outputs, raises the input fourfold from 1 ms to 2 ms, and returns to the
+normal amplitude at a zero crossing. benches/recovery.py compares the differential output after
+the overload with its waveform two periods earlier, at the same phase. The row overload_recovery
+holds the largest deviation from 100 us after the overload to the end of the record (0.9 ms) to
+1% of the settled amplitude, at every corner and both ends of vc. From ``signoff sim
+signoff/agave.toml overload --corner tt,slow_cold,fast_hot`` (transistors, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vc
+     - deviation from 100 us on
+     - within 1% after
+     - output peak in overload
+   * - tt
+     - 0.3 V
+     - 0.009%
+     - 30 us or less
+     - 1.103 V
+   * - tt
+     - 0.8 V
+     - 0.006%
+     - 30 us or less
+     - 1.103 V
+   * - slow_cold
+     - 0.3 V
+     - 0.006%
+     - 30 us or less
+     - 1.110 V
+   * - slow_cold
+     - 0.8 V
+     - 0.009%
+     - 30 us or less
+     - 1.111 V
+   * - fast_hot
+     - 0.3 V
+     - 0.052%
+     - 30 us or less
+     - 1.083 V
+   * - fast_hot
+     - 0.8 V
+     - 0.028%
+     - 30 us or less
+     - 1.083 V
+
+The output clips near 1.1 V differential (2.2 Vpp against the 4 Vpp it is driven toward), and
+recovers within a few time constants of the stage's pole. The script resolves the recovery time
+from 30 us after the overload, where the reference period's own start from the operating point has
+died away.
+
+THD against amplitude
+---------------------
+
+``make thd-amplitude`` runs benches/datasheet/thd_amplitude.sp, the thd testbench with its input
+scaled, at tt and slow_cold and both ends of vc (transistors, extracted array). The amplitude is
+the differential output that a gain of 4 would give, and THD takes harmonics 2 to 9 at 1 kHz.
+
+.. list-table:: THD at 1 kHz (dBc)
+   :header-rows: 1
+
+   * - output
+     - tt, vc = 0.3 V
+     - tt, vc = 0.8 V
+     - slow_cold, vc = 0.3 V
+     - slow_cold, vc = 0.8 V
+   * - 0.5 Vpp
+     - -70.4
+     - -81.7
+     - -70.0
+     - -80.5
+   * - 1 Vpp
+     - -58.4
+     - -69.6
+     - -58.0
+     - -68.4
+   * - 1.5 Vpp
+     - -51.3
+     - -61.8
+     - -51.0
+     - -60.8
+   * - 2 Vpp
+     - -43.2
+     - -50.1
+     - -44.8
+     - -51.6
+   * - 2.25 Vpp
+     - -35.2
+     - -39.9
+     - -36.7
+     - -41.0
+   * - 2.5 Vpp
+     - -27.3
+     - -26.4
+     - -27.7
+     - -26.8
+   * - 2.75 Vpp
+     - -21.9
+     - -21.3
+     - -22.1
+     - -21.5
+   * - 3 Vpp
+     - -19.0
+     - -18.6
+     - -19.1
+     - -18.7
+
+.. image:: plots/thd_amplitude.png
+   :alt: THD against output amplitude
+
+Up to 1.5 Vpp THD rises by about 12 dB for each doubling of the amplitude, as the channels' cubic
+term predicts. It stays under -50 dBc to 1.5 Vpp at vc = 0.3 V and to 2 Vpp at 0.8 V. It passes
+1% (-40 dBc) near 2.1 Vpp at vc = 0.3 V and near 2.25 Vpp at 0.8 V, and beyond that the outputs
+clip: at 2.5 Vpp every case reads -26 to -28 dBc, whatever vc. The 1 Vpp figures agree with the
+thd testbench of the CI run to the printed digits. Each run took 80 to 124 s.
+
 Tester procedure
 ----------------
 

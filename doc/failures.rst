@@ -274,3 +274,54 @@ Model testbench: leakage in the model's response
 
 The model's gain is read by a single-bin DFT of its output in Icarus. A window that was not a
 whole number of steps leaked up to 4e-4 into |H|. A Hann weight brought it to about 1e-5.
+
+Generator output loop: a second crossing and a phase that rises
+---------------------------------------------------------------
+
+The margin script now wraps the phase and fails a loop that crosses unity more than once or whose
+phase rises by more than 90 degrees below the crossover (design review R19). Under it the row
+gen_output_pm fails at every corner (``signoff sim signoff/agave.toml gen_loop --corner
+tt,slow_cold,fast_hot``, generator schematic with its real gate loads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, vc
+     - into an R_F half (0.5 pF)
+     - into R_in (4 pF)
+   * - tt, 0.8 V
+     - phase rises 110.4 deg below 27.05 MHz
+     - crosses unity at 2.48, 3.67 and 12.06 MHz
+   * - slow_cold, 0.3 V
+     - phase rises 105.6 deg below 34.59 MHz
+     - phase rises 95.4 deg below 16.78 MHz
+   * - slow_cold, 0.8 V
+     - phase rises 128.9 deg below 28.28 MHz
+     - crosses unity at 2.92, 5.72 and 12.55 MHz
+   * - fast_hot, 0.8 V
+     - phase rises 98.8 deg below 23.39 MHz
+     - crosses unity at 1.89, 2.25 and 10.26 MHz
+
+At vc = 0.3 V, tt and fast_hot pass. The wrapped margin at the first crossing is 82 to 104
+degrees everywhere, and the phase stays at least 33 degrees from -180 while the loop gain is
+above unity, so the loop's Nyquist plot keeps clear of -1. It fails the rules all the same,
+because the loop gain runs flat within a few dB of unity from about 2 to 15 MHz.
+
+The cause is the compensation capacitor xoc (0.73 pF from xo to g). Besides its Miller action
+across the shunt xo6, it couples g straight to xo. Above about 2 MHz this path takes over from the
+PMOS string, so the loop gain stops falling and the phase climbs from about -135 to -30 degrees
+before the last crossing.
+
+Two changes were tried on a copy of the generator, with gen_loop and gen at the three corners:
+
+- xoc of 1.44, 2.2, 3.0 and 4.5 pF. From 3.0 pF every corner passes (largest rise 87.9 degrees at
+  3.0 pF, 79.9 at 4.5 pF), but xoc also sets the bandwidth from y to g. 1.44 pF already takes the
+  generator's bandwidth into 4 pF from 1.05 to 1.36 MHz down to 0.51 to 0.59 MHz, and 4.5 pF to
+  0.12 to 0.16 MHz, against the 1 MHz that the architecture asks.
+- 10 and 30 kOhm of rppd in series with xoc. 10 kOhm fails at the same four points. 30 kOhm
+  fails at two (tt and slow_cold at vc = 0.8 V, with three crossings into both loads) and takes
+  the margin at slow_cold and vc = 0.3 V down to 57.0 degrees. Its bandwidth was not run.
+
+The fix is open. The output follower needs a compensation that does not lean on the feed-forward
+through xoc, which belongs with the generator's final form (the THD stretch step). Until then the
+row gen_output_pm fails CI.

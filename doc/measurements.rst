@@ -195,6 +195,26 @@ Each is a row of at least 55 degrees in signoff/agave.toml. The replica's figure
 20 points a decade; its testbench now sweeps 100, and the clean-clone CI run of 89cfd5f reads 63.0
 and 71.3 degrees at fast_hot. doc/crossings.rst gives the same loops at the crossings.
 
+Margins under the stricter script
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/loop_gain.py, which benches/inner_loops.py shares, now wraps the phase into -180 to 180
+degrees and prints a margin of -180 degrees, with the reason on stderr, when the loop gain
+crosses unity more than once, when its phase rises by more than 90 degrees below the crossover,
+or when the margin had to be wrapped. Every loop testbench (loop, amp, gen_loop, replica_loop)
+sweeps 100 points a decade. The stage's loop testbench reads the same margins as before at every
+corner (74.3 and 63.6 degrees at fast_hot, ``signoff sim signoff/agave.toml loop --corner
+tt,slow_cold,fast_hot``), and so do the replica's loops (62.97 and 71.33 degrees at fast_hot)
+and every generator loop but one. The generator's output loop fails the new rules at four of the
+six points of corner and vc, with 82 to 104 degrees of wrapped margin at its first crossing
+(doc/failures.rst, "Generator output loop: a second crossing and a phase that rises"). At tt the
+other generator loops read 71.7 (averager), 75.0 (servo), 72.0 (follower on vcm) and 73.7 degrees
+(follower on vc), from ``signoff sim signoff/agave.toml gen_loop --corner tt``.
+
+The denser sweep costs little, because each of the loop testbench's five .ac runs starts from its
+own 100 us operating-point transient, which takes most of the run: 87 s at tt and vc =
+0.3 V with 100 points a decade against 90 s with 20, and 85 to 121 s a run over the corners.
+
 Op-amp, CMFB and bias
 ---------------------
 
@@ -492,6 +512,66 @@ Records on the model (``make model-records``, outside CI) with the parameters of
   at 25 kHz and -1.74% at 50 kHz at tt, but by +9.7% at fast_hot (25 kHz) and -10.4% at
   slow_cold (50 kHz). The read cannot see the MIM capacitor's +-10%, so a part that needs its pole
   closer than that needs a pole measurement as well.
+
+Supply and common-mode rejection with mismatch
+----------------------------------------------
+
+``make rejection`` runs the noise testbench (benches/noise.sp) on 10 fixed-seed mismatch samples
+at tt with vc = 0.3 V, transistors with the extracted array, and keeps the log in
+build/views/rejection.log. Each figure is the ratio of the disturbance (vdd, or both inputs
+together) to the differential output that it causes. The run without mismatch reads 140.8, 75.6
+and 92.9 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - from vdd, 1 kHz
+     - from vdd, 100 kHz
+     - from the input common mode, 1 kHz
+   * - 1
+     - 124.3 dB
+     - 60.7 dB
+     - 70.9 dB
+   * - 2
+     - 122.9 dB
+     - 62.5 dB
+     - 43.4 dB
+   * - 3
+     - 104.1 dB
+     - 57.3 dB
+     - 41.4 dB
+   * - 4
+     - 116.5 dB
+     - 64.5 dB
+     - 42.5 dB
+   * - 5
+     - 119.3 dB
+     - 57.3 dB
+     - 56.6 dB
+   * - 6
+     - 108.0 dB
+     - 58.5 dB
+     - 37.0 dB
+   * - 7
+     - 129.3 dB
+     - 61.7 dB
+     - 47.8 dB
+   * - 8
+     - 119.8 dB
+     - 55.5 dB
+     - 51.9 dB
+   * - 9
+     - 117.2 dB
+     - 61.8 dB
+     - 48.1 dB
+   * - 10
+     - 102.9 dB
+     - 72.9 dB
+     - 48.3 dB
+
+The samples also leave the noise nearly where it was: 546 to 555 nV/rtHz at 1 kHz and 118.9 to
+119.4 uV from 10 Hz to 1 MHz. Each sample took 31 to 37 s, 383 s for the 11 runs.
 
 Controller
 ----------

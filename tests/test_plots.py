@@ -37,14 +37,14 @@ def thd_run(folder, vc, thd_dbc):
     return folder
 
 
-def noise_run(folder, vc, density_nv, corner="tt", temperature=27.0, spectrum=True):
+def noise_run(folder, vc, density_nv, conditions="tt, 3.3 V, 27 C", temperature=27.0, spectrum=True):
     """A run folder as the noise testbench leaves it, with a flat density up to a pole at 30 kHz."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(
         f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000\n"
         f"noise_1k_nv = {density_nv:.6e}\nnoise_uv = {density_nv * 1e-3 * np.sqrt(30e3 * np.pi / 2):.6e}\n")
-    (folder / "run.sp").write_text(f"* run at {corner}, 3.3 V, 27 C\n.param vc=0.3\n.param vc={vc}\n")
+    (folder / "run.sp").write_text(f"* run at {conditions}\n.param vc=0.3\n.param vc={vc}\n")
     if spectrum:
         frequency = np.logspace(1, 6, 101)
         density = density_nv * 1e-9 / np.sqrt(1 + (frequency / 30e3) ** 2)
@@ -52,11 +52,11 @@ def noise_run(folder, vc, density_nv, corner="tt", temperature=27.0, spectrum=Tr
     return folder
 
 
-def thd_amplitude_run(folder, corner, vc, vpp, thd_dbc):
+def thd_amplitude_run(folder, conditions, vc, vpp, thd_dbc):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(f"Doing analysis at TEMP = 27.000000\nvpp_volts = {vpp:.6e}\n")
-    (folder / "run.sp").write_text(f"* run at {corner}, 3.0 V, -40 C\n.param vc={vc}\n")
+    (folder / "run.sp").write_text(f"* run at {conditions}, res wcs, cap wcs, hbt wcs\n.param vc={vc}\n")
     (folder / "post.log").write_text(f"thd_dbc = {thd_dbc}\n")
     return folder
 
@@ -163,7 +163,7 @@ class Noise(unittest.TestCase):
 
     def test_runs_at_two_corners_fail(self):
         noise_run(self.folder / "a", 0.3, 551.0)
-        noise_run(self.folder / "b", 0.8, 560.0, corner="slow_cold", temperature=-40.0)
+        noise_run(self.folder / "b", 0.8, 560.0, conditions="ss, 3 V, -40 C", temperature=-40.0)
         with self.assertRaises(ValueError):
             runs.noise_runs(self.folder)
 
@@ -180,11 +180,16 @@ class Noise(unittest.TestCase):
         with self.assertRaises(ValueError):
             noise.read_spectrum(run)
 
-    def test_deck_without_its_corner_fails(self):
+    def test_conditions_of_a_deck(self):
+        path = self.folder / "run.sp"
+        path.write_text("* run at ss, 3 V, -40 C, res wcs, cap wcs, hbt wcs\n.param vc=0.3\n")
+        self.assertEqual(runs.deck_conditions(path), "ss, 3 V, -40 C")
+
+    def test_deck_without_its_conditions_fails(self):
         path = self.folder / "run.sp"
         path.write_text("AGAVE output noise\n.param vc=0.3\n")
         with self.assertRaises(ValueError):
-            runs.deck_corner(path)
+            runs.deck_conditions(path)
 
     def test_plot_needs_both_ends_of_vc(self):
         noise_run(self.folder / "runs" / "a", 0.3, 551.0)
@@ -199,28 +204,29 @@ class ThdAmplitude(unittest.TestCase):
         self.folder = pathlib.Path(tempfile.mkdtemp())
 
     def test_runs_by_corner_vc_and_amplitude(self):
-        thd_amplitude_run(self.folder / "a", "tt", 0.3, 1.0, -58.4)
-        thd_amplitude_run(self.folder / "b", "slow_cold", 0.3, 1.0, -58.0)
-        thd_amplitude_run(self.folder / "c", "tt", 0.3, 2.5, -31.0)
+        thd_amplitude_run(self.folder / "a", "tt, 3.3 V, 27 C", 0.3, 1.0, -58.4)
+        thd_amplitude_run(self.folder / "b", "ss, 3 V, -40 C", 0.3, 1.0, -58.0)
+        thd_amplitude_run(self.folder / "c", "tt, 3.3 V, 27 C", 0.3, 2.5, -31.0)
         self.assertEqual(runs.thd_amplitude_runs(self.folder),
-                         {("tt", 0.3, 1.0): -58.4, ("slow_cold", 0.3, 1.0): -58.0, ("tt", 0.3, 2.5): -31.0})
+                         {("tt, 3.3 V, 27 C", 0.3, 1.0): -58.4, ("ss, 3 V, -40 C", 0.3, 1.0): -58.0,
+                          ("tt, 3.3 V, 27 C", 0.3, 2.5): -31.0})
 
     def test_same_point_twice_fails(self):
-        thd_amplitude_run(self.folder / "a", "tt", 0.3, 1.0, -58.4)
-        thd_amplitude_run(self.folder / "b", "tt", 0.3, 1.0, -58.3)
+        thd_amplitude_run(self.folder / "a", "tt, 3.3 V, 27 C", 0.3, 1.0, -58.4)
+        thd_amplitude_run(self.folder / "b", "tt, 3.3 V, 27 C", 0.3, 1.0, -58.3)
         with self.assertRaises(ValueError):
             runs.thd_amplitude_runs(self.folder)
 
     def test_plot_needs_every_amplitude(self):
         for index, vpp in enumerate((0.5, 1.0, 1.5, 2.0, 2.25, 2.5, 3.0)):
-            thd_amplitude_run(self.folder / "runs" / str(index), "tt", 0.3, vpp, -58.4)
+            thd_amplitude_run(self.folder / "runs" / str(index), "tt, 3.3 V, 27 C", 0.3, vpp, -58.4)
         done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / "thd_amplitude.py"), str(self.folder / "runs"),
                                str(self.folder / "out.png")], capture_output=True, text=True)
         self.assertEqual(done.returncode, 1)
         self.assertIn("2.75", done.stderr)
 
     def test_run_without_its_amplitude_fails(self):
-        run = thd_amplitude_run(self.folder / "a", "tt", 0.3, 1.0, -58.4)
+        run = thd_amplitude_run(self.folder / "a", "tt, 3.3 V, 27 C", 0.3, 1.0, -58.4)
         (run / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
         with self.assertRaises(ValueError):
             runs.thd_amplitude_runs(self.folder)

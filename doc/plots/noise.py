@@ -21,7 +21,7 @@ def read_spectrum(run):
     return data[:, 0], data[:, 1]
 
 
-def draw(curves, corner, output):
+def draw(curves, conditions, output):
     plt = runs.pyplot()
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
@@ -29,7 +29,7 @@ def draw(curves, corner, output):
         axes.loglog(frequency, density * 1e9, label=f"vc = {vc:.1f} V, {total_uv:.0f} uV rms from 10 Hz to 1 MHz")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/rtHz)")
-    axes.set_title(f"Differential output noise, {corner}, extracted array")
+    axes.set_title(f"Differential output noise, {conditions}, extracted array")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()
@@ -44,7 +44,7 @@ def main(argv):
     try:
         found = runs.noise_runs(args.runs)
         runs.require(found, ENDS, "the noise testbench (vc)")
-        corner = runs.deck_corner(found[ENDS[0]] / "run.sp")
+        conditions = runs.deck_conditions(found[ENDS[0]] / "run.sp")
         curves = {}
         for vc in ENDS:
             values = runs.figures(found[vc] / "run.log")
@@ -54,7 +54,7 @@ def main(argv):
     except (OSError, ValueError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    draw(curves, corner, args.output)
+    draw(curves, conditions, args.output)
     return 0
 
 

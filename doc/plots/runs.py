@@ -5,7 +5,7 @@ import sys
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 VC_PARAMETER = re.compile(r"^\.param\s+vc\s*=\s*(\S+)\s*$", re.IGNORECASE)
-CORNER = re.compile(r"^\* run at ([A-Za-z_]\w*),")
+CONDITIONS = re.compile(r"^\* run at ([^,]+, [^,]+ V, [^,]+ C)")
 
 
 def figures(path):
@@ -91,12 +91,12 @@ def thd_runs(folder):
     return found
 
 
-def deck_corner(deck):
-    """Corner of a run from the first line that signoff writes into its deck."""
+def deck_conditions(deck):
+    """Process, supply and temperature of a run, from the first line that signoff writes into its deck."""
     with open(deck) as lines:
-        match = CORNER.match(lines.readline())
+        match = CONDITIONS.match(lines.readline())
     if not match:
-        raise ValueError(f"{deck}: the first line names no corner")
+        raise ValueError(f"{deck}: the first line names no process, supply and temperature")
     return match.group(1)
 
 
@@ -109,7 +109,7 @@ def noise_runs(folder):
         for name in ("noise_1k_nv", "noise_uv"):
             if name not in values:
                 raise ValueError(f"{run / 'run.log'}: no {name}")
-        corners.add((deck_corner(run / "run.sp"), temperature(run / "run.log")))
+        corners.add((deck_conditions(run / "run.sp"), temperature(run / "run.log")))
         vc = round(deck_vc(run / "run.sp"), 6)
         if vc in found:
             raise ValueError(f"{run}: vc {vc} V also ran in {found[vc]}")
@@ -120,7 +120,7 @@ def noise_runs(folder):
 
 
 def thd_amplitude_runs(folder):
-    """{(corner, vc, vpp): THD in dBc} for the THD-against-amplitude testbench."""
+    """{(conditions, vc, vpp): THD in dBc} for the THD-against-amplitude testbench."""
     found = {}
     for run in run_folders(folder, ("run.log", "run.sp", "post.log")):
         values = figures(run / "post.log")
@@ -129,7 +129,7 @@ def thd_amplitude_runs(folder):
         printed = figures(run / "run.log")
         if "vpp_volts" not in printed:
             raise ValueError(f"{run / 'run.log'}: no vpp_volts")
-        key = (deck_corner(run / "run.sp"), round(deck_vc(run / "run.sp"), 6), round(printed["vpp_volts"], 6))
+        key = (deck_conditions(run / "run.sp"), round(deck_vc(run / "run.sp"), 6), round(printed["vpp_volts"], 6))
         if key in found:
             raise ValueError(f"{run}: {key} ran twice")
         found[key] = values["thd_dbc"]

@@ -11,9 +11,9 @@ def draw(curves, output):
     plt = runs.pyplot()
 
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
-    for (corner, vc), points in sorted(curves.items()):
+    for (conditions, vc), points in sorted(curves.items()):
         vpp = sorted(points)
-        axes.plot(vpp, [points[value] for value in vpp], "o-", label=f"{corner}, vc = {vc:.1f} V")
+        axes.plot(vpp, [points[value] for value in vpp], "o-", label=f"{conditions}, vc = {vc:.1f} V")
     axes.axhline(-50, color="grey", linestyle="--", linewidth=0.8, label="limit at 1 Vpp")
     axes.axvline(1.0, color="grey", linestyle=":", linewidth=0.8)
     axes.legend()
@@ -33,17 +33,17 @@ def main(argv):
     try:
         found = runs.thd_amplitude_runs(args.runs)
         curves = {}
-        for (corner, vc, vpp), value in found.items():
-            curves.setdefault((corner, vc), {})[vpp] = value
+        for (conditions, vc, vpp), value in found.items():
+            curves.setdefault((conditions, vc), {})[vpp] = value
         if not curves:
             raise ValueError(f"{args.runs}: no run")
-        for (corner, vc), points in curves.items():
-            runs.require(points, AMPLITUDES, f"the thd_amplitude testbench at {corner}, vc = {vc} V (Vpp)")
+        for (conditions, vc), points in curves.items():
+            runs.require(points, AMPLITUDES, f"the thd_amplitude testbench at {conditions}, vc = {vc} V (Vpp)")
     except (OSError, ValueError) as error:
         print(f"thd_amplitude: {error}", file=sys.stderr)
         return 1
-    for (corner, vc), points in sorted(curves.items()):
-        print(f"{corner}, vc {vc:.1f} V: " + ", ".join(f"{vpp:g} Vpp {points[vpp]:.1f} dBc" for vpp in AMPLITUDES))
+    for (conditions, vc), points in sorted(curves.items()):
+        print(f"{conditions}, vc {vc:.1f} V: " + ", ".join(f"{vpp:g} Vpp {points[vpp]:.1f} dBc" for vpp in AMPLITUDES))
     draw(curves, args.output)
     return 0
 

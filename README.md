@@ -101,8 +101,9 @@ make test   # what CI runs: unit tests, controller testbench, the array's layout
 
 `.ci/run` installs the Debian packages it needs and runs `make test`. A single testbench runs at
 one corner with `signoff sim signoff/agave.toml BENCH --corner tt`. Outside CI, `make crossings`,
-`make breakdown`, `make model-records`, `make plots` (which needs matplotlib) and `make
-model-flags` make the records of the documents.
+`make breakdown`, `make model-records`, `make plots`, `make model-flags`, `make rejection`, `make
+noise-plot` and `make thd-amplitude` make the records of the documents. The plot targets need
+matplotlib (give `PYTHON=` an interpreter that has it).
 
 ## Repository
 
