@@ -28,6 +28,7 @@ xdut vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi t
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(tsh) v(tsl) i(vinp) i(vinn)
 save v(xdut.xcore.sump) v(xdut.xcore.sumn) v(xdut.xcore.fbmidp) v(xdut.xcore.fbmidn)
+save v(xdut.amp_outp) v(xdut.amp_outn)
 tran 0.5u $&t_stop 0 1u
 
 * IN-CIRCUIT VALUES
@@ -35,8 +36,8 @@ let across_in_p = v(inp) - v(xdut.xcore.sump)
 let across_in_n = v(inn) - v(xdut.xcore.sumn)
 let across_f1_p = v(xdut.xcore.sump) - v(xdut.xcore.fbmidp)
 let across_f1_n = v(xdut.xcore.sumn) - v(xdut.xcore.fbmidn)
-let across_f2_p = v(xdut.xcore.fbmidp) - v(outp)
-let across_f2_n = v(xdut.xcore.fbmidn) - v(outn)
+let across_f2_p = v(xdut.xcore.fbmidp) - v(xdut.amp_outp)
+let across_f2_n = v(xdut.xcore.fbmidn) - v(xdut.amp_outn)
 let current_p = -i(vinp)
 let current_n = -i(vinn)
 let window_end = t_in_circuit + window

@@ -33,7 +33,7 @@ rtsh_a tsh_a 0 1k
 rtsl_a tsl_a 0 1k
 cloadp_a outp_a 0 2p
 cloadn_a outn_a 0 2p
-xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a outp_a outn_a vc_a vcm_a ibias_a tfh_a tfl_a tsh_a tsl_a
+xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a amp_outp_a amp_outn_a amp_outp_a amp_outn_a vc_a vcm_a ibias_a tfh_a tfl_a tsh_a tsl_a
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 * VDDD FIRST
@@ -50,7 +50,7 @@ rtsh_b tsh_b 0 1k
 rtsl_b tsl_b 0 1k
 cloadp_b outp_b 0 2p
 cloadn_b outn_b 0 2p
-xsecond vdd_b vddd_b vss inp_b inn_b outp_b outn_b outp_b outn_b vc_b vcm_b ibias_b tfh_b tfl_b tsh_b tsl_b
+xsecond vdd_b vddd_b vss inp_b inn_b outp_b outn_b amp_outp_b amp_outn_b amp_outp_b amp_outn_b vc_b vcm_b ibias_b tfh_b tfl_b tsh_b tsl_b
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 .control

@@ -1,34 +1,50 @@
-.subckt agave_core vdd vddd vss inp inn outp outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl
-+ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off
+.subckt agave_core vdd vddd vss inp inn outp outn amp_outp amp_outn opamp_outp opamp_outn vc vcm ibias
++ tfh tfl tsh tsl ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off
 
-* The op-amp's outputs come out apart from outp and outn, so that the loop testbench can open
-* the loop there. Every other user joins them outside.
+* The op-amp's own output pins (opamp_outp, opamp_outn) come out apart from the nodes that they
+* drive (amp_outp, amp_outn: R_F2, C_F, the CMFB, the mux, the generators and the output filter),
+* so that the loop testbench can open the loop there. Every other user joins them outside. The
+* pins outp and outn are the filter's outputs.
 
 * BIAS AND THRESHOLD REPLICA
 xbias ibias nbias pbias vdd vss bias
 xreplica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss vt_replica
 
 * VCFR ARRAY
-xarray inp inn sump sumn fbmidp fbmidn outp outn g_inp g_inn g_fbp1 g_fbp2 g_fbn1 g_fbn2
+xarray inp inn sump sumn fbmidp fbmidn amp_outp amp_outn g_inp g_inn g_fbp1 g_fbp2 g_fbn1 g_fbn2
 + rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vss vcfr_array
 
 * GATE GENERATORS
 * Each reads the two terminals of its own VCFR.
-xgen_inp inp sump vc vtr vcm g_inp nbias pbias vdd vss vcfr_gen
-xgen_inn inn sumn vc vtr vcm g_inn nbias pbias vdd vss vcfr_gen
+xgen_inp inp sump vc vtr vcm gd_inp nbias pbias vdd vss vcfr_gen
+xgen_inn inn sumn vc vtr vcm gd_inn nbias pbias vdd vss vcfr_gen
 xgen_fbp1 fbmidp sump vc vtr vcm g_fbp1 nbias pbias vdd vss vcfr_gen
-xgen_fbp2 outp fbmidp vc vtr vcm g_fbp2 nbias pbias vdd vss vcfr_gen
+xgen_fbp2 amp_outp fbmidp vc vtr vcm g_fbp2 nbias pbias vdd vss vcfr_gen
 xgen_fbn1 fbmidn sumn vc vtr vcm g_fbn1 nbias pbias vdd vss vcfr_gen
-xgen_fbn2 outn fbmidn vc vtr vcm g_fbn2 nbias pbias vdd vss vcfr_gen
+xgen_fbn2 amp_outn fbmidn vc vtr vcm g_fbn2 nbias pbias vdd vss vcfr_gen
+
+* R_IN GATE FILTER
+* R_in's gate follows the input through its generator, and couples it to the summing node
+* through the channel. A lag of tens of degrees near 1 MHz turns that coupling into conductance
+* and lifts the response up to 6 dB over one pole. Behind this RC the gate stops following above
+* about 60 kHz (with the gate's own 4.8 pF), and the response stays within 1.5 dB of one pole.
+xrgp gd_inp g_inp vss rppd w=0.5u l=500u ; 260 kOhm
+xrgn gd_inn g_inn vss rppd w=0.5u l=500u
+xcgp g_inp vss cap_cmim w=58u l=58u ; 5 pF
+xcgn g_inn vss cap_cmim w=58u l=58u
 
 * AMPLIFIER
-xamp sump sumn amp_outp amp_outn cmfb amp_off nbias pbias vdd vss opamp
-xcmfb outp outn vcm cmfb nbias pbias vdd vss cmfb
+xamp sump sumn opamp_outp opamp_outn cmfb amp_off nbias pbias vdd vss opamp
+xcmfb amp_outp amp_outn vcm cmfb nbias pbias vdd vss cmfb
 
 * FEEDBACK CAPACITORS
 * Top plate on the summing node, so the bottom plate's substrate capacitance loads the output instead.
-xcfp sump outp cap_cmim w=61u l=61u ; 5.6 pF, pole at 22 kHz with vc = 0.3 V at tt
-xcfn sumn outn cap_cmim w=61u l=61u
+xcfp sump amp_outp cap_cmim w=61u l=61u ; 5.6 pF, pole at 22 kHz with vc = 0.3 V at tt
+xcfn sumn amp_outn cap_cmim w=61u l=61u
+
+* OUTPUT FILTER
+* Outside the loop. The loop, the CMFB and the Kelvin reads stay on the op-amp's own outputs.
+xfilter amp_outp amp_outn outp outn vss out_filter
 
 * TEST ACCESS
 xdetect vddd vdd_ok vdd vss vddd_detect
@@ -40,7 +56,7 @@ xshift5 ctl_route5 route5 vdd_ok vddd vdd vss level_shift
 xshift6 ctl_route6 route6 vdd_ok vddd vdd vss level_shift
 xshift7 ctl_route7 route7 vdd_ok vddd vdd vss level_shift
 xshift8 ctl_amp_off amp_off vdd_ok vddd vdd vss level_shift
-xmux route1 route2 route3 route4 route5 route6 route7 inp inn sump sumn fbmidp fbmidn outp outn
+xmux route1 route2 route3 route4 route5 route6 route7 inp inn sump sumn fbmidp fbmidn amp_outp amp_outn
 + tfh tfl tsh tsl vss test_mux
 
 * WIRE LOADS
@@ -55,8 +71,12 @@ xw_sump sump vss cparasitic c=20f
 xw_sumn sumn vss cparasitic c=20f
 xw_fbmidp fbmidp vss cparasitic c=20f
 xw_fbmidn fbmidn vss cparasitic c=20f
-xw_outp outp vss cparasitic c=40f
-xw_outn outn vss cparasitic c=40f
+xw_amp_outp amp_outp vss cparasitic c=40f
+xw_amp_outn amp_outn vss cparasitic c=40f
+xw_outp outp vss cparasitic c=20f
+xw_outn outn vss cparasitic c=20f
+xw_gd_inp gd_inp vss cparasitic c=20f
+xw_gd_inn gd_inn vss cparasitic c=20f
 xw_amp_off amp_off vss cparasitic c=30f
 xw_route1 route1 vss cparasitic c=30f
 xw_route2 route2 vss cparasitic c=30f
@@ -70,7 +90,7 @@ xw_route7 route7 vss cparasitic c=30f
 
 .subckt agave vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi tdo rst_n
 
-xcore vdd vddd vss inp inn outp outn outp outn vc vcm ibias tfh tfl tsh tsl
+xcore vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl
 + ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off agave_core
 
 * CONTROLLER

@@ -39,13 +39,17 @@ xf4 f4 gf sf vss sg13_hv_nmos w=2u l=10u ad=0.68p pd=4.68u as=0.68p ps=4.68u
 xw_gf gf vss cparasitic c=50f
 
 * GENERATOR OF R_IN
-* Four strings of ten units in parallel, written as one string of devices with m=4.
+* Four strings of ten units in parallel, written as one string of devices with m=4, behind the
+* gate filter of the stage.
 vdi di_src 0 0.6
 rdi di_src di 100
 vsi si_src 0 0.6
 rsi si_src si 100
-xgi di si vc vtr vcm gi nbias pbias vdd vss
+xgi di si vc vtr vcm gdi nbias pbias vdd vss
 + i_w i_w_fb i_fvx i_fvx_fb i_xf i_xf_fb i_xc i_xc_fb i_xo i_xo_fb i_k vcfr_gen_core
+xrgi gdi gi vss rppd w=0.5u l=500u
+xcgi gi vss cap_cmim w=58u l=58u
+xw_gdi gdi vss cparasitic c=20f
 xi0 di gi i1 vss sg13_hv_nmos w=2u l=10u m=4 ad=0.68p pd=4.68u as=0.68p ps=4.68u
 xi1 i1 gi i2 vss sg13_hv_nmos w=2u l=10u m=4 ad=0.68p pd=4.68u as=0.68p ps=4.68u
 xi2 i2 gi i3 vss sg13_hv_nmos w=2u l=10u m=4 ad=0.68p pd=4.68u as=0.68p ps=4.68u

@@ -41,7 +41,7 @@ rtsl tsl tester_cm {tester_r}
 iforce 0 tfh dc 0
 .csparam force={forced * 50n}
 
-xdut vdd vddd vss inp inn outp outn outp outn vc vcm ibias tfh tfl tsh tsl
+xdut vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl
 + ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off agave_core
 
 .control
