@@ -23,6 +23,8 @@ READ_ROUTES = {"f1": 3, "f2": 6}   # R_F1 and R_F2 of the p half
 UNIT_VOLTS = 1e-3          # across the unit whose channel capacitance is measured
 CAP_FREQUENCY = 10e3
 GATE_TOP = 3.0             # V, end of the unit's gate sweep, above every corner's gate at vc = 0.8 V
+FILTER_LOAD = 2e-12        # F on each pin, as in the stage testbenches
+FILTER_SOURCE = 100.0      # Ohm, stands for the op-amp's closed-loop output
 MODEL_POINTS = 64
 MODEL_SPAN = 4.0           # the model's sweep runs from its pole over this to its pole times this
 
@@ -211,8 +213,11 @@ def stage_circuit():
     return "\n".join(re.sub(r"(?i)^\.include\s+(\S+)", lambda match: f".include {(BENCHES / match[1]).resolve()}", line) for line in lines)
 
 
+RESPONSE_NAMES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(amp_outp)", "v(amp_outn)", "v(xdut.sump)", "v(xdut.sumn)"]
+
+
 def response_deck(header, netlist):
-    names = "v(inp) v(inn) v(outp) v(outn) v(xdut.sump) v(xdut.sumn)"
+    names = " ".join(RESPONSE_NAMES)
     sweeps = []
     for vc in VC_ENDS:
         sweeps += [f"alter vvc dc = {vc}", "ac dec 100 100 1g", f"wrdata response_vc{vc:g} {names}".replace(".", "p", 1)]
@@ -264,7 +269,7 @@ def reads_deck(header, netlist):
         "* TESTER", "vtester_cm tester_cm 0 0.6", "vtfl tfl tester_cm 0", "rtfh tfh tester_cm 100g", "rtsh tsh tester_cm 100g",
         "rtsl tsl tester_cm 100g", steps("iforce", "tester_cm tfh", force), "",
         "* CONTROL", steps("vvc", "vc_source 0", vc_points), "vctl_low ctl_low 0 0", *sources,
-        f"xdut vdd vddd vss inp inn outp outn outp outn vc vcm ibias tfh tfl tsh tsl {controls} ctl_amp_off agave_core", "",
+        f"xdut vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl {controls} ctl_amp_off agave_core", "",
         ".control", "set num_threads=1", "save v(tsh) v(tsl)", f"tran 0.5u {stop:.9g} 0 1u", "let sensed = v(tsh) - v(tsl)", *measures,
         ".endc", ".end", ""]
     return "\n".join(deck), list(windows)
@@ -272,9 +277,9 @@ def reads_deck(header, netlist):
 
 def feedback_parts(netlist_text, agave_text):
     """The C_F instance of the p half, and one R_F unit with the unit counts of R_F1 and R_F2."""
-    capacitors = re.findall(r"(?im)^(x\S*)\s+sump\s+outp\s+(cap_cmim\s+[^;\n]*)", agave_text)
+    capacitors = re.findall(r"(?im)^(x\S*)\s+sump\s+amp_outp\s+(cap_cmim\s+[^;\n]*)", agave_text)
     if len(capacitors) != 1:
-        raise BenchError(f"cells/agave.spice has {len(capacitors)} cap_cmim from sump to outp, not one")
+        raise BenchError(f"cells/agave.spice has {len(capacitors)} cap_cmim from sump to amp_outp, not one")
     array = re.search(r"(?ims)^\.subckt\s+vcfr_array\b.*?^\.ends\b", netlist_text)
     if not array:
         raise BenchError("the netlist has no vcfr_array")
@@ -305,6 +310,25 @@ def capacitance_deck(header, capacitor, unit, unit_targets):
     return "\n".join([*lines, ".endc", ".end", ""])
 
 
+def filter_deck(header, netlist):
+    """The output filter alone, driven differentially and loaded as the pins are in the stage."""
+    names = "v(inp) v(inn) v(outp) v(outn)"
+    return "\n".join([
+        "AGAVE output filter for the model testbench", f".include {header}", f".include {netlist}", "",
+        "vinp inp_source 0 dc 0.6 ac 0.5", "vinn inn_source 0 dc 0.6 ac 0.5 180",
+        f"rinp inp_source inp {FILTER_SOURCE:g}", f"rinn inn_source inn {FILTER_SOURCE:g}",
+        "xfilter inp inn outp outn 0 out_filter", f"cloadp outp 0 {FILTER_LOAD:g}", f"cloadn outn 0 {FILTER_LOAD:g}", "",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {names}",
+        "ac dec 100 1k 1g", f"wrdata filter_response {names}", ".endc", ".end", ""])
+
+
+def filter_pole(folder):
+    """Pole of the output filter in rad/s, from its -3 dB frequency against its gain at the sweep's start."""
+    frequency, columns = read_record(folder / "filter_response", ["v(inp)", "v(inn)", "v(outp)", "v(outn)"])
+    gain = np.abs(columns["v(outp)"] - columns["v(outn)"]) / np.abs(columns["v(inp)"] - columns["v(inn)"])
+    return 2 * math.pi * corner_frequency(frequency, gain, gain[0])
+
+
 # BENCH
 def measure(header, netlist, folder):
     figures = []
@@ -330,18 +354,22 @@ def measure(header, netlist, folder):
     c_f_eff = {vc: found["c_f"] + channel_share(found[label], first_units, second_units) for vc, label in zip(VC_ENDS, labels)}
     figures += [("c_f_pf", found["c_f"] * 1e12)]
 
+    # OUTPUT FILTER
+    ngspice(filter_deck(header, netlist), folder, "filter")
+    w_o = filter_pole(folder)
+    figures += [("filter_mhz", w_o / (2 * math.pi) / 1e6)]
+
     # STAGE RESPONSE
     ends = []
     ngspice(response_deck(header, netlist), folder, "response")
     for vc in VC_ENDS:
         suffix = "low" if vc == VC_ENDS[0] else "high"
-        frequency, columns = read_record(folder / f"response_vc{vc:g}".replace(".", "p", 1),
-                                         ["v(inp)", "v(inn)", "v(outp)", "v(outn)", "v(xdut.sump)", "v(xdut.sumn)"])
+        frequency, columns = read_record(folder / f"response_vc{vc:g}".replace(".", "p", 1), RESPONSE_NAMES)
         gain = np.abs(columns["v(outp)"] - columns["v(outn)"]) / np.abs(columns["v(inp)"] - columns["v(inn)"])
         transistors = corner_frequency(frequency, gain, gain[0])
-        opamp = -(columns["v(outp)"] - columns["v(outn)"]) / (columns["v(xdut.sump)"] - columns["v(xdut.sumn)"])
+        opamp = -(columns["v(amp_outp)"] - columns["v(amp_outn)"]) / (columns["v(xdut.sump)"] - columns["v(xdut.sumn)"])
         gbw = integrator_gbw(frequency, opamp)
-        parameters = {"K_F": k_f, "EPS": eps, "C_F_EFF": c_f_eff[vc], "W_T": 2 * math.pi * gbw, "K_IN": GAIN * k_f}
+        parameters = {"K_F": k_f, "EPS": eps, "C_F_EFF": c_f_eff[vc], "W_T": 2 * math.pi * gbw, "W_O": w_o, "K_IN": GAIN * k_f}
         model = model_corner(parameters, vc, folder)
         figures += [(f"c_f_eff_{suffix}_pf", c_f_eff[vc] * 1e12), (f"gbw_{suffix}_mhz", gbw / 1e6),
                     (f"transistors_{suffix}_khz", transistors / 1e3), (f"model_{suffix}_khz", model / 1e3),

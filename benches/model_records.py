@@ -16,7 +16,7 @@ GAIN_FREQUENCY = 1e3
 AMPLITUDES = (0.00125, 0.0125, 0.125, 0.25)   # V peak differential in; 0.125 V gives 1 Vpp out
 POLE_TARGETS = (25e3, 50e3)
 C_F_NOMINAL = 5.6e-12                         # what the tester assumes for every part
-KEYS = ("vc", "K_F", "EPS", "C_F_EFF", "W_T", "K_IN", "C_F", "transistors_hz", "model_hz")
+KEYS = ("vc", "K_F", "EPS", "C_F_EFF", "W_T", "W_O", "K_IN", "C_F", "transistors_hz", "model_hz")
 
 
 def load_sets(folders):
@@ -45,7 +45,7 @@ def at_vc(ends, key, vc):
 
 
 def parameters(ends, vc):
-    return {key: at_vc(ends, key, vc) for key in ("K_F", "EPS", "C_F_EFF", "W_T", "K_IN")}
+    return {key: at_vc(ends, key, vc) for key in ("K_F", "EPS", "C_F_EFF", "W_T", "W_O", "K_IN")}
 
 
 def vc_for_pole(target, k_f, eps, c_f):

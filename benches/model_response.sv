@@ -6,6 +6,7 @@ module model_response #(
     parameter real EPS       = -0.010,
     parameter real C_F_EFF   = 5.6e-12,
     parameter real W_T       = 1.3e8,
+    parameter real W_O       = 2.83e6,
     parameter real K_IN      = 11.48e-6,
     parameter real STEP      = 50e-9,
     parameter real AMPLITUDE = 0.1,     // V, differential input
@@ -21,7 +22,7 @@ module model_response #(
     logic [7:1] route;
     logic amp_off;
 
-    agave_model #(.K_F(K_F), .EPS(EPS), .C_F_EFF(C_F_EFF), .W_T(W_T), .K_IN(K_IN), .STEP(STEP)) dut (
+    agave_model #(.K_F(K_F), .EPS(EPS), .C_F_EFF(C_F_EFF), .W_T(W_T), .W_O(W_O), .K_IN(K_IN), .STEP(STEP)) dut (
         .in_p(in_p), .in_n(in_n), .vc(vc), .route(route), .amp_off(amp_off), .i_force(i_force),
         .out_p(out_p), .out_n(out_n), .v_sense(v_sense));
 

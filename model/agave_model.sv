@@ -21,16 +21,21 @@
 // C_g here is the channel's whole capacitance to gate and bulk, (1 + beta) C_ox W L. R_in's own
 // line puts C_gin/12 across R_in, a zero about 70 times above wp, which the model leaves out.
 //
-// The two states are the voltage across C_F (v_cap = v_x - y, with v_x the summing node) and
-// the differential output y:
+// The passive output filter outside the loop adds one real pole, wo, so the pins carry
+// H(s)/(1 + s/wo).
+//
+// The three states are the voltage across C_F (v_cap = v_x - y, with v_x the summing node), the
+// op-amp's differential output y, and the filter's output z:
 //   dv_cap/dt = wp (G u - G y - (1 + G) v_cap)
 //   dy/dt     = -wt (y + v_cap)
+//   dz/dt     = wo (y - z)
 // They are integrated by the trapezoidal rule at the fixed step STEP. At STEP = 50 ns the
 // rule's frequency warping at 60 kHz is below 1e-4, and it stays stable at wt STEP above 2.
 //
 // TEST ACCESS
 // Routes 1 and 2 read R_in, 3 and 4 read R_F1, 6 and 7 read R_F2, so v_sense = i_force
-// divided by K_IN (vc + EPS) or by 2 K_F (vc + EPS). Route 5 senses out_p - out_n. With no
+// divided by K_IN (vc + EPS) or by 2 K_F (vc + EPS). Route 5 senses the op-amp's outputs, y,
+// ahead of the filter, which at DC equal out_p - out_n. With no
 // route v_sense is 0, and with more than one route closed it is NaN, so that any check on it
 // fails. While amp_off is high the outputs are held at VCM (the real outputs float), and the
 // states sit at their steady state for the present input, so the amplifier's few microseconds
@@ -41,6 +46,7 @@ module agave_model #(
     parameter real EPS     = -0.010,    // V, generator and replica error
     parameter real C_F_EFF = 5.6e-12,   // F, C_F + C_g/48
     parameter real W_T     = 1.3e8,     // rad/s, loaded gain-bandwidth of the op-amp
+    parameter real W_O     = 2.83e6,    // rad/s, pole of the output filter with its load
     parameter real K_IN    = 11.48e-6,  // A/V2, the four strings of R_in
     parameter real STEP    = 50e-9,     // s
     parameter real VCM     = 0.6        // V, output common mode
@@ -55,7 +61,7 @@ module agave_model #(
 
     localparam real GAIN = K_IN / K_F;
 
-    real v_cap, y, u_last;
+    real v_cap, y, z, u_last;
     real wp_last;
 
     function automatic real drive(input real control);
@@ -65,6 +71,7 @@ module agave_model #(
     initial begin
         v_cap   = 0.0;
         y       = 0.0;
+        z       = 0.0;
         u_last  = 0.0;
         wp_last = 0.0;
         out_p   = VCM;
@@ -77,6 +84,7 @@ module agave_model #(
         real u, wp, wp_mid, h;
         real a11, a12, a21, a22, b1;
         real m11, m12, m21, m22, r1, r2, det;
+        real y_last, c;
 
         u  = in_p - in_n;
         wp = K_F * drive(vc) / C_F_EFF;
@@ -85,7 +93,9 @@ module agave_model #(
         if (amp_off) begin
             y     = -GAIN * u;
             v_cap = GAIN * u;
+            z     = y;
         end else begin
+            y_last = y;
             wp_mid = 0.5 * (wp + wp_last);
             a11 = -(1.0 + GAIN) * wp_mid;
             a12 = -GAIN * wp_mid;
@@ -104,12 +114,16 @@ module agave_model #(
 
             v_cap = (m22 * r1 - m12 * r2) / det;
             y     = (m11 * r2 - m21 * r1) / det;
+
+            // The filter follows y, which it does not load.
+            c = 0.5 * h * W_O;
+            z = (z * (1.0 - c) + c * (y_last + y)) / (1.0 + c);
         end
 
         u_last  = u;
         wp_last = wp;
-        out_p   = amp_off ? VCM : VCM + 0.5 * y;
-        out_n   = amp_off ? VCM : VCM - 0.5 * y;
+        out_p   = amp_off ? VCM : VCM + 0.5 * z;
+        out_n   = amp_off ? VCM : VCM - 0.5 * z;
     end
 
     // KELVIN SENSE
@@ -122,7 +136,7 @@ module agave_model #(
             7'b0001000,
             7'b0100000,
             7'b1000000: v_sense = i_force / (2.0 * K_F * drive(vc));
-            7'b0010000: v_sense = out_p - out_n;
+            7'b0010000: v_sense = amp_off ? 0.0 : y;
             default:    v_sense = 0.0 / 0.0;
         endcase
     end

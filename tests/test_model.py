@@ -18,17 +18,17 @@ def first_order(corner):
     return 4 / np.abs(1 + 1j * FREQUENCY / corner)
 
 
-def stage(w_p, w_t, gain=4.0, frequency=FREQUENCY):
+def stage(w_p, w_t, gain=4.0, frequency=FREQUENCY, w_o=math.inf):
     s = 2j * np.pi * np.asarray(frequency)
-    return gain / (1 + s / w_p + (1 + gain) * s / w_t + s * s / (w_p * w_t))
+    return gain / (1 + s / w_p + (1 + gain) * s / w_t + s * s / (w_p * w_t)) / (1 + s / w_o)
 
 
-def stage_corner(w_p, w_t, gain=4.0):
-    """-3 dB frequency of the model's H(s), from |D(jw)|^2 = 2 by bisection."""
+def stage_corner(w_p, w_t, gain=4.0, w_o=math.inf):
+    """-3 dB frequency of the model's H(s), with the filter's pole, by bisection."""
     low, high = 1.0, 1e9
     for _ in range(200):
         middle = math.sqrt(low * high)
-        if abs(stage(w_p, w_t, gain, [middle])[0]) > gain / math.sqrt(2):
+        if abs(stage(w_p, w_t, gain, [middle], w_o)[0]) > gain / math.sqrt(2):
             low = middle
         else:
             high = middle
@@ -133,6 +133,38 @@ class Reads(unittest.TestCase):
             model.channel_share(100e-15, 0, 5)
 
 
+class FilterPole(unittest.TestCase):
+    NAMES = ["v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+
+    def write(self, folder, pole, rows=None):
+        frequency = np.logspace(3, 9, 601)
+        output = 0.5 / (1 + 1j * frequency / pole)
+        columns = [np.full(len(frequency), 0.5 + 0j), np.full(len(frequency), -0.5 + 0j), output, -output]
+        lines = [" frequency " + " ".join(f"{name} {name}" for name in self.NAMES)]
+        lines += [f"{f:.9e} " + " ".join(f"{value.real:.12e} {value.imag:.12e}" for value in values)
+                  for f, *values in zip(frequency, *columns)]
+        (pathlib.Path(folder) / "filter_response").write_text("\n".join(lines[:rows]) + "\n")
+
+    def test_known_pole(self):
+        for pole in (0.45e6, 0.9e6):
+            with tempfile.TemporaryDirectory() as folder:
+                self.write(folder, pole)
+                found = model.filter_pole(pathlib.Path(folder))
+            self.assertAlmostEqual(found / (2 * math.pi * pole), 1, delta=1e-3)
+
+    def test_missing_or_garbled(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(OSError):
+                model.filter_pole(pathlib.Path(folder))
+            self.write(folder, 0.45e6, rows=40)   # the sweep ends before the pole
+            with self.assertRaises(model.BenchError):
+                model.filter_pole(pathlib.Path(folder))
+            path = pathlib.Path(folder) / "filter_response"
+            path.write_text(path.read_text().replace("v(outn) v(outn)", "v(out) v(out)"))
+            with self.assertRaises(model.BenchError):
+                model.filter_pole(pathlib.Path(folder))
+
+
 class SimulatorOutput(unittest.TestCase):
     def test_spice_values(self):
         log = "f1_plus             =  3.095265e-02 from=  1.25e-04 to=  1.45e-04\nc_f = 5.59e-12\n"
@@ -187,7 +219,7 @@ class RealNumberModel(unittest.TestCase):
     """The model in Icarus against the -3 dB frequency of its own equations."""
 
     def corner(self, folder, vc, **parameters):
-        values = {"K_F": 2.87e-6, "EPS": 0.0, "C_F_EFF": 5.6e-12, "W_T": 1.3e8, "K_IN": 11.48e-6} | parameters
+        values = {"K_F": 2.87e-6, "EPS": 0.0, "C_F_EFF": 5.6e-12, "W_T": 1.3e8, "W_O": 1e14, "K_IN": 11.48e-6} | parameters
         return model.model_corner(values, vc, pathlib.Path(folder)), values
 
     def test_first_order(self):
@@ -203,6 +235,15 @@ class RealNumberModel(unittest.TestCase):
             found, values = self.corner(folder, 0.8, W_T=w_t, EPS=-0.02)
         expected = stage_corner(values["K_F"] * 0.78 / values["C_F_EFF"], w_t)
         self.assertAlmostEqual(found / expected, 1, delta=1e-3)
+
+    def test_output_filter(self):
+        # A filter pole at 0.1 MHz, four times the stage's own, lowers the corner by about 3%.
+        w_t, w_o = 2 * math.pi * 20e6, 2 * math.pi * 0.1e6
+        with tempfile.TemporaryDirectory() as folder:
+            found, values = self.corner(folder, 0.3, W_T=w_t, W_O=w_o)
+        expected = stage_corner(values["K_F"] * 0.3 / values["C_F_EFF"], w_t, w_o=w_o)
+        self.assertAlmostEqual(found / expected, 1, delta=1e-3)
+        self.assertLess(expected, stage_corner(values["K_F"] * 0.3 / values["C_F_EFF"], w_t) * 0.98)
 
     def test_access(self):
         with tempfile.TemporaryDirectory() as folder:

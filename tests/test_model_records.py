@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_records  # noqa: E402
 from model import BenchError  # noqa: E402
 
-END = {"K_F": 2.8e-6, "EPS": -0.0115, "C_F_EFF": 5.61e-12, "W_T": 8.2e7, "K_IN": 11.2e-6, "C_F": 5.59e-12,
+END = {"K_F": 2.8e-6, "EPS": -0.0115, "C_F_EFF": 5.61e-12, "W_T": 8.2e7, "W_O": 2.8e6, "K_IN": 11.2e-6, "C_F": 5.59e-12,
        "transistors_hz": 22.4e3, "model_hz": 22.7e3}
 
 
