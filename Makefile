@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings model-records plots model-flags clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings model-records plots stopband-plot model-flags clean
 
 all: main
 
@@ -126,6 +126,11 @@ plots: rtl layout
 	$(PYTHON) doc/plots/tuning.py $(PLOTS)/response doc/plots/tuning.png
 	$(PYTHON) doc/plots/drift.py $(PLOTS)/response $(PLOTS)/cold $(PLOTS)/hot doc/plots/drift.png
 	$(PYTHON) doc/plots/thd.py $(PLOTS)/thd doc/plots/thd.png
+	$(PYTHON) doc/plots/stopband.py $(PLOTS)/response doc/plots/stopband.png
+
+stopband-plot: rtl layout
+	signoff sim $(DATASHEET) response --corner tt --at vc=0.3,0.8 -j 2 --out $(PLOTS)/stopband
+	$(PYTHON) doc/plots/stopband.py $(PLOTS)/stopband doc/plots/stopband.png
 
 model-flags: rtl layout
 	signoff sim $(DATASHEET) model_flags --corner fast_hot,slow_cold --at vdd=3.6 --at route=0,1,2,3,4,5,6,7 \

@@ -10,6 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc" / "plots"))
 import bode  # noqa: E402
 import runs  # noqa: E402
+import stopband  # noqa: E402
 
 
 def response_run(folder, vc, temperature, f3db_khz, record=True):
@@ -140,7 +141,7 @@ class Response(unittest.TestCase):
             bode.read_response(run)
 
     def test_scripts_fail_without_their_runs(self):
-        for script in ("bode.py", "tuning.py", "drift.py", "thd.py"):
+        for script in ("bode.py", "tuning.py", "drift.py", "thd.py", "stopband.py"):
             done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / script), str(self.folder / "none"),
                                    str(self.folder / "out.png")], capture_output=True, text=True)
             self.assertEqual(done.returncode, 1, script)
@@ -153,6 +154,34 @@ class Response(unittest.TestCase):
                                str(self.folder / "out.png")], capture_output=True, text=True)
         self.assertEqual(done.returncode, 1)
         self.assertIn("0.7", done.stderr)
+
+
+class StopBand(unittest.TestCase):
+    def test_one_pole_line(self):
+        frequency = np.array([1e3, 22.46e3, 224.6e3])
+        line = stopband.one_pole_db(frequency, 22.46e3)
+        self.assertAlmostEqual(line[1], -3.0103, delta=1e-3)
+        self.assertAlmostEqual(line[2], -20.043, delta=1e-3)
+        self.assertLess(line[0], 0)
+        with self.assertRaises(ValueError):
+            stopband.one_pole_db(frequency, 0)
+
+    def test_relative_to_the_passband(self):
+        gain = np.array([-4.0, -2.0 + 0j, 0.004j])
+        self.assertEqual(list(np.round(stopband.relative_db(gain), 3)), [0.0, -6.021, -60.0])
+        with self.assertRaises(ValueError):
+            stopband.relative_db(np.array([0.0, 1.0]))
+
+    def test_fails_on_a_sweep_short_of_the_band(self):
+        folder = pathlib.Path(tempfile.mkdtemp())
+        for vc in (0.3, 0.8):
+            run = response_run(folder / "runs" / str(vc), vc, 27.0, 22.46)
+            data = np.loadtxt(run / "response_record")
+            np.savetxt(run / "response_record", data[data[:, 0] < 50e6])
+        done = subprocess.run([sys.executable, str(ROOT / "doc" / "plots" / "stopband.py"), str(folder / "runs"),
+                               str(folder / "out.png")], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("below", done.stderr)
 
 
 if __name__ == "__main__":
