@@ -12,7 +12,8 @@ replica, so the string's conductance is k (vc + eps). Here k is set by the unit 
 the small residual error of the generator and the replica. The input resistor R_in is four
 parallel strings of ten units. The feedback resistor R_F is one string of ten units split into two
 VCFRs of five, R_F1 from the summing node to fbmid and R_F2 from fbmid to the output, so that each
-sees half of the feedback swing. A 5.6 pF cap_cmim capacitor C_F lies across R_F. A key-protected
+sees half of the feedback swing. A 5.6 pF cap_cmim capacitor C_F lies across R_F, and a passive
+RC filter outside the loop lies between the op-amp's outputs and the pins. A key-protected
 controller routes each VCFR, or the outputs, to Kelvin test pins, so that a tester can read k and
 eps of every VCFR and the offset of the part, and then set vc for the pole it wants.
 
@@ -23,15 +24,16 @@ Block diagram
 
                             C_F (cap_cmim, 5.6 pF)
                     +-----------||-------------+
-                    |                          |
-  inp --100R--+--[R_in]--+--[R_F1]--+--[R_F2]--+----+-- outp (2 pF)
-              |    ^     |    ^   fbmid   ^         |
-              |  gen_in  |  gen_f1       gen_f2     |     vc   vcm   ibias
-              |          |                          |      |    |      |
-              |         (-) op-amp (+)              |  +---------------------+
-              |        sump   + cmfb                |  | bias -> nbias pbias |
-              |                                     |  | vt_replica -> vtr   |
-  inn -- mirror image of the half above ---------- outn +---------------------+
+                    |                          |  amp_outp   out_filter
+  inp --100R--+--[R_in]--+--[R_F1]--+--[R_F2]--+-----+-----[88k]---+--- outp (2 pF)
+              |    ^     |    ^   fbmid   ^          |              |
+              |  gen_in  |  gen_f1       gen_f2      |            2 pF
+              | (RC 260k |                           |     vc   vcm   ibias
+              |   5 pF)  |                           |      |    |      |
+              |         (-) op-amp (+)               |  +---------------------+
+              |        sump   + cmfb                 |  | bias -> nbias pbias |
+              |                                      |  | vt_replica -> vtr   |
+  inn -- mirror image of the half above -------- amp_outn -- out_filter -- outn
 
   tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x8 (vdd_ok from vddd_detect)
       -> route1..7, amp_off -> test_mux -> tfh tfl tsh tsl
@@ -63,7 +65,8 @@ Pins
      - signal inputs, biased at vcm, driven from 100 Ohm per side
    * - outp, outn
      - output
-     - outputs at a 0.6 V common mode, 1 Vpp differential into 2 pF per side
+     - outputs at a 0.6 V common mode, 1 Vpp differential into 2 pF per side, through the
+       output filter (88 kOhm and 2 pF per side, one pole at 0.45 MHz with the 2 pF load)
    * - vc
      - input
      - control voltage, 0.3 to 0.8 V

@@ -274,3 +274,45 @@ Model testbench: leakage in the model's response
 
 The model's gain is read by a single-bin DFT of its output in Icarus. A window that was not a
 whole number of steps leaked up to 4e-4 into |H|. A Hann weight brought it to about 1e-5.
+
+Stop band: a floor 38 dB under the passband and an excess over one pole
+-----------------------------------------------------------------------
+
+On the extracted array the differential response stopped falling near 3 MHz and lay only 38.2 dB
+under the passband from 10 to 90 MHz (slow_cold and fast_hot, vc = 0.8 V). Between 0.2 and
+1 MHz it stood up to 7.4 dB above the one-pole line through its -3 dB point (fast_hot,
+vc = 0.3 V). No row looked past the -3 dB point. Copies of the stage with parts replaced showed
+the causes (doc/measurements.rst, Stop band):
+
+- R_in's generator follows the input with a lag of 36 to 152 degrees between 0.3 and 1 MHz, and
+  R_in's channel couples its gate to the summing node, so the lag adds conductance to R_in. With
+  R_in's gates driven ideally the excess fell from 6.25 to 2.01 dB at tt, vc = 0.3 V.
+- The generator's own input capacitance from inp to sump, and R_in's gate, which still carries
+  9 to 19% of the input above 10 MHz, pass the input to sump, and C_F carries it to the output
+  against the 2 pF load.
+
+Each R_in gate is now driven through 260 kOhm and held by 5 pF, and a passive filter with one pole
+at 0.45 MHz lies between the op-amp's outputs and the pins. The pole testbench now reads the least
+rejection and the excess as rows: 69.3 dB and 0.68 dB at worst (fast_hot, ``signoff sim
+signoff/agave.toml pole --corner tt,slow_cold,fast_hot --samples 0 -j 2``, extracted array).
+
+Mux testbench: R_F2's in-circuit voltage on a node that moved
+-------------------------------------------------------------
+
+With the filter in place, the mux testbench still took R_F2's in-circuit voltage against the pins.
+Its first run read the op-amp's output node by the name it has inside agave_core, which the top
+level joins to a net of its own, so ngspice found no such vector and every read of R_F2 failed
+(``signoff sim signoff/agave.toml mux``; signoff voided the runs). The testbench now reads
+v(xdut.amp_outp) and v(xdut.amp_outn), the top level's nets.
+
+Output filter: a large capacitor slows the Kelvin reads
+-------------------------------------------------------
+
+The output filter was first 35 kOhm and 8 pF a side. While a VCFR is read, amp_off floats the
+op-amp's outputs, and the filter's 10 pF (with the 2 pF load) joined C_F on that node. The node
+then settles through R_F1 and R_F2 in series, about 1.8 MOhm at fast_hot with vc = 0.3 V, and
+100 us after each step of the force current left about 1% of the step. The mux testbench read
+R_F1 1.72% low at fast_hot, vc = 0.3 V, against at most 0.65% before (``signoff sim
+signoff/agave.toml mux --corner fast_hot --at vc=0.3``, extracted array), and the model
+testbench's eps moved from -7.3 to -3.6 mV. The filter is now 88 kOhm and 2 pF, the same pole with
+the 2 pF load, and the same run reads -0.57% to +0.65%.

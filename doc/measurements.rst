@@ -421,6 +421,221 @@ The hv models flag V_GS, V_GD and V_DS above 3.0 V and V_SB and V_DB above 1.6 V
 A closed mux switch sees up to 3.25 V of V_GS at fast_hot. These are listed for the datasheet and
 have not been judged against the kit's reliability rules.
 
+Stop band
+---------
+
+Above its pole the stage must fall as one pole, far enough that a tone near an ADC's sampling rate
+does not alias back. Two project rows hold it there, at every corner and both ends of vc:
+
+- stopband_rejection: the least rejection from 10 to 90 MHz, against the passband, at least 60 dB;
+- one_pole_excess: the largest excess of the response over the one-pole line H_0/(1 + jf/f_p)
+  through its own -3 dB point f_p, from f_p to 1 MHz, at most 3 dB. Falling below the line is
+  allowed.
+
+Both are read from the pole testbench's own sweep, which runs from 100 Hz to 100 MHz at 100
+points a decade, together with the differential input resistance at 1 kHz (row input_resistance,
+reported and not bound). The testbench thus needs no operating point of its own.
+
+The stage as first built
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The response stopped falling near 3 MHz and stayed about 40 dB under the passband up to 90 MHz.
+Between 0.2 and 1 MHz it also lay well above the one-pole line. From the response testbench
+(``signoff sim benches/datasheet/datasheet.toml response --corner tt --at vc=0.3,0.8``) and an
+unchanged copy of the stage in the diagnosis runs below, at slow_cold and fast_hot, all on the
+extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - excess over one pole, vc = 0.3, 0.8 V
+     - least rejection, 10 to 90 MHz
+   * - tt
+     - 6.25, 4.49 dB
+     - 39.5, 38.8 dB
+   * - slow_cold
+     - 5.17, 3.13 dB
+     - 38.9, 38.2 dB
+   * - fast_hot
+     - 7.42, 6.75 dB
+     - 39.5, 38.2 dB
+
+Diagnosis
+~~~~~~~~~
+
+We ran copies of agave_core with one part replaced, in the pole testbench's fixture, with the
+sweep taken to 100 MHz (scratch decks, not committed, ``signoff sim`` on a configuration that
+includes signoff/agave.toml, tt, extracted array). An ideal gate drive is a controlled source that
+holds a gate at vtr + vc - 30 mV + 1.25((d + s)/2 - vcm), the generator's own law with its
+centring step. These sources serve the diagnosis only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage, tt
+     - excess, vc = 0.3, 0.8 V
+     - least rejection, 10 to 90 MHz
+   * - as built
+     - 6.25, 4.49 dB
+     - 39.5, 38.8 dB
+   * - all six gates driven ideally, no generators
+     - 1.66, 0.30 dB
+     - 39.1, 35.0 dB
+   * - R_in's gates driven ideally, no R_in generators
+     - 2.01, 0.97 dB
+     - 39.5, 35.4 dB
+   * - R_F's gates driven ideally, no R_F generators
+     - 5.73, 3.81 dB
+     - 38.1, 37.4 dB
+   * - R_in's gates driven ideally, R_in's generators still reading inp and sump
+     - 3.84, 1.53 dB
+     - 36.8, 34.2 dB
+   * - op-amp replaced by an ideal one of 1 GHz
+     - 6.21, 4.34 dB
+     - 41.6, 39.2 dB
+   * - R_in's gates driven ideally through a first-order low-pass at 30 kHz
+     - 0.08, 0.18 dB
+     - 79.0, 56.5 dB
+   * - the same at 100 kHz
+     - 1.06, 0.54 dB
+     - 76.4, 57.0 dB
+   * - the same at 300 kHz
+     - 2.50, 1.63 dB
+     - 69.5, 58.2 dB
+   * - the same at 1 MHz
+     - 3.47, 2.82 dB
+     - 59.6, 58.3 dB
+   * - the same at 3 MHz
+     - 3.25, 2.28 dB
+     - 50.4, 48.3 dB
+   * - the same at 10 MHz
+     - 2.51, 1.46 dB
+     - 42.5, 39.1 dB
+   * - the same at 100 kHz, R_in's generators still reading inp and sump
+     - 1.00, 0.56 dB
+     - 41.5, 41.8 dB
+
+The excess below 1 MHz comes from R_in's generator, not from the op-amp:
+
+- R_in's gate follows its channel's midpoint, so it carries 0.625 of the input, and the channel
+  couples it to the summing node through about 4.8 pF. To first order the string passes
+  sC(0.3125 h - 1/6) v_in into sump besides v_in/R_in, where h is the generator's response.
+  With h real this is a capacitance. A lag phi turns part of it into a conductance
+  omega C 0.3125 |h| sin(phi), which adds to 1/R_in.
+- In the stage the generator's response into R_in's gate lags 36 degrees at 300 kHz and 152
+  degrees at 1 MHz (vc = 0.3 V, tt), with a resonance near 0.8 MHz, and 24 and 81 degrees at
+  vc = 0.8 V. At 300 kHz and vc = 0.3 V the added conductance is about 1 uS against 3.2 uS for
+  1/R_in, which is the 2.3 dB that the response stands above the ideal drive there.
+- The low-passed drive shows that the excess is worst for a drive bandwidth near 1 MHz, where the
+  generator sits. A drive far above 10 MHz or well below the 1 MHz corner avoids it, and only the
+  slow one can be built.
+- The ideal drive leaves 1.7 dB (vc = 0.3 V), the channel's own share. The generator's input
+  capacitance from d to s, a direct path from inp to sump, adds 1.8 dB.
+
+The floor above 5 MHz is set by two capacitive paths from inp to sump. Above about 30 MHz the
+op-amp no longer holds sump, and the output follows sump through C_F against the 2 pF load
+(-2.3 dB, nearly in phase), so it is a capacitive divider and flat with frequency:
+
+- R_in's generator reads inp and sump on the gates of its averager pairs, whose capacitances meet
+  at the pairs' tails and the divider tap. With R_in's gates held by the low-passed drive, the
+  floor is 41.5 dB with these inputs connected and 76.4 dB (vc = 0.3 V) without them.
+- R_in's gate still carries 9 to 19% of the input from 10 to 90 MHz, since the generator's output
+  stage does not hold it against the channel's coupling. This costs about 2 dB more.
+- With the gates driven ideally at full bandwidth, the floor is 35 to 39 dB. R_in's channel then
+  passes the gate's signal straight to sump.
+
+Gate filter of R_in
+~~~~~~~~~~~~~~~~~~~
+
+Each R_in gate is now driven through 260 kOhm of rppd, with 5 pF of cap_cmim from the gate to vss
+(cells/agave.spice). With the gate's own 4.8 pF the drive's corner is about 62 kHz, and above it the
+gate is held, which also removes the second path of the floor. The generator cell itself is not
+changed. We compared three sizes of the same corner on the stage (scratch decks as above, extracted
+array), before the output filter:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate filter
+     - excess, tt
+     - slow_cold
+     - fast_hot
+     - least rejection, all corners
+   * - 65 kOhm, 20 pF
+     - 1.06, 0.37 dB
+     - 0.64, 0.18 dB
+     - 1.72, 0.76 dB
+     - 40.2 dB
+   * - 130 kOhm, 10 pF
+     - 0.83, 0.31 dB
+     - 0.49, 0.17 dB
+     - 1.38, 0.60 dB
+     - 40.1 dB
+   * - 260 kOhm, 5 pF
+     - 0.57, 0.30 dB
+     - 0.32, 0.19 dB
+     - 0.97, 0.49 dB
+     - 40.1 dB
+
+The smallest capacitor gives the least excess at every corner and takes the least area. The lag
+near the pole adds a little conductance there too, so with it the -3 dB points rise by 1.3 to 2.0%
+at vc = 0.3 V and by 2.3 to 2.8% at 0.8 V. The generator's inner loops keep their margin with R_in's gate behind
+the filter (``signoff sim signoff/agave.toml gen_loop --corner tt,slow_cold,fast_hot --at
+vc=0.3,0.8 -j 2``, schematic): at least 63.2 degrees (averager, fast_hot, vc = 0.8 V, against 62.0
+before), and 92.9 degrees for the output follower. The gate's lag at 1 kHz is under one degree, and
+THD is unchanged (below).
+
+Output filter
+~~~~~~~~~~~~~
+
+The passive filter (cells/out_filter.spice) lies outside the loop, between the op-amp's outputs and
+the pins: 88 kOhm of rppd and 2 pF of cap_cmim a side, which with the 2 pF load put one pole at
+0.45 MHz. It carries no DC current, so it adds no offset or distortion. R_F2, C_F, the CMFB, the
+generators and the mux stay on the op-amp's own outputs (amp_outp, amp_outn), and the pins outp and
+outn are the filter's outputs. The capacitor is small because the op-amp's outputs float during a
+Kelvin read, and the filter's capacitance then settles through R_F1 and R_F2 in series. With
+8 pF the reads of R_F1 came out 1.7% low at fast_hot (doc/failures.rst).
+
+With the 2 pF behind the filter, the op-amp's outputs see only C_F at high frequency, and their own
+response rises toward 90 MHz. There the rejection is 44 to 53 dB at 10 MHz and 34 to 36 dB at
+90 MHz over the corners (scratch copy of the stage as committed, saving the op-amp's outputs). The
+filter takes 25 to 28 dB off at 10 MHz and 44 to 47 dB at 90 MHz, so the least rejection at the pins
+lies at 10 MHz.
+
+From the pole testbench (``signoff sim signoff/agave.toml pole --corner tt,slow_cold,fast_hot
+--samples 0 -j 2``, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - excess over one pole, vc = 0.3, 0.8 V
+     - least rejection, 10 to 90 MHz
+     - -3 dB frequency, vc = 0.3, 0.8 V
+     - input resistance at 1 kHz, differential
+   * - tt
+     - 0.26, 0.00 dB
+     - 73.0, 73.6 dB
+     - 22.77, 61.32 kHz
+     - 619, 226 kOhm
+   * - slow_cold
+     - 0.07, 0.00 dB
+     - 75.9, 77.3 dB
+     - 28.05, 73.34 kHz
+     - 458, 169 kOhm
+   * - fast_hot
+     - 0.67, 0.03 dB
+     - 69.4, 69.5 dB
+     - 17.12, 46.40 kHz
+     - 910, 336 kOhm
+
+The least rejection is 69.4 dB at fast_hot against 60 dB, and the largest excess 0.67 dB against
+3 dB. An excess of 0.00 dB means that the response lies on or below the line from its -3 dB point
+on. The pole ratio is at least 2.615 (slow_cold) and the -3 dB points at tt are 22.77 and
+61.32 kHz. At tt and -40 C and 125 C (the pole_drift runs of the same command) the least rejection
+is 72.0 dB and the largest excess 0.61 dB.
+
 Model against the transistors
 -----------------------------
 

@@ -13,26 +13,35 @@ or the outputs, to Kelvin test pins.
 ```
                           C_F (cap_cmim)
                   +-----------||-------------+
-                  |                          |
-inp --100R--+--[R_in]--+--[R_F1]--+--[R_F2]--+----+-- outp (2 pF)
-            |    ^     |    ^   fbmid   ^         |
-            |  gen_in  |  gen_f1       gen_f2     |     vc   vcm   ibias
-            | d=inp    | d=fbmid      d=outp      |      |    |      |
-            | s=sump   | s=sump       s=fbmid     |  +---------------------+
-            |         (-) op-amp (+)              |  | bias -> nbias pbias |
-            |        sump   + cmfb                |  | vt_replica -> vtr   |
-inn -- mirror image of the half above ---------- outn +---------------------+
+                  |                          |  amp_outp    out_filter
+inp --100R--+--[R_in]--+--[R_F1]--+--[R_F2]--+-----+-----[88k]---+--- outp (2 pF)
+            |    ^     |    ^   fbmid   ^          |              |
+            |  gen_in  |  gen_f1       gen_f2      |            2 pF
+            | (RC 260k | d=fbmid      d=amp_outp   |
+            |  5 pF)   | s=sump       s=fbmid      |     vc   vcm   ibias
+            | d=inp    |                           |      |    |      |
+            | s=sump   |                           |  +---------------------+
+            |         (-) op-amp (+)               |  | bias -> nbias pbias |
+            |        sump   + cmfb                 |  | vt_replica -> vtr   |
+inn -- mirror image of the half above -------- amp_outn -- out_filter -- outn
 
 tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x8 (vdd_ok from vddd_detect)
     -> route1..7, amp_off -> test_mux (26 NMOS switches) -> tfh tfl tsh tsl
 ```
 
 R_in is four parallel strings of ten units (W 2 um, L 10 um); R_F is two strings of five units in
-series, R_F1 from sump to fbmid and R_F2 from fbmid to outp, so that each sees half of the
+series, R_F1 from sump to fbmid and R_F2 from fbmid to amp_outp, so that each sees half of the
 feedback swing. Each of the six VCFRs has a generator of its own that reads its two terminals. The
 six VCFRs and the replica's four units form one common-centroid array, drawn from the kit's
 PCells (layout/vcfr_array.py) and extracted for every transistor row. Routes 1 and 2 read R_in,
-3 and 4 R_F1, 6 and 7 R_F2 (p half first), and route 5 the outputs.
+3 and 4 R_F1, 6 and 7 R_F2 (p half first), and route 5 the op-amp's outputs.
+
+A passive RC filter (rppd and cap_cmim, one pole at 0.45 MHz with the 2 pF load) lies between the
+op-amp's outputs and the pins, outside the loop. The loop, the CMFB and the Kelvin reads stay on
+the op-amp's own outputs. Each R_in gate is driven through an RC of its own (260 kOhm, 5 pF), so
+that it stops following the input well below the generator's 1 MHz bandwidth. Together they keep
+the response within 3 dB of one pole up to 1 MHz and 60 dB under the passband from 10 to 90 MHz
+(doc/measurements.rst, Stop band).
 
 ![VCFR array layout](layout/vcfr_array.png)
 
@@ -101,8 +110,8 @@ make test   # what CI runs: unit tests, controller testbench, the array's layout
 
 `.ci/run` installs the Debian packages it needs and runs `make test`. A single testbench runs at
 one corner with `signoff sim signoff/agave.toml BENCH --corner tt`. Outside CI, `make crossings`,
-`make breakdown`, `make model-records`, `make plots` (which needs matplotlib) and `make
-model-flags` make the records of the documents.
+`make breakdown`, `make model-records`, `make plots` (which needs matplotlib), `make
+stopband-plot` and `make model-flags` make the records of the documents.
 
 ## Repository
 
@@ -125,7 +134,7 @@ model-flags` make the records of the documents.
 | vdd, vss | supply | 3.0 to 3.6 V analog supply and ground |
 | vddd | supply | 1.08 to 1.32 V supply of the controller |
 | inp, inn | input | signal inputs, common mode 0.6 V |
-| outp, outn | output | outputs, common mode 0.6 V, 1 Vpp differential into 2 pF each |
+| outp, outn | output | outputs through the output filter (88 kOhm each), common mode 0.6 V, 1 Vpp differential into 2 pF each |
 | vc | input | control voltage, 0.3 to 0.8 V |
 | vcm | input | 0.6 V common-mode reference |
 | ibias | input | 10 uA sunk into the stage |
