@@ -38,13 +38,18 @@ xpb2b mpb2 pa vdd vdd sg13_hv_pmos w=20u l=10u ng=2
 xid vcas pbias vdd vdd sg13_hv_pmos w=0.8u l=4u ; 1 uA
 xcd vcas vcas rep_s vss sg13_hv_nmos w=10u l=10u ; cascode bias diode
 
-* START-UP BLEEDS
-* Matched to the mirror ratio. The one on err turns the driver on while the units carry nothing.
+* LOCAL NMOS REFERENCE
 xib nr pbias vdd vdd sg13_hv_pmos w=0.8u l=4u ; 1 uA
-xnr nr nr vss vss sg13_hv_nmos w=10u l=10u ; local NMOS reference
-xba pa nr vss vss sg13_hv_nmos w=0.5u l=10u ; 50 nA
-xbb1 err nr vss vss sg13_hv_nmos w=0.5u l=10u ; 50 nA
-xbb2 err nr vss vss sg13_hv_nmos w=0.5u l=10u ; 50 nA
+xnr nr nr vss vss sg13_hv_nmos w=10u l=10u
+
+* START-UP PULL
+* With every unit off, the 50 nA sink holds su low and 1 uA is drawn from err, which turns the
+* driver on. A tenth of the lower pair's current lifts su to vdd once the units conduct, and the
+* pull then carries nothing, so it leaves no error.
+xsu1 su pa vdd vdd sg13_hv_pmos w=1u l=10u ; a tenth of the mirror diode
+xsu2 su nr vss vss sg13_hv_nmos w=0.5u l=10u ; 50 nA
+xsu3 msu su err vdd sg13_hv_pmos w=2u l=2u ; off with su near vdd
+xsu4 msu nr vss vss sg13_hv_nmos w=10u l=10u ; 1 uA, limits how far z overshoots
 
 * VTR DRIVER
 * Two in series like the mirror devices, so err sits near pa.
@@ -55,23 +60,38 @@ xrc z zc vss rppd w=1u l=190u ; zero nulling, 50 kOhm
 xcc zc err cap_cmim w=98u l=98u ; 14 pF Miller, vtr carries six generator inputs
 
 * SOURCE AT VCM
-* Two identical pairs put the midpoint of rep_d1 and rep_s at vcm.
+* Two degenerated pairs put the midpoint of rep_d1 and rep_s at vcm. The loop's capacitor sits
+* on n1s, off the vtr loop's path. With the vtr loop closed the units' current no longer depends
+* on rep_s, so xrsh gives rep_s a conductance of its own; without it rep_s integrates and the
+* source loop's phase nears -180 degrees below its crossover.
 xts1 cs1 pbias vdd vdd sg13_hv_pmos w=1.6u l=4u ; 2 uA tail
 xts2 cs2 pbias vdd vdd sg13_hv_pmos w=1.6u l=4u ; 2 uA tail
-xs1 ns rep_d1 cs1 cs1 sg13_hv_pmos w=40u l=10u ng=4 ; drain sense, bulk at common source
-xs2 n1s vcm cs1 cs1 sg13_hv_pmos w=40u l=10u ng=4 ; vcm input
-xs3 ns rep_s cs2 cs2 sg13_hv_pmos w=40u l=10u ng=4 ; source sense, bulk at common source
-xs4 n1s vcm cs2 cs2 sg13_hv_pmos w=40u l=10u ng=4 ; vcm input
-xs5 ns ns vss vss sg13_hv_nmos w=4u l=10u ; mirror load, no degeneration: the pairs need the headroom
-xs6 n1s ns vss vss sg13_hv_nmos w=4u l=10u ; mirror output
-xs7 rep_s n1s_fb vss vss sg13_hv_nmos w=20u l=10u ; sinks the unit and cascode currents
-xcs rep_s n1s cap_cmim w=28u l=28u ; 1.2 pF Miller
+xrs1 cs1 es1 vss rppd w=1u l=385u ; 100 kOhm, 0.1 V of degeneration
+xrs2 cs1 es2 vss rppd w=1u l=385u
+xrs3 cs2 es3 vss rppd w=1u l=385u
+xrs4 cs2 es4 vss rppd w=1u l=385u
+xs1 ns rep_d1 es1 cs1 sg13_hv_pmos w=40u l=10u ng=4 ; drain sense, bulk at the tail
+xs2 n1s vcm es2 cs1 sg13_hv_pmos w=40u l=10u ng=4 ; vcm input
+xs3 ns rep_s es3 cs2 sg13_hv_pmos w=40u l=10u ng=4 ; source sense, bulk at the tail
+xs4 n1s vcm es4 cs2 sg13_hv_pmos w=40u l=10u ng=4 ; vcm input
+xs5 ns ns ms5 vss sg13_hv_nmos w=8u l=10u ; mirror load, two in series for area
+xs5b ms5 ns ds5 vss sg13_hv_nmos w=8u l=10u
+xs6 n1s ns ms6 vss sg13_hv_nmos w=8u l=10u ; mirror output
+xs6b ms6 ns ds6 vss sg13_hv_nmos w=8u l=10u
+xrd5 ds5 vss vss rppd w=1u l=289u ; 75 kOhm: 0.15 V, all the pairs' drains can spare
+xrd6 ds6 vss vss rppd w=1u l=289u
+xrz n1s zs vss rppd w=1u l=577u ; 150 kOhm, zero near 0.5 MHz
+xcz zs vss cap_cmim w=37u l=37u ; 2 pF, dominant pole, crossover near 0.3 MHz
+xs7 rep_s n1s_fb vss vss sg13_hv_nmos w=20u l=10u ; sinks what xrsh leaves
+xrsh rep_s vss vss rppd w=1u l=577u ; 150 kOhm, 3.6 uA
 
 * WIRE LOADS
 * Estimates, until the block is drawn.
 xw_z z vss cparasitic c=10f
 xw_err err vss cparasitic c=10f
 xw_pa pa vss cparasitic c=10f
+xw_n1s n1s vss cparasitic c=10f
+xw_rep_s rep_s vss cparasitic c=20f
 xw_rep_g1 rep_g1 vss cparasitic c=15f
 xw_rep_g3 rep_g3 vss cparasitic c=15f
 .ends vt_replica_core

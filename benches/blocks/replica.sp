@@ -57,16 +57,26 @@ meas tran unit_vds_v find vds at=290u
 meas tran idd avg i(vdd) from=250u to=290u
 let supply_ua = -idd*1e6 - 20
 echo "supply_ua = $&supply_ua"
-let dev = abs(v(vtr) - v(vtr)[length(v(vtr))-1])
 meas tran start_peak_v max v(vtr) from=0 to=290u
+
+* START-UP
+* From the end of the supply ramp until vtr - vcm stays within 1 mV of its settled value.
 let miss = abs(vrel - vtr_minus_vcm_v)
-meas tran t_settle when miss=1m fall=last from=10u to=290u
-let settle_us = t_settle*1e6 - 10
-echo "settle_us = $&settle_us"
+meas tran t_start when miss=1m fall=last from=10u to=290u
+let startup_us = t_start*1e6 - 10
+echo "startup_us = $&startup_us"
+
+* STEP
+* From the 20 mV step of vcm until vtr stays within 2% of its own step.
 meas tran vtr_after find v(vtr) at=399u
 meas tran vtr_before find v(vtr) at=299u
+let vtr_step = vtr_after - vtr_before
+let step_miss = abs(v(vtr) - vtr_after)/abs(vtr_step)
+meas tran t_step when step_miss=0.02 fall=last from=300u to=399u
+let settle_us = t_step*1e6 - 300
+echo "settle_us = $&settle_us"
 meas tran vtr_peak max v(vtr) from=300u to=399u
-let step_overshoot_pct = (vtr_peak - vtr_after)/(vtr_after - vtr_before)*100
+let step_overshoot_pct = (vtr_peak - vtr_after)/vtr_step*100
 echo "step_overshoot_pct = $&step_overshoot_pct"
 .endc
 .end

@@ -43,26 +43,18 @@ cg6 gate6 0 0.5p
 
 * LOOP PROBES
 * As in the stage's loop testbench: the voltage probe runs from the driving side to the load
-* side, and the current probe feeds the load side.
+* side, and the current probe feeds the load side. Each loop is opened with the other one
+* closed, as it runs.
 vz z_fb z dc 0 ac 0
 iz 0 z_fb dc 0 ac 0
 vn1s n1s_fb n1s dc 0 ac 0
 in1s 0 n1s_fb dc 0 ac 0
 
-* VTR HOLD
-* With the source loop open, rep_s floats unless z is held, so that loop is measured last with
-* z tied through rhold to a source at its own operating point.
-vhold zhold 0 dc 0
-rhold z zhold 1e15
-
 .control
 set num_threads=1
 set wr_singlescale
 
-* OPERATING POINT
 op
-let zop = v(z)
-set zhold = $&zop
 
 foreach point z n1s
   alter @v{$point}[acmag] = 1
@@ -73,8 +65,6 @@ foreach point z n1s
   ac dec 100 1 1g
   wrdata loop_{$point}_i v({$point}) v({$point}_fb) i(v{$point})
   alter @i{$point}[acmag] = 0
-  alter vhold dc = $zhold
-  alter rhold = 1m
 end
 .endc
 .end
