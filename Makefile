@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings model-records plots model-flags clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings supply-events model-records plots model-flags clean
 
 all: main
 
@@ -87,7 +87,7 @@ breakdown: rtl
 # is doc/crossings.rst. The unit testbench has no supply or passives: its crossings are the
 # lock's slow_cold and fast_hot. A bench that ends with an error or a missed row does not stop the
 # others: each log ends with the exit status. Narrow a run with CROSSING_BENCHES="gen eps".
-CROSSING_BENCHES ?= shifter detect mux_leak gen gen_loop replica replica_loop eps amp
+CROSSING_BENCHES ?= shifter detect mux_leak hold gen gen_loop replica replica_loop eps amp
 CROSSING_CORNERS ?= slow_cold,ss_cold_3v0_fast_passives,ff_hot_3v0,ff_hot_3v0_slow_passives,tt_slow_passives,tt_fast_passives
 
 crossings: rtl
@@ -97,6 +97,24 @@ crossings: rtl
 			--out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
 		echo "$$bench: signoff sim exit $$?" >> build/crossings/$$bench.log; \
 		tail -n 8 build/crossings/$$bench.log; \
+	done
+
+# SUPPLY EVENTS
+# Outside CI. A 5 ms ramp of vdd and the bench's source supply, a 20 us dip of vdd to 1.0 V, and
+# ibias arriving 100 us after vdd, each with 10 mismatch samples at the lock's corners; the
+# record is in doc/measurements.rst. The dip also runs in CI, nominal, as the row supply_dip. A
+# bench that ends with an error or a missed row does not stop the others: each log ends with the
+# exit status.
+SUPPLY_EVENTS ?= supply_ramp supply_dip late_bias
+SUPPLY_CORNERS ?= tt,slow_cold,fast_hot
+
+supply-events: rtl layout
+	mkdir -p build/supply-events
+	for bench in $(SUPPLY_EVENTS); do \
+		signoff sim $(CONFIG) $$bench --corner $(SUPPLY_CORNERS) --samples 10 -j 2 \
+			--out build/supply-events/$$bench > build/supply-events/$$bench.log 2>&1; \
+		echo "$$bench: signoff sim exit $$?" >> build/supply-events/$$bench.log; \
+		grep -v '^row' build/supply-events/$$bench.log; \
 	done
 
 # MODEL RECORDS

@@ -19,11 +19,12 @@ vinn inn_source 0 0.6
 
 * VDD FIRST
 * Each supply rises in 20 us, the second 50 us after the first. The controller's eight lines stay
-* low throughout, as the power-on reset holds it until vddd is valid.
+* low throughout, as the power-on reset holds it until vddd is valid. The bench's 10 uA source
+* loses its compliance below about 0.2 V across it, as in the supply event testbenches.
 vvdd_a vdd_a 0 pwl(0 0 20u {vdd})
 vvddd_a vddd_a 0 pwl(0 0 50u 0 70u {vddd})
 vbench_a bench_a 0 pwl(0 0 20u {vdd})
-iibias_a bench_a ibias_a 10u
+bibias_a bench_a ibias_a i = 10u*tanh(max(v(bench_a, ibias_a), 0)/0.1)
 ribias_a bench_a ibias_a 20meg
 rinp_a inp_source inp_a 100
 rinn_a inn_source inn_a 100
@@ -40,7 +41,7 @@ xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a outp_a outn_a vc_a vcm_a ibias
 vvdd_b vdd_b 0 pwl(0 0 50u 0 70u {vdd})
 vvddd_b vddd_b 0 pwl(0 0 20u {vddd})
 vbench_b bench_b 0 pwl(0 0 50u 0 70u {vdd})
-iibias_b bench_b ibias_b 10u
+bibias_b bench_b ibias_b i = 10u*tanh(max(v(bench_b, ibias_b), 0)/0.1)
 ribias_b bench_b ibias_b 20meg
 rinp_b inp_source inp_b 100
 rinn_b inn_source inn_b 100

@@ -39,9 +39,14 @@ xshift4 ctl_route4 route4 vdd_ok vddd vdd vss level_shift
 xshift5 ctl_route5 route5 vdd_ok vddd vdd vss level_shift
 xshift6 ctl_route6 route6 vdd_ok vddd vdd vss level_shift
 xshift7 ctl_route7 route7 vdd_ok vddd vdd vss level_shift
-xshift8 ctl_amp_off amp_off vdd_ok vddd vdd vss level_shift
+xshift8 ctl_amp_off amp_req vdd_ok vddd vdd vss level_shift
 xmux route1 route2 route3 route4 route5 route6 route7 inp inn sump sumn fbmidp fbmidn outp outn
 + tfh tfl tsh tsl vss test_mux
+
+* SUPPLY HOLD
+* Holds the amplifier off while vdd is too low for its input pair at vcm. Below about 1.9 V at
+* slow_cold the stage's common-mode loop otherwise cycles between 0 and 1 V.
+xhold amp_req amp_off vdd vss supply_hold
 
 * WIRE LOADS
 * Estimates for the routing between blocks, until the stage is drawn.
