@@ -13,7 +13,9 @@ stage's configuration, and all runs come from one command::
 which runs, for each testbench BENCH of the table,
 ``signoff sim benches/crossings.toml BENCH --corner CORNERS -j 2 --out build/crossings/BENCH``.
 The runs of shifter, detect and mux_leak were made with the same command before the target existed
-(``make crossings CROSSING_BENCHES="shifter detect mux_leak"`` repeats them).
+(``make crossings CROSSING_BENCHES="shifter detect mux_leak"`` repeats them). The rows of hold,
+replica, replica_loop and eps come from ``make crossings CROSSING_BENCHES="hold replica
+replica_loop eps"``, run on the rebuilt replica with the supply hold.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -129,33 +131,47 @@ ff hot at 3.0 V with slow passives, tt with slow passives, tt with fast passives
      - 77.1, 76.4, 76.1, 77.6, 95.2
      - 62.3, 73.3, 67.2, 69.3, 68.2
    * - replica: vtr error against the unit's V_TN (mV)
-     - -1.25
-     - -4.34
-     - +0.64
-     - +1.04
-     - -0.32
-     - -0.59
-   * - replica: settling of a 20 mV step (us), overshoot (%)
-     - 22.9, 0
-     - 18.1, 0
-     - 18.4, 3.7
-     - 27.5, 0
-     - 25.7, 0
-     - 19.1, 0.7
-   * - replica_loop: margin of the vtr loop, the source loop (deg)
-     - 79.0, 73.3
-     - 68.9, 67.0
-     - 62.9, 71.3
-     - 72.9, 77.2
-     - 76.1, 435.3 (see below)
-     - 66.4, 69.2
+     - -1.62
+     - -4.66
+     - -0.20
+     - -0.77
+     - -0.76
+     - -0.97
+   * - replica: settling of a 20 mV step of vcm (us), overshoot (%)
+     - 8.0, 0
+     - 5.7, 7.3
+     - 8.9, 15.0
+     - 5.6, 0
+     - 8.5, 0
+     - 6.8, 10.5
+   * - replica_loop: margin of the vtr loop, the source loop (deg), each with the other closed
+     - 77.3, 78.2
+     - 67.0, 72.8
+     - 60.9, 66.1
+     - 71.1, 67.9
+     - 74.4, 75.3
+     - 64.4, 69.8
    * - eps: eps of generator and replica (mV, window -20 to 0)
-     - -7.9
-     - -5.2
-     - -7.8
-     - -12.3
-     - -15.2
-     - -9.9
+     - -8.2
+     - -5.5
+     - -8.4
+     - -13.6
+     - -15.6
+     - -10.2
+   * - hold: vdd at release, at hold (V)
+     - 2.43, 2.09
+     - 2.54, 2.18
+     - 1.76, 1.45
+     - 1.59, 1.31
+     - 2.10, 1.78
+     - 2.23, 1.90
+   * - hold: supply current at the corner's vdd (uA)
+     - 0.28
+     - 0.45
+     - 0.69
+     - 0.44
+     - 0.38
+     - 0.61
    * - amp: DC gain (dB), loaded GBW (MHz), vc = 0.3 V
      - 93.7, 26.2
      - 93.5, 23.6
@@ -242,18 +258,39 @@ What the crossings show
 - Fast passives with slow transistors leave the generator's output loop 55.3 degrees (limit 55)
   and its followers 57.0 and 57.4 degrees, the thinnest margins met here: the fast MIM and rppd
   corners shrink the compensation that the slow transistors need. The same crossing shows the
-  largest replica vtr error, -4.3 mV. Neither is a row of the lock, and the case is not a row of
+  largest replica vtr error, -4.7 mV. Neither is a row of the lock, and the case is not a row of
   the configuration, because it meets the row's limit.
 - Fast passives raise the generator's step overshoot to 19 to 25%, with 1.7 to 1.9 dB of peaking
-  into 4 pF, against 5 to 12% with slow ones.
-- The source-loop margin of 435.3 degrees at tt with slow passives is not a margin. The loop gain
-  opened at the replica's source has a sharp resonance near 9.8 kHz, 40 dB above its flat gain of
-  70 dB. At every other corner its phase falls through it by about 180 degrees and recovers, as a
-  lightly damped pair in the left half-plane does. At tt with slow passives the phase rises by 175
-  degrees instead (5.8 to 180.1 degrees between 9.1 and 10.5 kHz, ``replica_loop`` rerun with 100
-  points a decade), so that pair lies in the right half-plane: with the source loop opened, the rest
-  of the replica is unstable at that corner. Closed, the replica is stable there, and the replica
-  testbench settles a 20 mV step in 25.7 us without overshoot. Read modulo 360 degrees the margin
-  is 75.3 degrees, but with poles of the opened loop in the right half-plane the phase at crossover
-  does not decide stability, and the measurement script cannot tell. Which inner path of the
-  replica resonates near 10 kHz is not found yet, and this stays open.
+  into 4 pF, against 5 to 12% with slow ones. The replica's vtr overshoots a 20 mV step of vcm by
+  up to 15% (ff at 3.0 V) and settles within 2% of the step in 9 us at most.
+- The supply hold releases the amplifier between 1.59 V (ff, hot, slow passives) and 2.54 V (ss,
+  cold, fast passives), so it releases below the 3.0 V end of the supply range at every crossing.
+
+The replica's source loop
+-------------------------
+
+Before the replica was rebuilt, the source loop was opened with vtr held, and at tt with slow
+passives its margin read 435.3 degrees. Its loop gain had a sharp resonance near 9.8 kHz, 40 dB
+above its flat gain of 70 dB, and at that crossing the phase rose by 175 degrees through it (5.8
+to 180.1 degrees between 9.1 and 10.5 kHz), where at every other corner it fell by about 180
+degrees: a pair in the right half-plane. Opened with the vtr loop closed, as it runs, the same
+loop's phase rose from 0 to 255 degrees below its crossover, with a real pole in the right
+half-plane near 100 Hz. Neither reading is a margin.
+
+The cause was the source loop's Miller capacitor from rep_s to n1s. From rep_s through the sense
+pair to n1s and back through that capacitor runs a second loop, positive at the frequencies where
+the capacitor couples, which opening the source loop at xs7's gate does not break. rep_s has
+little conductance of its own: the units give it some while vtr is held, and with the vtr loop
+closed their current no longer depends on rep_s at all. So that path made the lightly damped pair
+with vtr held, and poles in the right half-plane with the vtr loop closed. A resistor on rep_s
+alone did not cure it (150 kOhm added to the old replica, vtr loop closed: the phase still rose
+by 252 degrees at tt). The rebuilt replica compensates the source loop on n1s to vss, gives rep_s
+150 kOhm to vss, and degenerates the sense pairs (Design failures, Replica source loop).
+
+replica_loop now opens each loop with the other closed, at 100 points a decade. At the six
+crossings and the lock's tt and fast_hot, each loop crosses unity once, the vtr loop's phase only
+falls below its crossover, and the source loop's phase rises by at most 44 degrees below its
+crossover (slow_cold), as it recovers from the lag that the vtr loop's own crossover puts near 50
+kHz. Its phase stays at least 31 degrees above -180 degrees below its crossover, so the replica is
+no longer conditionally stable. These readings of the phase come from the records of the same
+runs, looked at outside the testbench, which prints the margin at crossover alone.

@@ -34,7 +34,8 @@ Block diagram
   inn -- mirror image of the half above ---------- outn +---------------------+
 
   tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x8 (vdd_ok from vddd_detect)
-      -> route1..7, amp_off -> test_mux -> tfh tfl tsh tsl
+      -> route1..7 -> test_mux -> tfh tfl tsh tsl
+      -> amp_off, held high by supply_hold while vdd is too low -> op-amp
 
 The six VCFRs and the replica's four units are one common-centroid array of the kit's
 sg13_hv_nmos cells, drawn by layout/vcfr_array.py:

@@ -95,19 +95,23 @@ points.
      - 0.01 dB
      - 1.93 dB
    * - replica vtr - vcm against the unit's V_TN
-     - +1.01 mV
-     - -1.25 mV
-     - +0.68 mV
-   * - replica current, settling of a 20 mV step
-     - 29.4 uA, 22.7 us
-     - 32.3 uA, 22.9 us
-     - 26.6 uA, 21.7 us
+     - +0.60 mV
+     - -1.62 mV
+     - -0.16 mV
+   * - replica current, settling of a 20 mV step of vcm
+     - 29.3 uA, 5.2 us
+     - 32.2 uA, 8.0 us
+     - 26.6 uA, 8.9 us
    * - eps of generator and replica
-     - -11.3 mV
-     - -7.9 mV
-     - -7.7 mV
+     - -11.6 mV
+     - -8.2 mV
+     - -8.3 mV
 
 The headroom at slow_cold is 2.947 V against the 2.62 V that R_F2's gate needs at vc = 0.8 V.
+The replica rows and eps are from the rebuilt replica (Threshold replica, below), run as ``signoff
+sim signoff/agave.toml replica --corner tt,slow_cold,fast_hot -j 2`` and ``signoff sim
+signoff/agave.toml replica_loop eps --corner tt,slow_cold,fast_hot -j 2``. Its settling is the
+time from the 20 mV step of vcm until vtr stays within 2% of its own step.
 With 20 mismatch samples a corner (the same command with ``gen replica eps --samples 20 -j 3``):
 
 .. list-table::
@@ -183,17 +187,18 @@ The figures are the least over the R_F and R_in loads and over vc = 0.3 and 0.8 
      - 82.5
      - 93.5
    * - replica vtr loop
-     - 71.6
-     - 79.0
-     - 62.9
+     - 69.8
+     - 77.3
+     - 60.9
    * - replica source loop
-     - 72.4
-     - 73.2
-     - 71.3
+     - 72.8
+     - 78.2
+     - 66.0
 
-Each is a row of at least 55 degrees in signoff/agave.toml. The replica's figures were taken at
-20 points a decade; its testbench now sweeps 100, and the clean-clone CI run of 89cfd5f reads 63.0
-and 71.3 degrees at fast_hot. doc/crossings.rst gives the same loops at the crossings.
+Each is a row of at least 55 degrees in signoff/agave.toml. The replica's figures are from the
+rebuilt replica (``signoff sim signoff/agave.toml replica_loop --corner tt,slow_cold,fast_hot``),
+with each loop opened while the other one runs, at 100 points a decade. doc/crossings.rst gives the
+same loops at the crossings.
 
 Op-amp, CMFB and bias
 ---------------------

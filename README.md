@@ -24,7 +24,8 @@ inp --100R--+--[R_in]--+--[R_F1]--+--[R_F2]--+----+-- outp (2 pF)
 inn -- mirror image of the half above ---------- outn +---------------------+
 
 tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x8 (vdd_ok from vddd_detect)
-    -> route1..7, amp_off -> test_mux (26 NMOS switches) -> tfh tfl tsh tsl
+    -> route1..7 -> test_mux (26 NMOS switches) -> tfh tfl tsh tsl
+    -> amp_off, held high by supply_hold while vdd is too low -> op-amp
 ```
 
 R_in is four parallel strings of ten units (W 2 um, L 10 um); R_F is two strings of five units in
@@ -101,8 +102,8 @@ make test   # what CI runs: unit tests, controller testbench, the array's layout
 
 `.ci/run` installs the Debian packages it needs and runs `make test`. A single testbench runs at
 one corner with `signoff sim signoff/agave.toml BENCH --corner tt`. Outside CI, `make crossings`,
-`make breakdown`, `make model-records`, `make plots` (which needs matplotlib) and `make
-model-flags` make the records of the documents.
+`make breakdown`, `make supply-events`, `make model-records`, `make plots` (which needs
+matplotlib) and `make model-flags` make the records of the documents.
 
 ## Repository
 
