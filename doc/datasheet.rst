@@ -732,8 +732,8 @@ averages the two halves, and sets
 for the wanted pole f_p. At tt, R_F reads 1236.8 and 452.6 kOhm, so k_f = 2.80 uA/V2 and eps_f =
 -11.5 mV. With the pole testbench's 22.46 kHz at vc = 0.3 V this gives C_F,eff = 5.73 pF, against
 5.58 pF for the drawn C_F (61 um square of cap_cmim at 1.5 fF/um2, fringe not counted). The rule
-then predicts 61.4 kHz at vc = 0.8 V, where the pole testbench reads 60.8 kHz. We attribute the
-0.9% to the op-amp's finite bandwidth, which lowers the higher pole more.
+then predicts 61.4 kHz at vc = 0.8 V, where the pole testbench reads 60.8 kHz. The
+0.9% is put down to the op-amp's finite bandwidth, which lowers the higher pole more.
 
 The tester does not read C_F. The same reading at the other corners of the CI run gives C_F,eff =
 6.29 pF at slow_cold (MIM capacitance at its high corner) and 5.17 pF at fast_hot (low corner),
@@ -747,7 +747,7 @@ The kit's hv MOS models flag V_GS, V_GD, V_GB and V_DS above 3.0 V, and V_SB and
 1.6 V. On a 3.6 V supply the devices below pass these flags. The flags mark where the models are
 characterised. They are not the kit's reliability rules, which have not been checked here.
 
-We checked every transistor of the stage (637, with the array extracted) with the testbench
+Every transistor of the stage was checked (637, with the array extracted) with the testbench
 benches/datasheet/model_flags.sp at fast_hot and at slow_cold with vdd raised to 3.6 V, at vc =
 0.3 and 0.8 V. It solves 64 operating points: normal operation with the inputs held at either peak
 of 1 Vpp differential output, and each of routes 1 to 7 closed with +50 nA and -50 nA forced (the

@@ -15,7 +15,7 @@ Unit conductance below the planned range
 ----------------------------------------
 
 k of a unit (W 2 um, L 10 um) is 28.7 uA/V2 at tt, so a ten-unit string has k_f = 2.87 uA/V2
-against the planned 3 to 4 uA/V2. R_F at vc = 0.3 V is 1.24 MOhm at tt. We kept ten units, so
+against the planned 3 to 4 uA/V2. R_F at vc = 0.3 V is 1.24 MOhm at tt. Ten units were kept, so
 that the array stays at 100 units and the gain ratio stays 4:1, and set C_F to 5.6 pF (61 um
 square) instead of 7 to 9 pF. The pole testbench then reads 21.9 kHz at vc = 0.3 V (tt).
 
@@ -287,56 +287,79 @@ slow_cold and fast_hot (``signoff sim signoff/agave.toml amp_swing`` and ``amp_o
 cascoded output stage: swing 0.299 to 0.899 V, least gain 82.0 dB (fast_hot), recovery 4.4 to
 6.2 us.
 
-Generator output loop: a second crossing and a phase that rises
----------------------------------------------------------------
+Generator output loop: a phase that rises below crossover
+---------------------------------------------------------
 
 The margin script now wraps the phase and fails a loop that crosses unity more than once or whose
 phase rises by more than 90 degrees below the crossover (design review R19). Under it the row
-gen_output_pm fails at every corner (``signoff sim signoff/agave.toml gen_loop --corner
-tt,slow_cold,fast_hot``, generator schematic with its real gate loads):
+gen_output_pm fails at four of the six points (``signoff sim signoff/agave.toml gen_loop --corner
+tt,slow_cold,fast_hot``, generator schematic with its real gate loads, R_in's generator behind the
+stage's gate filter):
 
 .. list-table::
    :header-rows: 1
 
    * - corner, vc
      - into an R_F half (0.5 pF)
-     - into R_in (4 pF)
+     - into R_in's gate filter
    * - tt, 0.8 V
      - phase rises 110.4 deg below 27.05 MHz
-     - crosses unity at 2.48, 3.67 and 12.06 MHz
+     - phase rises 110.4 deg below 34.99 MHz
    * - slow_cold, 0.3 V
      - phase rises 105.6 deg below 34.59 MHz
-     - phase rises 95.4 deg below 16.78 MHz
+     - phase rises 106.0 deg below 42.24 MHz
    * - slow_cold, 0.8 V
      - phase rises 128.9 deg below 28.28 MHz
-     - crosses unity at 2.92, 5.72 and 12.55 MHz
+     - phase rises 132.1 deg below 37.23 MHz
    * - fast_hot, 0.8 V
      - phase rises 98.8 deg below 23.39 MHz
-     - crosses unity at 1.89, 2.25 and 10.26 MHz
+     - phase rises 94.3 deg below 29.88 MHz
 
-At vc = 0.3 V, tt and fast_hot pass. The wrapped margin at the first crossing is 82 to 104
-degrees everywhere, and the phase stays at least 33 degrees from -180 while the loop gain is
-above unity, so the loop's Nyquist plot keeps clear of -1. It fails the rules all the same,
-because the loop gain runs flat within a few dB of unity from about 2 to 15 MHz.
+At vc = 0.3 V, tt and fast_hot pass (93.7 to 96.6 degrees). The wrapped margin at the first
+crossing is 92.9 to 100.2 degrees at the failing points, and the phase stays at least 43.6
+degrees from -180 while the loop gain is above unity. The row fails all the same, because the
+loop gain runs flat within a few dB of unity from about 2 to 15 MHz and its phase climbs there.
 
 The cause is the compensation capacitor xoc (0.73 pF from xo to g). Besides its Miller action
 across the shunt xo6, it couples g straight to xo. Above about 2 MHz this path takes over from the
 PMOS string, so the loop gain stops falling and the phase climbs from about -135 to -30 degrees
 before the last crossing.
 
-Two changes were tried on a copy of the generator, with gen_loop and gen at the three corners:
+Each attempt below was run on a copy of the generator, with gen_loop and gen at tt, slow_cold
+and fast_hot (``signoff sim signoff/agave.toml gen_loop`` and ``gen``, generator schematic, R_in's
+generator behind the stage's gate filter):
 
-- xoc of 1.44, 2.2, 3.0 and 4.5 pF. From 3.0 pF every corner passes (largest rise 87.9 degrees at
-  3.0 pF, 79.9 at 4.5 pF), but xoc also sets the bandwidth from y to g. 1.44 pF already takes the
-  generator's bandwidth into 4 pF from 1.05 to 1.36 MHz down to 0.51 to 0.59 MHz, and 4.5 pF to
-  0.12 to 0.16 MHz, against the 1 MHz that the architecture asks.
-- 10 and 30 kOhm of rppd in series with xoc. 10 kOhm fails at the same four points. 30 kOhm
-  fails at two (tt and slow_cold at vc = 0.8 V, with three crossings into both loads) and takes
-  the margin at slow_cold and vc = 0.3 V down to 57.0 degrees. Its bandwidth was not run.
+1. xoc of 1.44, 2.2, 3.0 and 4.5 pF. From 3.0 pF every corner passes (largest rise 87.9 degrees
+   at 3.0 pF, 79.9 at 4.5 pF), but xoc also sets the bandwidth from y to g, as gm/C of the PMOS
+   string: 1.44 pF already takes the generator's bandwidth into 4 pF from 1.05 to 1.36 MHz down
+   to 0.51 to 0.59 MHz, and 4.5 pF to 0.12 to 0.16 MHz, against the 1 MHz of the architecture.
+2. A series resistor with xoc. 10 kOhm fails at the same four points; 30 kOhm fails at two (tt
+   and slow_cold at vc = 0.8 V, with three crossings) and takes slow_cold at vc = 0.3 V down to
+   57.0 degrees. 300 kOhm removes the feed-forward, and the follower then oscillates: 16 dB of
+   peaking into 4 pF at tt, and a -893 mV offset at slow_cold, where the generator testbench
+   read the oscillation's mean.
+3. Compensation to vss in place of the Miller capacitor (0.73, 5 and 10 pF at xo): unstable, since
+   g and xo are both high-impedance nodes. The Miller capacitor kept and 1.5 or 3 pF added from
+   xo to vss: three crossings at 1.5 pF; at 3 pF 56 degrees at 2.1 MHz with the loop gain back
+   up to -3 dB near 10 MHz.
+4. Faster strings at the same area (probe and output strings as two devices of W 24 um, L 10 um,
+   four times the current, with xc4 at 24 uA, xo7 at 35 uA and 3.1 kOhm under the mirrors). With
+   0.73 pF the notch deepens to 0.1 dB at 5 MHz and the loop crosses unity three times at every
+   corner; with 2.9 pF it still fails at five of six points, the bandwidth falls to 0.72 to 0.82
+   MHz, the averager's margin to 36 degrees, and the offset moves to +66.6 mV at fast_hot, where
+   the probe's drain rises past the PMOS threshold.
+5. xoc from g to so5, the source of the probe-current mirror xo5, so that its current reaches xo
+   through xo5 as through a cascode, with no voltage path from g to xo (2.9 pF): the follower
+   oscillates at every corner, and the transient operating point fails.
 
-The fix is open. The output follower needs a compensation that does not lean on the feed-forward
-through xoc, which belongs with the generator's final form (the THD stretch step). Until then the
-row gen_output_pm fails CI.
+The loop gain is the sum of the string's path, which lags by up to 180 degrees near 5 MHz through
+the string's internal nodes, and xoc's path, which is flat above gm/C. Any xoc small enough for
+1 MHz of bandwidth meets the string's lag where the two paths are equal. The loop's closed
+response is well behaved at the shipped size (the figures above, and 0.01 to 1.9 dB of peaking
+from d to g into 0.5 and 4 pF in the generator testbench), but by the margin script's rules the row fails. It stays
+open in signoff/pending with this figure, for the generator's final form (the THD stretch step),
+where a follower whose string is not inside the loop, or a second stage in place of the string,
+can be weighed.
 
 Stop band: a floor 38 dB under the passband and an excess over one pole
 -----------------------------------------------------------------------

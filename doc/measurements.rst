@@ -37,7 +37,7 @@ threshold against the source level, and the degradation is G(V_T + 0.8 V)/G(V_T 
      - 0.261
      - 0.976
 
-We take from these:
+From these the design takes:
 
 - A ten-unit string has k_f = 2.87 uA/V2 at tt, so R_F is 1.24 MOhm at vc = 0.3 V. That is below
   the planned 3 to 4 uA/V2, and C_F became 5.6 pF (61 um square of cap_cmim) for a low pole of 22 kHz.
@@ -489,7 +489,7 @@ extracted array:
 Diagnosis
 ~~~~~~~~~
 
-We ran copies of agave_core with one part replaced, in the pole testbench's fixture, with the
+Copies of agave_core with one part replaced were run, in the pole testbench's fixture, with the
 sweep taken to 100 MHz (scratch decks, not committed, ``signoff sim`` on a configuration that
 includes signoff/agave.toml, tt, extracted array). An ideal gate drive is a controlled source that
 holds a gate at vtr + vc - 30 mV + 1.25((d + s)/2 - vcm), the generator's own law with its
@@ -576,7 +576,7 @@ Gate filter of R_in
 Each R_in gate is now driven through 260 kOhm of rppd, with 5 pF of cap_cmim from the gate to vss
 (cells/agave.spice). With the gate's own 4.8 pF the drive's corner is about 62 kHz, and above it the
 gate is held, which also removes the second path of the floor. The generator cell itself is not
-changed. We compared three sizes of the same corner on the stage (scratch decks as above, extracted
+changed. Three sizes of the same corner were compared on the stage (scratch decks as above, extracted
 array), before the output filter:
 
 .. list-table::
