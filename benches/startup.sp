@@ -24,7 +24,7 @@ vinn inn_source 0 0.6
 vvdd_a vdd_a 0 pwl(0 0 20u {vdd})
 vvddd_a vddd_a 0 pwl(0 0 50u 0 70u {vddd})
 vbench_a bench_a 0 pwl(0 0 20u {vdd})
-bibias_a bench_a ibias_a i = 10u*tanh(max(v(bench_a, ibias_a), 0)/0.1)
+bibias_a bench_a ibias_a i = 10u*tanh(0.2*ln(1 + exp(v(bench_a, ibias_a)/0.02)))
 ribias_a bench_a ibias_a 20meg
 rinp_a inp_source inp_a 100
 rinn_a inn_source inn_a 100
@@ -41,7 +41,7 @@ xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a amp_outp_a amp_outn_a amp_outp
 vvdd_b vdd_b 0 pwl(0 0 50u 0 70u {vdd})
 vvddd_b vddd_b 0 pwl(0 0 20u {vddd})
 vbench_b bench_b 0 pwl(0 0 50u 0 70u {vdd})
-bibias_b bench_b ibias_b i = 10u*tanh(max(v(bench_b, ibias_b), 0)/0.1)
+bibias_b bench_b ibias_b i = 10u*tanh(0.2*ln(1 + exp(v(bench_b, ibias_b)/0.02)))
 ribias_b bench_b ibias_b 20meg
 rinp_b inp_source inp_b 100
 rinn_b inn_source inn_b 100

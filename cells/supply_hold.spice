@@ -23,13 +23,16 @@ xi2p held ok vdd vdd sg13_hv_pmos w=1u l=0.5u
 xi2n held ok vss vss sg13_hv_nmos w=0.5u l=0.5u
 
 * OUTPUT
-* amp_off is req or held.
+* amp_off is req or held. It rises at once, and falls over about 2 us through a weak pull-down
+* into 1 pF, so that the op-amp's parking and output switches let go gradually: with a fast fall
+* the stage's release stopped 3 of 30 slow supply ramps with 'timestep too small'.
 xnp1 m1 req vdd vdd sg13_hv_pmos w=1u l=0.5u
 xnp2 nor held m1 vdd sg13_hv_pmos w=1u l=0.5u
 xnn1 nor req vss vss sg13_hv_nmos w=0.5u l=0.5u
 xnn2 nor held vss vss sg13_hv_nmos w=0.5u l=0.5u
 xop amp_off nor vdd vdd sg13_hv_pmos w=2u l=0.5u
-xon amp_off nor vss vss sg13_hv_nmos w=1u l=0.5u
+xon amp_off nor vss vss sg13_hv_nmos w=0.5u l=10u ; weak: the release takes about 2 us
+xcoff amp_off vss cap_cmim w=26u l=26u ; 1 pF
 
 * WIRE LOADS
 * Estimates, until the block is drawn.

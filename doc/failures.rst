@@ -452,3 +452,29 @@ keeps amp_off high until vdd passes about 2.15 V at tt (2.43 V at slow_cold, 1.7
 and asserts it again 0.3 V lower. While it holds, the outputs follow the inputs through R_F and
 R_in. The hold first had only wire loads on its nodes, and the 5 ms ramp at tt stopped with
 'timestep too small' at its trip. 40 fF of MIM on the sense node fixed that.
+
+Supply event testbenches: NaN from the bench source's knee
+----------------------------------------------------------
+
+The bench's compliance source (10 uA times tanh of the voltage across it over 0.1 V, with max()
+holding that voltage at zero or above) stopped 2 of 10 supply ramps at tt and 1 of 10 at
+slow_cold with 'timestep too small', each at the supply hold's release, and the dip testbench's
+transient operating point at tt, nominal and on 4 of 10 samples (``signoff sim
+signoff/agave.toml supply_ramp supply_dip --corner tt,slow_cold,fast_hot --samples 10``,
+extracted array). ngspice named vc, but every node of the stage read NaN when it stopped. The
+same dip ran through with an ideal 10 uA source, and with the same tanh without max(), and gave
+the same figures (2.32 us, and 21.8 us for vtr, at tt). A 0.3 pF capacitor on the hold's sense
+node (in place of 40 fF), which slows its snap, still failed one of four ramps, and so did 24 fF
+on the hold's two other loop nodes, and a soft close of the op-amp's output switches (a weak
+inverter into 1 pF on their gates). The knee is now a softplus, 10 uA times
+tanh(0.2 ln(1 + exp(V/20 mV))), which keeps the source's compliance (9.6 uA at 0.2 V, 1.4 uA at
+0 V) with smooth derivatives, in benches/supply_fixture.spice and benches/startup.sp.
+
+That cured the dip, but one of four ramps at tt still stopped at the release, where the voltage
+across the source is over 1 V. The cause there was the release itself: the hold's output dropped
+amp_off within nanoseconds, and the op-amp's parking devices and output switches let go of the
+outputs at once. amp_off now falls through a weak pull-down (W 0.5 um, L 10 um) into 1 pF, over
+about 2 us, and rises as fast as before. The four tt samples that had failed under one variant or
+another then ran through (``signoff sim signoff/agave.toml supply_ramp --corner tt --samples 4``,
+extracted array), with release steps of 23 to 113 mV and settling within 1.9 to 2.7 us of the
+release; the supply-event runs with every sample are in doc/measurements.rst.
