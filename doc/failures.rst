@@ -474,7 +474,7 @@ That cured the dip, but one of four ramps at tt still stopped at the release, wh
 across the source is over 1 V. The cause there was the release itself: the hold's output dropped
 amp_off within nanoseconds, and the op-amp's parking devices and output switches let go of the
 outputs at once. amp_off now falls through a weak pull-down (W 0.5 um, L 10 um) into 1 pF, over
-about 2 us, and rises as fast as before. The four tt samples that had failed under one variant or
-another then ran through (``signoff sim signoff/agave.toml supply_ramp --corner tt --samples 4``,
+about 2 us, and rises as fast as before. Samples 1 to 4 at tt, three of which had failed under one
+variant or another, then ran through (``signoff sim signoff/agave.toml supply_ramp --corner tt --samples 4``,
 extracted array), with release steps of 23 to 113 mV and settling within 1.9 to 2.7 us of the
 release; the supply-event runs with every sample are in doc/measurements.rst.
