@@ -12,8 +12,8 @@ rinp inp_source inp 100
 rinn inn_source inn 100
 
 * VC STEP
-* vc rises from 0.3 to 0.8 V at 4.2 ms in 10 us, between the two gain windows.
-vvc vc_source 0 pwl(0 {vc} 4.2m {vc} 4.21m {vc + 0.5})
+* vc rises from 0.3 to 0.8 V at 3.1 ms in 10 us, between the two gain windows.
+vvc vc_source 0 pwl(0 {vc} 3.1m {vc} 3.11m {vc + 0.5})
 
 * CONTROLLER PINS
 * Reset is released after 20 us; tck runs at 250 kHz with tcs_n high, so the routes stay open.
@@ -29,12 +29,12 @@ xdut vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi t
 set num_threads=1
 set wr_singlescale
 save v(inp) v(inn) v(outp) v(outn) v(vc) v(xdut.xcore.route1) v(xdut.xcore.amp_off)
-tran 0.5u 8m 0 1u
+tran 0.5u 5.5m 0 1u
 let in_diff = v(inp) - v(inn)
 let out_diff = v(outp) - v(outn)
 wrdata function_record in_diff out_diff
 meas tran vc_low find v(vc) at=3m
-meas tran vc_high find v(vc) at=7m
-meas tran routes_closed max v(xdut.xcore.route1) from=0 to=8m
+meas tran vc_high find v(vc) at=5m
+meas tran routes_closed max v(xdut.xcore.route1) from=0 to=5.5m
 .endc
 .end

@@ -21,7 +21,7 @@ xdut vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm i
 set num_threads=1
 set wr_singlescale
 save v(outp) v(outn)
-tran 0.5u 4m 0 0.5u
+tran 0.5u 3m 0 0.5u
 let out_diff = v(outp) - v(outn)
 wrdata thd_record out_diff
 .endc

@@ -41,11 +41,16 @@ xswn outn on qn vss sg13_hv_nmos w=20u l=0.5u ng=2 ; output switch, on while amp
 * SHUTDOWN
 * amp_off diode-connects the output stage, which parks qp and qn near the output
 * level. The switches then see little voltage and the stage recovers without a
-* rail-to-rail step.
-xparkp qp amp_off xp vss sg13_hv_nmos w=2u l=0.5u ; diode-connects xdrvp, parks qp near 0.8 V
-xparkn qn amp_off xn vss sg13_hv_nmos w=2u l=0.5u ; diode-connects xdrvn, parks qn near 0.8 V
+* rail-to-rail step. On release the switches close slowly and the park lets go
+* after them: a release within nanoseconds stopped slow supply ramps with
+* 'timestep too small'.
+xparkp qp park xp vss sg13_hv_nmos w=2u l=0.5u ; diode-connects xdrvp, parks qp near 0.8 V
+xparkn qn park xn vss sg13_hv_nmos w=2u l=0.5u ; diode-connects xdrvn, parks qn near 0.8 V
 xinvn on amp_off vss vss sg13_hv_nmos w=1u l=0.5u ; amp_off inverter
-xinvp on amp_off vdd vdd sg13_hv_pmos w=2u l=0.5u ; amp_off inverter
+xinvp on amp_off vdd vdd sg13_hv_pmos w=0.5u l=10u ; amp_off inverter, weak: the switches close over about 2 us
+xcon on vss cap_cmim w=26u l=26u ; 1 pF, with xinvp sets that time
+xpkn park on vss vss sg13_hv_nmos w=0.5u l=0.5u ; park follows on, so the output stage stays
+xpkp park on vdd vdd sg13_hv_pmos w=1u l=0.5u ; parked until the switches have closed
 
 * WIRE LOADS
 * Estimates, until the block is drawn.

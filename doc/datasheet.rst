@@ -118,6 +118,47 @@ Operating conditions
    * - load
      - 2 pF per output
 
+Below 3.0 V, start-up and supply events
+---------------------------------------
+
+The stage is specified from 3.0 V. Below that a supply hold (cells/supply_hold.spice, a
+divider of rhigh from a PMOS diode to vss, with hysteresis) keeps amp_off high, whatever the
+controller asks, until vdd can carry the op-amp's input pair with its gates at vcm. While it
+holds, the op-amp's outputs are released as during a Kelvin read, and the outputs follow the
+inputs through R_F and R_in, so they sit near the input common mode. amp_off then falls over
+about 2 us, and the amplifier takes the outputs. Without the hold the common-mode loop cycled
+between 0 and 1 V at 10 to 40 kHz on a slow ramp while vdd passed 1.56 to 1.9 V (doc/failures.rst,
+Stage cycling on a slow supply ramp).
+
+From the hold testbench (``signoff sim signoff/agave.toml hold --corner tt,slow_cold,fast_hot``,
+schematic), vdd rising and falling slowly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - releases at
+     - holds again at
+     - supply current of the hold
+   * - tt
+     - 2.15 V
+     - 1.83 V
+     - 0.47 uA
+   * - slow_cold
+     - 2.43 V
+     - 2.09 V
+     - 0.28 uA
+   * - fast_hot
+     - 1.76 V
+     - 1.45 V
+     - 0.87 uA
+
+Over the six crossings of process, supply and passives of doc/crossings.rst it releases between
+1.59 and 2.54 V, always below 3.0 V. Between the release and 3.0 V the stage runs, with no
+figure specified.
+
+SUPPLY_EVENTS
+
 Electrical characteristics
 --------------------------
 

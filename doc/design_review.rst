@@ -285,9 +285,10 @@ the tracked pole) or to CI time; their rows say which.
      - Every .ac and .noise run of the stage gets its operating point from a 100 us transient,
        so new views and sampled rows push CI past its cap.
      - high
-     - The operating point's cost measured (CI_OPTRAN); the stop band and the input resistance
-       read from the pole testbench's sweep; thd_mismatch's samples at tt alone; sampled
-       rejection, supply events and the THD sweep as make targets.
+     - The operating point's cost measured first (most of a short run; 30 us moves the gain,
+       250 ns steps fail, so it stays); the stop band and the input resistance read from the
+       pole testbench's sweep; thd_mismatch's samples at tt alone; shorter thd and function
+       transients; sampled rejection, supply events and the THD sweep as make targets.
      - CI time in README.md
    * - R30
      - In tracked mode, standby stops the integrator and vc_int wakes from whatever its

@@ -793,6 +793,36 @@ and 92.9 dB.
 The samples also leave the noise nearly where it was: 546 to 555 nV/rtHz at 1 kHz and 118.9 to
 119.4 uV from 10 Hz to 1 MHz. Each sample took 31 to 37 s, 383 s for the 11 runs.
 
+Cost of a run, and CI time
+--------------------------
+
+Every stage testbench finds its operating point by ngspice's transient method, 100 us in steps of
+100 ns (signoff/agave.toml, init), and ngspice repeats it for each analysis of a deck. It takes
+most of a short run: the gain testbench, one .ac point, spent 50 of its 52 s in the operating point
+at tt (ngspice's rusage, on a loaded machine; 36 s on its own). The cost was measured before any
+change to it, on the gain testbench at tt:
+
+- 30 us in place of 100 us took as long (40 s against 36 s) and moved the gain error from -0.117%
+  to -0.892%, so the loops are not settled by then;
+- steps of 250 ns stopped the transient operating point on four of the first five mismatch
+  samples, and a 1 us step on the nominal run, after 3.5 minutes;
+- in the loop testbench, the first operating point found once and each .ac then left to Newton
+  from it (as the generator's loop testbench does): Newton failed from there, gmin and source
+  stepping failed, and ngspice fell back to the transient method at its default length, so the
+  run took 200 s against 87 s and read other margins.
+
+So the operating point stays as it is, and the time was cut elsewhere. The stop band and the input
+resistance come from the pole testbench's own sweep, with no run of their own. thd_mismatch, which
+the lock does not name, keeps its 10 samples at tt alone (it ran 10 at slow_cold and 10 at
+fast_hot). The thd testbench runs 3 ms instead of 4 ms and reads the same two periods from 1 ms
+(-58.36 dBc at tt and -58.029 dBc at slow_cold, the same as the 4 ms run of the same commit, from
+``signoff sim signoff/agave.toml thd --corner tt,slow_cold --samples 0``). The function testbench runs 5.5 ms instead of 8 ms: its two windows of two periods start at 1 ms and,
+after vc steps at 3.1 ms, at 3.5 ms (they started at 2 and 6 ms), and it reads the same gain
+errors at tt, -0.481% and -0.1316% (``signoff sim signoff/agave.toml function --corner tt``);
+its runs at slow_cold and fast_hot come from CI. The
+sampled rejection, the supply events, the THD sweep and the crossings are make targets with their
+records, outside CI.
+
 Controller
 ----------
 
