@@ -262,10 +262,10 @@ these runs is also in the CI run, the two agree to the printed digits.
 .. image:: plots/bode.png
    :alt: gain and phase at vc = 0.3 and 0.8 V
 
-Above the pole the response falls as one pole only to about 200 kHz. Beyond it the roll-off slows,
-dips near 6 MHz and settles at a floor of about -28 dB, 40 dB below the passband, from 10 to
-100 MHz. The stage therefore rejects at most about 40 dB anywhere above its pole, and 22 dB at
-500 kHz with vc = 0.3 V. The gain read from the same records (100 Ohm source, 2 pF loads):
+Above the pole the response falls as one pole to about 1 MHz, then faster, as the output
+filter's pole at 0.45 MHz adds its own slope. A notch near 7 MHz and a floor 73 to 82 dB under the
+passband follow, from capacitive paths around the op-amp (Stop band, below). The gain read from
+the same records (100 Ohm source, 2 pF loads):
 
 .. list-table:: Differential gain, tt, 27 C
    :header-rows: 1
@@ -280,17 +280,17 @@ dips near 6 MHz and settles at a floor of about -28 dB, 40 dB below the passband
    * - vc = 0.3 V
      - 12.0 dB
      - -0.8 dB
-     - -9.9 dB
-     - -16.1 dB
-     - -29.9 dB
-     - -28.4 dB
+     - -18.2 dB
+     - -32.0 dB
+     - -60.9 dB
+     - -69.5 dB
    * - vc = 0.8 V
      - 12.0 dB
-     - 6.4 dB
-     - -4.3 dB
-     - -7.8 dB
-     - -27.9 dB
-     - -28.1 dB
+     - 6.3 dB
+     - -9.4 dB
+     - -19.6 dB
+     - -62.0 dB
+     - -69.9 dB
 
 .. image:: plots/tuning.png
    :alt: -3 dB frequency against vc
@@ -306,12 +306,12 @@ dips near 6 MHz and settles at a floor of about -28 dB, 40 dB below the passband
      - 0.7 V
      - 0.8 V
    * - -3 dB frequency
-     - 22.46 kHz
-     - 29.79 kHz
-     - 37.43 kHz
-     - 45.22 kHz
-     - 53.04 kHz
-     - 60.80 kHz
+     - 22.74 kHz
+     - 30.24 kHz
+     - 38.02 kHz
+     - 45.88 kHz
+     - 53.67 kHz
+     - 61.28 kHz
 
 .. image:: plots/thd.png
    :alt: THD against vc
@@ -338,13 +338,62 @@ THD falls as vc rises, because a larger overdrive keeps every channel further fr
 inversion at the signal peaks. vc = 0.3 V is the worst case, which is where the specification
 places its row.
 
+Stop band and input resistance
+------------------------------
+
+Above its pole the stage falls as one pole at least to its output filter's corner, and lies at
+least 60 dB under the passband from 10 to 90 MHz, so a tone near an ADC's sampling rate does not
+alias back. Two rows hold this at every corner and both ends of vc: stopband_rejection, the least
+rejection from 10 to 90 MHz against the passband (at least 60 dB), and one_pole_excess, the
+largest excess of the response over the one-pole line H_0/(1 + jf/f_p) through its own -3 dB
+point f_p, from f_p to 1 MHz (at most 3 dB; falling below the line is allowed, and is printed as
+0.00 dB here). Both come from the pole testbench's sweep from 100 Hz to 100 MHz, which also gives
+the differential input resistance at 1 kHz. From RUNNAME (transistors, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - excess over one pole, vc = 0.3, 0.8 V
+     - least rejection, 10 to 90 MHz
+     - -3 dB frequency, vc = 0.3, 0.8 V
+     - input resistance at 1 kHz, differential
+   * - tt
+     - 0.26, 0.00 dB
+     - 73.0 dB
+     - 22.74, 61.28 kHz
+     - 619, 226 kOhm
+   * - slow_cold
+     - 0.07, 0.00 dB
+     - 75.9 dB
+     - 28.02, 73.31 kHz
+     - 458, 169 kOhm
+   * - fast_hot
+     - 0.67, 0.03 dB
+     - 69.4 dB
+     - 17.08, 46.35 kHz
+     - 912, 336 kOhm
+
+.. image:: plots/stopband.png
+   :alt: response against the one-pole line, vc = 0.3 and 0.8 V
+
+The plot comes from ``make stopband-plot`` (or ``make plots``), the response testbench at tt. The
+stop band is set by two parts added for it (doc/measurements.rst, Stop band). Each R_in gate is
+driven through 260 kOhm of rppd and held by 5 pF, so that it stops following the input above
+about 60 kHz: a gate that follows with a lag near 1 MHz turns R_in's channel capacitance into
+conductance and lifted the response up to 7.4 dB above one pole. A passive filter outside the loop
+(88 kOhm of rppd and 2 pF of cap_cmim a side, one pole at 0.45 MHz with the 2 pF load) takes 25 to
+47 dB off from 10 to 90 MHz. Without both, the response lay only 38 to 40 dB under the passband
+there. The input resistance is that of R_in, 1/(k_in (vc + eps)) a side, so it falls by the pole
+ratio from vc = 0.3 V to 0.8 V, and with mobility it is lowest at slow_cold.
+
 Pole drift with temperature
 ---------------------------
 
 At fixed vc the pole follows the mobility of the VCFR channels, so it falls as the temperature
-rises. The drift is reported and not bound. From the clean-clone CI run of dbb4e39 (pole
-testbench at tt and 3.3 V, row pole_drift, which prints both ends of vc), and again from ``make
-plots`` with the same figures:
+rises. The drift is reported and not bound. From ``make plots`` on dcf9404 (the response
+testbench at tt and 3.3 V, transistors with the extracted array; the CI row pole_drift runs the
+pole testbench at the same points):
 
 .. list-table::
    :header-rows: 1
@@ -354,19 +403,19 @@ plots`` with the same figures:
      - 27 C
      - 125 C
    * - -3 dB frequency, vc = 0.3 V
-     - 33.41 kHz (+48.8%)
-     - 22.46 kHz
-     - 14.12 kHz (-37.1%)
+     - 33.94 kHz (+49.3%)
+     - 22.74 kHz
+     - 14.19 kHz (-37.6%)
    * - -3 dB frequency, vc = 0.8 V
-     - 88.57 kHz (+45.7%)
-     - 60.80 kHz
-     - 38.08 kHz (-37.4%)
+     - 87.46 kHz (+42.7%)
+     - 61.28 kHz
+     - 38.63 kHz (-37.0%)
 
 .. image:: plots/drift.png
    :alt: -3 dB frequency against temperature
 
-The pole ratio holds at 2.65 to 2.71 over temperature, so the drift acts like a change of k. A
-part set to 22.5 kHz at 27 C needs vc near 0.47 V to keep that pole at 125 C, and vc near 0.21 V
+The pole ratio holds at 2.58 to 2.72 over temperature, so the drift acts like a change of k. A
+part set to 22.7 kHz at 27 C needs vc near 0.47 V to keep that pole at 125 C, and vc near 0.21 V
 at -40 C, which is below the range (worked from the table with f proportional to vc + eps and eps
 = -11.5 mV). A vc source that tracks mobility is not part of this IP.
 
@@ -374,8 +423,8 @@ Output noise
 ------------
 
 The output noise comes from the transistors with the extracted array, in the noise testbench
-(benches/noise.sp) of ``signoff sim signoff/agave.toml noise --corner tt,slow_cold,fast_hot``,
-which runs ngspice's .noise on the differential output from 10 Hz to 1 MHz at 20 points a decade.
+(benches/noise.sp), row noise_density and the rows after it, from RUNNAME. It runs ngspice's
+.noise on the differential output at the pins from 10 Hz to 1 MHz at 20 points a decade.
 The SNR compares a 1 Vpp differential sine (354 mV rms) with the noise from 10 Hz to 1 MHz.
 
 .. list-table::
@@ -390,52 +439,52 @@ The SNR compares a 1 Vpp differential sine (354 mV rms) with the noise from 10 H
      - kit resistors
    * - tt
      - 0.3 V
-     - 551 nV/rtHz
-     - 119.2 uV
-     - 69.4 dB
-     - 51.6%
-     - 13.8%
+     - 554 nV/rtHz
+     - 101.2 uV
+     - 70.9 dB
+     - 68.2%
+     - 17.3%
    * - tt
      - 0.8 V
-     - 415 nV/rtHz
-     - 113.2 uV
-     - 69.9 dB
-     - 54.5%
-     - 18.4%
+     - 419 nV/rtHz
+     - 97.5 uV
+     - 71.2 dB
+     - 66.6%
+     - 18.3%
    * - slow_cold
      - 0.3 V
-     - 434 nV/rtHz
-     - 95.2 uV
-     - 71.4 dB
-     - 56.5%
-     - 14.9%
+     - 437 nV/rtHz
+     - 84.0 uV
+     - 72.5 dB
+     - 68.3%
+     - 18.6%
    * - slow_cold
      - 0.8 V
-     - 338 nV/rtHz
-     - 88.9 uV
-     - 72.0 dB
-     - 61.5%
-     - 14.4%
+     - 341 nV/rtHz
+     - 80.4 uV
+     - 72.9 dB
+     - 65.7%
+     - 19.4%
    * - fast_hot
      - 0.3 V
-     - 737 nV/rtHz
-     - 151.0 uV
-     - 67.4 dB
-     - 48.0%
-     - 11.2%
+     - 740 nV/rtHz
+     - 124.8 uV
+     - 69.0 dB
+     - 67.6%
+     - 15.7%
    * - fast_hot
      - 0.8 V
-     - 536 nV/rtHz
-     - 153.3 uV
-     - 67.3 dB
-     - 44.9%
-     - 21.4%
+     - 540 nV/rtHz
+     - 121.7 uV
+     - 69.3 dB
+     - 66.2%
+     - 17.4%
 
 The integrated noise hardly moves with vc, because the density that R_F makes and the band that
 R_F and C_F leave scale inversely. The density at 1 kHz falls as vc rises, with R_F, and flicker
-noise adds to it below a few kHz (3.6 uV/rtHz at 10 Hz at tt). Above the pole the density levels
-off at 72 nV/rtHz (vc = 0.3 V) and 79 nV/rtHz (0.8 V) at 1 MHz at tt, so much of the integrated
-figure comes from above the pole.
+noise adds to it below a few kHz. The output filter and R_in's gate filter take much of what lay
+above the pole before them: at tt and vc = 0.3 V the integrated noise fell from 119.2 to 101.2 uV
+with them (the noise testbench before and after, same corner).
 
 The last two columns give each group's share of the output noise power, and show that both the
 VCFR units and the rppd resistors make noise. ngspice lists every noise source of every device
@@ -443,10 +492,10 @@ when its .noise gets a summary count, and benches/noise_groups.py adds the sourc
 the units under the array's instance, and the r3_cmc element of each kit resistor (every rppd,
 and the CMFB's one rhigh). The line that ngspice gives for a device as a whole is not used,
 because for the kit's OSDI devices (PSP and r3_cmc) it does not hold the sum of the device's
-sources. The sources themselves add up to the total noise, which the script checks to 0.1%. Most
-of the rest comes from the transistors of the two input generators (24.6% at tt and vc = 0.3 V),
-whose gate noise reaches the summing node through R_in's gate capacitance, and from the op-amp
-(8.2%).
+sources. The sources themselves add up to the total noise, which the script checks to 0.1%. The
+rest, 14.5% at tt and vc = 0.3 V, comes from the generators' and the amplifier's transistors;
+before the two filters it was 34.6%, most of it from the two input generators, whose gate noise
+reached the summing node through R_in's gate capacitance.
 
 .. image:: plots/noise.png
    :alt: output noise density at vc = 0.3 and 0.8 V
@@ -475,32 +524,32 @@ figures (transistors, extracted array):
    * - tt
      - 0.3 V
      - 140.8 dB
-     - 75.6 dB
+     - 78.1 dB
      - 92.9 dB
    * - tt
      - 0.8 V
      - 149.6 dB
-     - 78.7 dB
+     - 81.1 dB
      - 101.6 dB
    * - slow_cold
      - 0.3 V
      - 142.3 dB
-     - 80.7 dB
+     - 83.0 dB
      - 95.5 dB
    * - slow_cold
      - 0.8 V
      - 151.0 dB
-     - 84.1 dB
-     - 104.2 dB
+     - 86.3 dB
+     - 104.1 dB
    * - fast_hot
      - 0.3 V
      - 138.0 dB
-     - 72.0 dB
+     - 74.3 dB
      - 89.5 dB
    * - fast_hot
      - 0.8 V
      - 145.4 dB
-     - 72.3 dB
+     - 74.8 dB
      - 98.2 dB
 
 Mismatch sets the figures a part will show. ``make rejection`` runs the same testbench on 10
@@ -538,8 +587,8 @@ gives 1 Vpp between the outputs, raises the input fourfold from 1 ms to 2 ms, an
 normal amplitude at a zero crossing. benches/recovery.py compares the differential output after
 the overload with its waveform two periods earlier, at the same phase. The row overload_recovery
 holds the largest deviation from 100 us after the overload to the end of the record (0.9 ms) to
-1% of the settled amplitude, at every corner and both ends of vc. From ``signoff sim
-signoff/agave.toml overload --corner tt,slow_cold,fast_hot`` (transistors, extracted array):
+1% of the settled amplitude, at every corner and both ends of vc. From RUNNAME (transistors,
+extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -551,32 +600,32 @@ signoff/agave.toml overload --corner tt,slow_cold,fast_hot`` (transistors, extra
      - output peak in overload
    * - tt
      - 0.3 V
-     - 0.009%
+     - 0.015%
      - 30 us or less
-     - 1.103 V
+     - 1.104 V
    * - tt
      - 0.8 V
-     - 0.006%
+     - 0.002%
      - 30 us or less
-     - 1.103 V
+     - 1.104 V
    * - slow_cold
      - 0.3 V
-     - 0.006%
+     - 0.004%
      - 30 us or less
-     - 1.110 V
+     - 1.109 V
    * - slow_cold
      - 0.8 V
-     - 0.009%
+     - 0.016%
      - 30 us or less
-     - 1.111 V
+     - 1.110 V
    * - fast_hot
      - 0.3 V
-     - 0.052%
+     - 0.030%
      - 30 us or less
      - 1.083 V
    * - fast_hot
      - 0.8 V
-     - 0.028%
+     - 0.014%
      - 30 us or less
      - 1.083 V
 

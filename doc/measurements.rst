@@ -108,7 +108,7 @@ points.
      - -8.3 mV
 
 The headroom at slow_cold is 2.947 V against the 2.62 V that R_F2's gate needs at vc = 0.8 V.
-The replica rows and eps are from the rebuilt replica (Threshold replica, below), run as ``signoff
+The replica rows and eps are from the rebuilt replica (doc/failures.rst, Replica source loop), run as ``signoff
 sim signoff/agave.toml replica --corner tt,slow_cold,fast_hot -j 2`` and ``signoff sim
 signoff/agave.toml replica_loop eps --corner tt,slow_cold,fast_hot -j 2``. Its settling is the
 time from the 20 mV step of vcm until vtr stays within 2% of its own step.
@@ -207,14 +207,18 @@ benches/loop_gain.py, which benches/inner_loops.py shares, now wraps the phase i
 degrees and prints a margin of -180 degrees, with the reason on stderr, when the loop gain
 crosses unity more than once, when its phase rises by more than 90 degrees below the crossover,
 or when the margin had to be wrapped. Every loop testbench (loop, amp, gen_loop, replica_loop)
-sweeps 100 points a decade. The stage's loop testbench reads the same margins as before at every
-corner (74.3 and 63.6 degrees at fast_hot, ``signoff sim signoff/agave.toml loop --corner
-tt,slow_cold,fast_hot``), and so do the replica's loops (62.97 and 71.33 degrees at fast_hot)
-and every generator loop but one. The generator's output loop fails the new rules at four of the
-six points of corner and vc, with 82 to 104 degrees of wrapped margin at its first crossing
-(doc/failures.rst, "Generator output loop: a second crossing and a phase that rises"). At tt the
-other generator loops read 71.7 (averager), 75.0 (servo), 72.0 (follower on vcm) and 73.7 degrees
-(follower on vc), from ``signoff sim signoff/agave.toml gen_loop --corner tt``.
+sweeps 100 points a decade. Before the output filter, the stage's loop testbench read the same
+margins under it as before at every corner (74.3 and 63.6 degrees at fast_hot, ``signoff sim
+signoff/agave.toml loop --corner tt,slow_cold,fast_hot``); with the filter, the loop is opened at
+the op-amp's own outputs, ahead of the filter, and reads at least 83.7 degrees (differential,
+fast_hot, vc = 0.3 V) and 66.2 degrees (common mode, fast_hot, vc = 0.8 V) in the run of the
+Electrical characteristics in doc/datasheet.rst. The replica's loops pass it too (Inner loops,
+above), and so does every generator loop but one. The generator's output loop fails the new
+rules at four of the six points of corner and vc, with 92.9 to 100.2 degrees of wrapped margin at
+its first crossing (doc/failures.rst, "Generator output loop: a phase that rises below
+crossover"). At tt the other generator loops read 71.7 (averager), 75.0 (servo), 72.0 (follower
+on vcm) and 73.7 degrees (follower on vc), from ``signoff sim signoff/agave.toml gen_loop --corner
+tt``.
 
 The denser sweep costs little, because each of the loop testbench's five .ac runs starts from its
 own 100 us operating-point transient, which takes most of the run: 87 s at tt and vc =
