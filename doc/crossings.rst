@@ -15,7 +15,12 @@ which runs, for each testbench BENCH of the table,
 The runs of shifter, detect and mux_leak were made with the same command before the target existed
 (``make crossings CROSSING_BENCHES="shifter detect mux_leak"`` repeats them). The rows of hold,
 replica, replica_loop and eps come from ``make crossings CROSSING_BENCHES="hold replica
-replica_loop eps"``, run on the rebuilt replica with the supply hold.
+replica_loop eps"``, run on the rebuilt replica with the supply hold, before the hold's slow
+release of amp_off (which does not move its trip points: 2.15, 2.43 and 1.76 V at the lock's
+corners either way). The rows of amp and gen_loop come from ``make crossings
+CROSSING_BENCHES="amp gen_loop"`` on the op-amp with its cascoded output stage and the generator
+under the stricter margin script (doc/failures.rst, Generator output loop), where the output
+loop fails at every crossing.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -123,13 +128,14 @@ ff hot at 3.0 V with slow passives, tt with slow passives, tt with fast passives
      - 11.6
      - 8.8
      - 21.9
-   * - gen_loop: least margin of averager, servo, follower on vcm, follower on vc, output (deg)
-     - 68.9, 80.1, 66.0, 65.8, 82.5
-     - 59.9, 77.4, 57.0, 57.4, 55.3
-     - 61.9, 70.0, 70.5, 74.1, 92.0
-     - 79.9, 73.3, 78.5, 81.7, 95.2
-     - 77.1, 76.4, 76.1, 77.6, 95.2
-     - 62.3, 73.3, 67.2, 69.3, 68.2
+   * - gen_loop: least margin of averager, servo, follower on vcm, follower on vc, output (deg),
+       under the stricter margin script, R_in's generator behind its gate filter
+     - 68.7, 80.1, 66.0, 65.7, fails
+     - 59.2, 77.4, 56.9, 57.3, fails
+     - 62.9, 70.0, 70.4, 74.1, fails
+     - 80.1, 73.4, 78.5, 81.7, fails
+     - 77.1, 76.4, 76.1, 77.6, fails
+     - 63.4, 73.3, 67.2, 69.2, fails
    * - replica: vtr error against the unit's V_TN (mV)
      - -1.62
      - -4.66
@@ -172,20 +178,20 @@ ff hot at 3.0 V with slow passives, tt with slow passives, tt with fast passives
      - 0.44
      - 0.38
      - 0.61
-   * - amp: DC gain (dB), loaded GBW (MHz), vc = 0.3 V
-     - 93.7, 26.2
-     - 93.5, 23.6
-     - 88.0, 15.3
-     - 87.9, 15.1
-     - 92.3, 20.9
-     - 92.2, 19.7
-   * - amp: margin DM, CM (deg), vc = 0.3 V
-     - 84.2, 75.0
-     - 72.7, 70.1
-     - 67.9, 65.2
-     - 77.3, 70.8
-     - 81.9, 73.7
-     - 71.3, 68.6
+   * - amp: DC gain (dB), loaded GBW (MHz), vc = 0.3 V, cascoded output stage
+     - 93.8, 26.1
+     - 93.7, 23.5
+     - 88.2, 15.2
+     - 88.1, 15.1
+     - 92.4, 20.8
+     - 92.3, 19.7
+   * - amp: margin DM, CM (deg), vc = 0.3 V, cascoded output stage
+     - 84.1, 75.1
+     - 72.6, 70.2
+     - 67.8, 65.4
+     - 77.2, 71.0
+     - 81.8, 73.8
+     - 71.1, 68.8
    * - amp: common-mode error (mV)
      - -0.07
      - -0.07
@@ -253,10 +259,12 @@ What the crossings show
 -----------------------
 
 - Every block works at every crossing, and every figure that has a limit in the configuration
-  meets it there: the generator loops and the replica loops hold at least 55 degrees, eps stays in
+  meets it there: the generator loops but the output loop, and the replica loops, hold at least
+  55 degrees, eps stays in
   its window, the shifters and the detector switch, and the generator keeps its headroom at 3.0 V.
-- Fast passives with slow transistors leave the generator's output loop 55.3 degrees (limit 55)
-  and its followers 57.0 and 57.4 degrees, the thinnest margins met here: the fast MIM and rppd
+- Fast passives with slow transistors leave the generator's followers 56.9 and 57.3 degrees, the
+  thinnest margins met here (the output loop, 55.3 degrees under the earlier script, now fails
+  the stricter one at every crossing): the fast MIM and rppd
   corners shrink the compensation that the slow transistors need. The same crossing shows the
   largest replica vtr error, -4.7 mV. Neither is a row of the lock, and the case is not a row of
   the configuration, because it meets the row's limit.

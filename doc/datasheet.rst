@@ -157,18 +157,71 @@ Over the six crossings of process, supply and passives of doc/crossings.rst it r
 1.59 and 2.54 V, always below 3.0 V. Between the release and 3.0 V the stage runs, with no
 figure specified.
 
-SUPPLY_EVENTS
+``make supply-events`` runs three events on the whole stage, each with 10 fixed-seed mismatch
+samples at the lock's three corners (transistors, extracted array), with a bench current source
+on ibias that loses its compliance below about 0.2 V across it: a 5 ms ramp of vdd and of the
+bench source's supply together (supply_ramp), a dip of vdd to 1.0 V for 20 us (supply_dip, also a
+CI row at every corner, nominal, at most 100 us) and ibias arriving 100 us after vdd (late_bias).
+Each figure is the range over the samples that ran:
+
+.. list-table::
+   :header-rows: 1
+
+   * - event, figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ramp: outputs within 50 mV of 0.6 V from
+     - 1.32 V
+     - 1.51 V
+     - 1.25 V
+   * - ramp: hold releases at
+     - 2.13 to 2.15 V
+     - 2.41 to 2.43 V
+     - 1.73 to 1.76 V
+   * - ramp: outputs within 5 mV of settled, after the release
+     - 2.8 to 3.9 us
+     - 1.6 to 4.0 us
+     - 4.3 to 4.7 us
+   * - ramp: samples run through
+     - 10 of 10
+     - 9 of 10
+     - 9 of 10
+   * - dip: outputs back within 5 mV, from the end of the dip
+     - 3.2 to 3.4 us
+     - 3.7 to 3.9 us
+     - 3.0 to 3.2 us
+   * - dip: vtr back within 1 mV
+     - 17 to 23 us
+     - 12 to 15 us
+     - 29 to 31 us
+   * - late bias: outputs within 5 mV of settled, from the bias's arrival
+     - 25 to 28 us
+     - 28 to 31 us
+     - 20 to 20.5 us
+   * - late bias: vtr within 1 mV of settled
+     - 48 to 55 us
+     - 42 to 55 us
+     - 52 to 55 us
+
+Two ramps, slow_cold sample 10 and fast_hot sample 7, stopped in ngspice with 'timestep too
+small' at the hold's release. The slow_cold one runs through from the same run folder with a
+0.2 us step, or with the trapezoidal method, and settles 2.1 us after the release; the testbench
+keeps its 0.5 us step, and the two stay open in signoff/pending. During the ramp, before the
+release, the outputs pass through the inputs' common mode with no loop driving them; the release
+step, the largest deviation from the settled outputs after the release, is 25 to 266 mV.
 
 Electrical characteristics
 --------------------------
 
 Every figure below comes from the transistors, with the VCFR array extracted from its layout
 (capacitance only) and every other block as its schematic, and with the kit's models. They are from
-the clean-clone CI run of dbb4e39, which ran ``signoff run signoff/agave.toml`` at the three
-corners of the lock (tt at 3.3 V and 27 C, slow_cold at ss, 3.0 V and -40 C with slow passives,
-fast_hot at ff, 3.6 V and 125 C with fast passives), with 30 fixed-seed mismatch samples a corner
-where a row asks for them. Mismatch figures give the mean plus and minus three sigma. The limits
-are the specification's. Unless stated, vc is 0.3 V.
+the clean-clone CI run of fde4f60 (2026-12-25), which ran ``signoff run signoff/agave.toml`` at the
+three corners of the lock (tt at 3.3 V and 27 C, slow_cold at ss, 3.0 V and -40 C with slow
+passives, fast_hot at ff, 3.6 V and 125 C with fast passives), with 30 fixed-seed mismatch samples
+a corner where a row asks for them. Mismatch figures give the mean plus and minus three sigma. The
+limits of the rows above the project rows are the specification's; the project rows are the
+project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -181,74 +234,128 @@ are the specification's. Unless stated, vc is 0.3 V.
    * - gain error from 4 in transient at 1 kHz, whole circuit with the controller, vc = 0.3 and 0.8 V
      - within 3%
      - -0.48%, -0.13%
-     - -0.57% (fast_hot, vc = 0.3 V)
+     - -0.57% (fast_hot)
    * - gain error from 4 at 1 kHz, mean and 3 sigma of 30 samples
      - within 3% (stretch 1.5%)
-     - -1.09% to +0.59%
-     - -1.18% (fast_hot)
+     - -0.89% to +0.85%
+     - -0.97% (fast_hot)
    * - THD at 1 kHz, 1 Vpp differential output
      - at most -50 dBc (stretch -60 dBc)
      - -58.4 dBc
-     - -58.0 dBc (slow_cold); -57.8 dBc at worst over 10 mismatch samples a corner (slow_cold, from ``signoff sim signoff/agave.toml thd --corner tt,slow_cold,fast_hot``)
+     - -58.0 dBc (slow_cold, vc = 0.3 V); -58.1 dBc at worst over 10 mismatch samples at tt (thd_mismatch)
    * - input-referred offset, mean and 3 sigma of 30 samples
      - within 6 mV
-     - -3.00 to +2.04 mV
-     - -3.13 mV (fast_hot)
+     - -2.64 to +2.96 mV
+     - +3.17 mV (fast_hot)
    * - -3 dB frequency at vc = 0.3 V
      - at most 25 kHz at tt
-     - 22.46 kHz
-     - 16.94 kHz (fast_hot) to 27.64 kHz (slow_cold)
+     - 22.74 kHz
+     - 17.08 kHz (fast_hot) to 28.02 kHz (slow_cold)
    * - -3 dB frequency at vc = 0.8 V
      - at least 50 kHz at tt
-     - 60.80 kHz
-     - 45.54 kHz (fast_hot) to 74.18 kHz (slow_cold)
+     - 61.28 kHz
+     - 46.35 kHz (fast_hot) to 73.31 kHz (slow_cold)
    * - ratio of the two -3 dB frequencies
      - at least 2.4
-     - 2.71
-     - 2.68 (slow_cold)
+     - 2.69
+     - 2.62 (slow_cold)
    * - resistance read through the mux against its in-circuit value, all six VCFRs, vc = 0.3 and 0.8 V
      - within 2%
      - -0.50% to +0.59%
      - +0.73% (slow_cold, vc = 0.8 V)
    * - differential loop phase margin, vc = 0.3 and 0.8 V
      - at least 55 deg
-     - 83.0 deg
-     - 74.3 deg (fast_hot)
+     - 92.5 deg
+     - 83.7 deg (fast_hot, vc = 0.3 V)
    * - common-mode loop phase margin, vc = 0.3 and 0.8 V
      - at least 55 deg
-     - 69.4 deg
-     - 63.6 deg (fast_hot, vc = 0.8 V)
-   * - op-amp loaded unity-gain frequency
-     -
-     - 21.2 MHz (20.8 MHz at vc = 0.8 V)
-     - 15.7 MHz (fast_hot, vc = 0.8 V)
+     - 72.1 deg
+     - 66.2 deg (fast_hot, vc = 0.8 V)
    * - supply power at idle, vdd and vddd
      - at most 4 mW at tt
-     - 2.51 mW
-     -
+     - 2.52 mW
+     - 
    * - supply ramp to outputs settled at the common mode, either supply first
      - at most 200 us
-     - 32.4 us
-     - 38.2 us (slow_cold)
+     - 25.0 us
+     - 28.1 us (slow_cold)
    * - output common mode after the tester procedure
      - within 5 mV
      - -0.11 mV
-     - -0.18 mV (fast_hot)
+     - -0.18 mV (fast_hot, vc = 0.3 V)
+   * - -3 dB frequency of the real-number model against the transistors, both ends of vc
+     - within 5%
+     - -1.52%
+     - -1.52% (tt)
+   * - *project rows*
+     -
+     -
+     -
+   * - least rejection from 10 to 90 MHz, both ends of vc
+     - at least 60 dB
+     - 73.0 dB
+     - 69.4 dB (fast_hot)
+   * - excess over the one-pole line up to 1 MHz, both ends of vc
+     - at most 3 dB
+     - 0.26 dB
+     - 0.67 dB (fast_hot)
+   * - deviation 100 us after a fourfold overload of 1 ms, vc = 0.3 and 0.8 V
+     - at most 1%
+     - 0.015%
+     - 0.030% (fast_hot, vc = 0.3 V)
+   * - outputs back within 5 mV after a 20 us dip of vdd to 1.0 V
+     - at most 100 us
+     - 3.3 us
+     - 3.7 us (slow_cold)
+   * - vtr back within 1 mV after the same dip
+     - at most 100 us
+     - 21.8 us
+     - 29.3 us (fast_hot)
+   * - phase margin, generator averager
+     - at least 55 deg
+     - 71.7 deg
+     - 62.9 deg (fast_hot, vc = 0.8 V)
+   * - phase margin, generator servo
+     - at least 55 deg
+     - 75.0 deg
+     - 70.0 deg (fast_hot, vc = 0.8 V)
+   * - phase margin, generator follower on vcm
+     - at least 55 deg
+     - 72.0 deg
+     - 66.0 deg (slow_cold, vc = 0.3 V)
+   * - phase margin, generator follower on vc
+     - at least 55 deg
+     - 73.7 deg
+     - 65.7 deg (slow_cold, vc = 0.8 V)
+   * - phase margin, replica vtr loop
+     - at least 55 deg
+     - 69.8 deg
+     - 60.9 deg (fast_hot)
+   * - phase margin, replica source loop
+     - at least 55 deg
+     - 72.8 deg
+     - 66.0 deg (fast_hot)
+   * - phase margin, generator output follower
+     - at least 55 deg
+     - fails at vc = 0.8 V
+     - fails at tt and fast_hot (vc = 0.8 V) and at slow_cold (both ends); open, signoff/pending
 
-The inner loops of the generator and the replica have at least 62.0 degrees of phase margin at
-every corner (generator averager, fast_hot, vc = 0.8 V). The figures of each block are in
-doc/measurements.rst, and the crossings of process, supply and passives that the lock does not run
-in doc/crossings.rst.
+The generator's output follower fails the margin script's rule against a phase that rises by more
+than 90 degrees below crossover (doc/failures.rst, Generator output loop), and stays open in
+signoff/pending. The figures of each block are in doc/measurements.rst, and the crossings of
+process, supply and passives that the lock does not run in doc/crossings.rst.
 
-The start-up figures come from ``signoff sim signoff/agave.toml startup --corner
-tt,slow_cold,fast_hot`` after the testbench gave each of its two copies its own resistor to vc and
-vcm. In the CI run the copies shared them, and one copy's start-up moved the other's outputs
-(80.7 us at tt, 83.0 us at slow_cold).
+The op-amp's gain-bandwidth product in the stage, abs(A) f where its phase passes -90 degrees (the
+model testbench's reading, from the same run), is 13.1 MHz at tt, 13.7 MHz at slow_cold and
+11.9 MHz at fast_hot (vc = 0.3 V). The loop testbench's gbw_mhz, the unity crossing of the
+op-amp's output over its input in the closed stage, now reads near 96 MHz: with the 2 pF load
+behind the output filter, C_F carries the summing node to the output above about 20 MHz, and the
+ratio stays within 2 dB of unity from there on, so that crossing is no longer the op-amp's.
 
 The real-number model (model/agave_model.sv), with every parameter read from the transistors at
-the same corner, gives -3 dB frequencies 0.90 to 1.65% above these at the three corners and at
--40 and 125 C (model testbench, ``signoff sim signoff/agave.toml model``; the row model_f3db
-allows 5%). doc/measurements.rst gives its parameters and records.
+the same corner, including the output filter's pole, gives -3 dB frequencies within -1.52% and
++0.49% of the transistors' at the three corners and both ends of vc (model testbench, same run;
+the row model_f3db allows 5%). doc/measurements.rst gives its parameters and records.
 
 Curves
 ------
@@ -348,7 +455,7 @@ rejection from 10 to 90 MHz against the passband (at least 60 dB), and one_pole_
 largest excess of the response over the one-pole line H_0/(1 + jf/f_p) through its own -3 dB
 point f_p, from f_p to 1 MHz (at most 3 dB; falling below the line is allowed, and is printed as
 0.00 dB here). Both come from the pole testbench's sweep from 100 Hz to 100 MHz, which also gives
-the differential input resistance at 1 kHz. From RUNNAME (transistors, extracted array):
+the differential input resistance at 1 kHz. From the clean-clone CI run of fde4f60 (transistors, extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -423,7 +530,7 @@ Output noise
 ------------
 
 The output noise comes from the transistors with the extracted array, in the noise testbench
-(benches/noise.sp), row noise_density and the rows after it, from RUNNAME. It runs ngspice's
+(benches/noise.sp), row noise_density and the rows after it, from the clean-clone CI run of fde4f60. It runs ngspice's
 .noise on the differential output at the pins from 10 Hz to 1 MHz at 20 points a decade.
 The SNR compares a 1 Vpp differential sine (354 mV rms) with the noise from 10 Hz to 1 MHz.
 
@@ -563,17 +670,17 @@ fixed-seed mismatch samples at tt with vc = 0.3 V (transistors, extracted array)
      - most
      - sigma
    * - from vdd, 1 kHz
-     - 102.9 dB
-     - 129.3 dB
-     - 8.8 dB
+     - 107.1 dB
+     - 134.0 dB
+     - 7.9 dB
    * - from vdd, 100 kHz
-     - 55.5 dB
-     - 72.9 dB
+     - 53.6 dB
+     - 67.6 dB
      - 5.0 dB
    * - from the input common mode, 1 kHz
-     - 37.0 dB
-     - 70.9 dB
-     - 9.6 dB
+     - 44.5 dB
+     - 70.7 dB
+     - 8.1 dB
 
 A common-mode input moves both summing nodes alike, and a conductance ratio that differs between
 the halves turns it into a differential output, so the common-mode figure follows the match of
@@ -587,7 +694,7 @@ gives 1 Vpp between the outputs, raises the input fourfold from 1 ms to 2 ms, an
 normal amplitude at a zero crossing. benches/recovery.py compares the differential output after
 the overload with its waveform two periods earlier, at the same phase. The row overload_recovery
 holds the largest deviation from 100 us after the overload to the end of the record (0.9 ms) to
-1% of the settled amplitude, at every corner and both ends of vc. From RUNNAME (transistors,
+1% of the settled amplitude, at every corner and both ends of vc. From the clean-clone CI run of fde4f60 (transistors,
 extracted array):
 
 .. list-table::
@@ -640,6 +747,10 @@ THD against amplitude
 ``make thd-amplitude`` runs benches/datasheet/thd_amplitude.sp, the thd testbench with its input
 scaled, at tt and slow_cold and both ends of vc (transistors, extracted array). The amplitude is
 the differential output that a gain of 4 would give, and THD takes harmonics 2 to 9 at 1 kHz.
+The table and the plot are from the stage before its output filter, R_in's gate filter, the
+op-amp's cascodes and the supply hold, and were not rerun on the present stage. At 1 Vpp its thd
+testbench reads the same figures at tt (-58.4 and -69.6 dBc) and at slow_cold, vc = 0.3 V
+(-58.0 dBc), and the overload testbench clips at the same 1.08 to 1.11 V peak.
 
 .. list-table:: THD at 1 kHz (dBc)
    :header-rows: 1
@@ -837,14 +948,19 @@ The kit's hv MOS models flag V_GS, V_GD, V_GB and V_DS above 3.0 V, and V_SB and
 1.6 V. On a 3.6 V supply the devices below pass these flags. The flags mark where the models are
 characterised. They are not the kit's reliability rules, which have not been checked here.
 
-Every transistor of the stage was checked (637, with the array extracted) with the testbench
+Every transistor of the stage was checked (660, with the array extracted) with the testbench
 benches/datasheet/model_flags.sp at fast_hot and at slow_cold with vdd raised to 3.6 V, at vc =
 0.3 and 0.8 V. It solves 64 operating points: normal operation with the inputs held at either peak
 of 1 Vpp differential output, and each of routes 1 to 7 closed with +50 nA and -50 nA forced (the
 amplifier on for route 5). For each point ngspice writes its expanded netlist and every node
 voltage, and benches/datasheet/model_flags.py takes each transistor's six terminal voltages, keeps
-the largest of each over all points and lists those past the flags (``make model-flags``). 212
-transistors pass at least one flag.
+the largest of each over all points and lists those past the flags (``make model-flags`` on
+dcf9404). 226 transistors pass at least one flag.
+
+The op-amp's output-stage PMOS loads, which saw 3.31 V from drain to source at 3.6 V, now sit
+under PMOS cascodes and pass no flag. The kit's 3.3 V drain-source maximum is still passed by the
+vdd-domain logic, which holds the full supply across an off device at 3.6 V, and by the replica's
+start-up sink xsu2 (3.58 V), which is open: a stacked sink is for the bias block's final form.
 
 .. list-table::
    :header-rows: 1
@@ -854,23 +970,29 @@ transistors pass at least one flag.
      - voltages past the flags
      - largest
      - reason
-   * - level shifters (8), vddd detector, the op-amp's amp_off inverter (xinvn, xinvp)
-     - V_GS, V_GD, V_GB, V_DS, V_DB, and V_SB in the detector's xp4
+   * - level shifters (64 devices), vddd detector (11), supply hold (11), the op-amp's amp_off
+       and park inverters (xinvn, xinvp, xpkn, xpkp)
+     - V_GS, V_GD, V_GB, V_DS, V_DB, and V_SB in the detector's xp4 and the hold
      - 3.60 V
-     - vdd-domain logic swings from vss to vdd
+     - vdd-domain logic swings from vss to vdd; V_DS of 3.6 V is past the kit's 3.3 V maximum
+   * - test mux switches (26)
+     - V_GS, V_GD, V_GB
+     - 3.60 V (V_GB), 3.00 V (V_GD)
+     - gate at vdd while closed, at vss while open
    * - op-amp output switches xswn, xswp
      - V_GS, V_GD, V_GB
      - 3.25 V (V_GS), 3.60 V (V_GB)
      - gate at vdd while the amplifier is on, output at 0.35 V at the signal peak
-   * - op-amp output PMOS xsrcn, xsrcp
-     - V_DS, V_DB
+   * - op-amp output cascodes xcasn, xcasp
+     - V_DB
      - 3.25 V
-     - source at vdd, drain at the output, 0.35 V at the signal peak
+     - bulk at vdd, drain at the output
    * - op-amp park devices xparkn, xparkp
      - V_GB
      - 3.60 V
-     - gate at vdd while amp_off is high, only while a VCFR is routed under test
-   * - op-amp tail xtail, CMFB tails xtaila and xtailb, bias xm2 and xm4
+     - gate at vdd while the amplifier is released, only while a VCFR is routed under test
+   * - op-amp tail xtail, cascode bias xncas and xpcas, CMFB tails xtaila and xtailb, bias xm2
+       and xm4
      - V_DB
      - 2.41 V
      - drain far from the bulk at vdd or vss
@@ -879,31 +1001,20 @@ transistors pass at least one flag.
      - 3.24 V (R_F2's, fast_hot, vc = 0.8 V), 3.04 V (R_in's)
      - source at vdd, drain at the averager output, which follows the channel midpoint down to
        about 0.36 V
-   * - each generator: 13 further current sources, sinks and shunts (xbn, xc3, xc4, xf4, xfo,
-       xo4, xo6, xo7, xta1, xta2, xtv, xv5, xv6)
+   * - each generator: 13 further current sources, sinks and shunts
      - V_DB
      - 2.76 V
      - drain far from the bulk at vdd or vss
+   * - replica: start-up sink xsu2 and pull xsu3
+     - V_DS, V_DB (xsu2), V_GD, V_DB (xsu3)
+     - 3.58 V
+     - su sits at vdd once the units conduct, so the 50 nA sink holds the supply; past the 3.3 V
+       maximum, open
    * - replica: bleed reference xib
      - V_DS, V_DB
      - 3.02 V
      - source at vdd, drain at the local NMOS reference diode
-   * - replica: 13 cascodes, bleeds, driver and tails
+   * - replica: pairs, tails and drivers (xca1, xca2, xcb1 to xcb4, xdr, xid, xts1, xts2)
      - V_DB
-     - 2.61 V
+     - 2.62 V
      - drain far from the bulk at vdd or vss
-   * - test mux, each of the 26 switches while its route is closed
-     - V_GS, V_GD, V_GB
-     - 3.05 V (V_GS, fast_hot), 3.60 V (V_GB)
-     - gate at vdd for a low on-resistance, only while a route is closed under test
-
-No unit of the VCFR array passes a flag. Its highest gate sits 2.59 V above the bulk (slow_cold,
-vc = 0.8 V, at the signal peak), and its sources and drains at most 0.85 V.
-
-Against the list of doc/measurements.rst, which was made before the generator and the replica were
-rebuilt, the logic devices, the op-amp's output PMOS and switches, the replica's xib and the V_DB
-of the current sources stand. The generator's servo load xv6 no longer passes V_DS (2.46 V at
-most), and the averager's load xa8 does instead. A closed mux switch sees 3.05 V of V_GS, not
-3.25 V. The V_GB flag, which that list did not cover, is passed by every device whose gate is
-driven to vdd over a bulk at vss. NMOS drains above 1.6 V (generator, replica, bias) pass V_DB as
-well as the PMOS current sources.

@@ -31,7 +31,7 @@ Thesis chain cannot be biased on one supply
 The generator was planned as the chain of the reference thesis (M. Somdunyakanok, "CMOS-Based
 Voltage-Controlled Floating Resistance Circuit Independent from the Threshold Voltage", M.Eng.
 thesis, KMITL, 2006, section 3.4) in PMOS with bulk at source, behind input followers. A PMOS
-attenuator (section 3.3.5) puts its output a(vdd - V_in - |V_TP|) below vdd, 0.4 to 0.7 V over
+attenuator (section 3.3.5) puts its output a(vdd - V_in - abs(V_TP)) below vdd, 0.4 to 0.7 V over
 the corners, which is less than the PMOS threshold (0.7 V at tt, 0.82 V at slow_cold). No PMOS
 inverter or subtractor after it can then turn on. An NMOS attenuator carries the body-effect
 error that the architecture rules out. Simulated alone, the square-law ratio cells also moved their gain
@@ -264,7 +264,7 @@ Model testbench: the op-amp's unity-gain frequency as omega_t
 -------------------------------------------------------------
 
 The loaded unity-gain frequency of the op-amp is 21.1 MHz at tt, but its gain-frequency product
-at the stage's pole is 13.07 MHz, because the compensation zero lifts |A| f toward crossover. With
+at the stage's pole is 13.07 MHz, because the compensation zero lifts abs(A) f toward crossover. With
 the unity-gain figure, the model read 1.66% and 1.81% above the transistors at tt. The testbench
 now takes the product where the op-amp's phase passes -90 degrees, and the error is 1.39% and
 1.10%.
@@ -273,7 +273,7 @@ Model testbench: leakage in the model's response
 ------------------------------------------------
 
 The model's gain is read by a single-bin DFT of its output in Icarus. A window that was not a
-whole number of steps leaked up to 4e-4 into |H|. A Hann weight brought it to about 1e-5.
+whole number of steps leaked up to 4e-4 into abs(H). A Hann weight brought it to about 1e-5.
 
 Op-amp block testbenches under the transient operating point
 ------------------------------------------------------------

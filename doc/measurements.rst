@@ -435,20 +435,14 @@ fast_hot``). Below 1 pA it is the 1 TOhm shunt that the configuration puts on ev
 Devices past the kit's model flags
 ----------------------------------
 
-The hv models flag V_GS, V_GD and V_DS above 3.0 V and V_SB and V_DB above 1.6 V. At 3.6 V
-(fast_hot) these are exceeded:
-
-- by every vdd-domain logic device of the shifters, the detector and the op-amp's amp_off
-  inverter, whose gate and drain swing from vss to vdd;
-- by the op-amp's output-stage PMOS loads (V_DS 3.31 V with an output at 0.3 V) and output switches
-  (V_GS 3.31 V), which a PMOS cascode and a lower switch drive would clear;
-- by the generator's servo load xv6 (V_DS 3.04 V) and the replica's bleed reference xib
-  (V_DS 3.02 V);
-- in V_DB, by most PMOS current sources of the op-amp, the generator and the replica, whose drains
-  sit far from their wells.
-
-A closed mux switch sees up to 3.25 V of V_GS at fast_hot. These are listed for the datasheet and
-have not been judged against the kit's reliability rules.
+The hv models flag V_GS, V_GD and V_DS above 3.0 V and V_SB and V_DB above 1.6 V. ``make
+model-flags`` on dcf9404 finds 226 of 660 transistors past a flag at 3.6 V (fast_hot and
+slow_cold, 64 operating points each); doc/datasheet.rst lists them by block with their reasons.
+Against the run before the op-amp's cascodes, the output-stage PMOS loads (V_DS 3.31 V then) and
+the generator's servo load xv6 (3.04 V) no longer appear. New are the cascodes themselves (V_DB
+3.25 V), the supply hold's logic, the op-amp's park inverter, and the rebuilt replica's start-up
+sink xsu2, which holds 3.58 V from drain to source once the replica runs: past the kit's 3.3 V
+maximum, and open. None of these has been judged against the kit's reliability rules.
 
 Stop band
 ---------
@@ -551,7 +545,7 @@ The excess below 1 MHz comes from R_in's generator, not from the op-amp:
   couples it to the summing node through about 4.8 pF. To first order the string passes
   sC(0.3125 h - 1/6) v_in into sump besides v_in/R_in, where h is the generator's response.
   With h real this is a capacitance. A lag phi turns part of it into a conductance
-  omega C 0.3125 |h| sin(phi), which adds to 1/R_in.
+  omega C 0.3125 abs(h) sin(phi), which adds to 1/R_in.
 - In the stage the generator's response into R_in's gate lags 36 degrees at 300 kHz and 152
   degrees at 1 MHz (vc = 0.3 V, tt), with a resonance near 0.8 MHz, and 24 and 81 degrees at
   vc = 0.8 V. At 300 kHz and vc = 0.3 V the added conductance is about 1 uS against 3.2 uS for
@@ -742,9 +736,9 @@ Supply and common-mode rejection with mismatch
 
 ``make rejection`` runs the noise testbench (benches/noise.sp) on 10 fixed-seed mismatch samples
 at tt with vc = 0.3 V, transistors with the extracted array, and keeps the log in
-build/views/rejection.log. Each figure is the ratio of the disturbance (vdd, or both inputs
-together) to the differential output that it causes. The run without mismatch reads 140.8, 75.6
-and 92.9 dB.
+build/views/rejection.log; the run below is of the stage with both filters and the cascoded
+op-amp (dcf9404). Each figure is the ratio of the disturbance (vdd, or both inputs together) to
+the differential output that it causes. The run without mismatch reads 140.8, 78.1 and 92.9 dB.
 
 .. list-table::
    :header-rows: 1
@@ -754,48 +748,48 @@ and 92.9 dB.
      - from vdd, 100 kHz
      - from the input common mode, 1 kHz
    * - 1
-     - 124.3 dB
-     - 60.7 dB
-     - 70.9 dB
+     - 110.5 dB
+     - 55.9 dB
+     - 61.1 dB
    * - 2
-     - 122.9 dB
-     - 62.5 dB
-     - 43.4 dB
+     - 108.8 dB
+     - 67.6 dB
+     - 47.1 dB
    * - 3
-     - 104.1 dB
-     - 57.3 dB
-     - 41.4 dB
+     - 118.8 dB
+     - 66.2 dB
+     - 51.2 dB
    * - 4
-     - 116.5 dB
-     - 64.5 dB
-     - 42.5 dB
+     - 110.6 dB
+     - 56.4 dB
+     - 70.7 dB
    * - 5
-     - 119.3 dB
-     - 57.3 dB
-     - 56.6 dB
+     - 117.5 dB
+     - 58.6 dB
+     - 54.0 dB
    * - 6
-     - 108.0 dB
-     - 58.5 dB
-     - 37.0 dB
+     - 117.6 dB
+     - 53.6 dB
+     - 49.3 dB
    * - 7
-     - 129.3 dB
-     - 61.7 dB
-     - 47.8 dB
+     - 107.1 dB
+     - 54.6 dB
+     - 63.6 dB
    * - 8
-     - 119.8 dB
-     - 55.5 dB
-     - 51.9 dB
+     - 113.6 dB
+     - 64.1 dB
+     - 55.8 dB
    * - 9
-     - 117.2 dB
-     - 61.8 dB
-     - 48.1 dB
+     - 109.4 dB
+     - 63.7 dB
+     - 44.5 dB
    * - 10
-     - 102.9 dB
-     - 72.9 dB
-     - 48.3 dB
+     - 134.0 dB
+     - 58.7 dB
+     - 52.3 dB
 
-The samples also leave the noise nearly where it was: 546 to 555 nV/rtHz at 1 kHz and 118.9 to
-119.4 uV from 10 Hz to 1 MHz. Each sample took 31 to 37 s, 383 s for the 11 runs.
+The samples also leave the noise nearly where it was: 546 to 559 nV/rtHz at 1 kHz and 101.0 to
+101.4 uV from 10 Hz to 1 MHz.
 
 Cost of a run, and CI time
 --------------------------
@@ -823,9 +817,13 @@ fast_hot). The thd testbench runs 3 ms instead of 4 ms and reads the same two pe
 ``signoff sim signoff/agave.toml thd --corner tt,slow_cold --samples 0``). The function testbench runs 5.5 ms instead of 8 ms: its two windows of two periods start at 1 ms and,
 after vc steps at 3.1 ms, at 3.5 ms (they started at 2 and 6 ms), and it reads the same gain
 errors at tt, -0.481% and -0.1316% (``signoff sim signoff/agave.toml function --corner tt``);
-its runs at slow_cold and fast_hot come from CI. The
+its runs at slow_cold and fast_hot come from CI (-0.57% at worst, fast_hot). The
 sampled rejection, the supply events, the THD sweep and the crossings are make targets with their
 records, outside CI.
+
+The clean-clone run of ``.ci/run`` on fde4f60 took 25 minutes on 8 cores (1502 s for ``make
+test``, of which the stage's ``signoff run`` spent 1409 s on its rows and 48 s on its planted
+faults), against 31 to 35 minutes before the stop band, the views and the supply dip were added.
 
 Controller
 ----------

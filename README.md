@@ -49,43 +49,56 @@ the response within 3 dB of one pole up to 1 MHz and 60 dB under the passband fr
 ## Results
 
 The transistor rows run with the VCFR array extracted from its layout (capacitance only) and every
-other block from its schematic, with the kit's models. The rows and limits are the specification's.
-`signoff run signoff/agave.toml` ends in SIGNOFF PASS, and so does `signoff run
-signoff/vcfr_array.toml`. Only SIGNOFF PASS is signed off; an open item would be listed, with its
-figure, in [signoff/pending](signoff/pending).
+other block from its schematic, with the kit's models. The rows above the project rows and their
+limits are the specification's; the project rows are the project's own. `signoff run
+signoff/vcfr_array.toml` ends in SIGNOFF PASS. `signoff run signoff/agave.toml` ends in SIGNOFF
+OPEN: every locked row is met, and one project row, the generator output follower's phase margin
+(gen_output_pm), fails the margin script's rules and stands open in
+[signoff/pending](signoff/pending) with its figure. Only SIGNOFF PASS is signed off.
 
-Figures from the clean-clone run of `.ci/run` on commit 881f5d3 (2026-12-25, 31 minutes on 8
-cores, every figure the same as in the run on 89cfd5f before it), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
+Figures from the clean-clone run of `.ci/run` on commit fde4f60 (2026-12-25, 25 minutes on 8
+cores), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
 a row asks for them):
 
 | row | limit | figure | where |
 |---|---|---|---|
-| function_tt, function_corners: gain error in transient, both ends of vc | within 3% | -0.48% (tt), -0.57% (worst) | fast_hot |
-| gain_error: gain error at 1 kHz, mean and 3 sigma | within 3% (1.5% stretch) | -1.18% | fast_hot, vc = 0.3 V, 30 samples |
-| thd: 1 kHz, 1 Vpp differential | at most -50 dBc (-60 dBc stretch) | -58.04 dBc (stretch missed) | slow_cold, vc = 0.3 V |
-| offset: input-referred, mean and 3 sigma | within 6 mV | -3.13 mV | fast_hot, 30 samples |
-| pole_ratio | at least 2.4 | 2.68 | slow_cold |
-| pole_low, pole_high | at most 25 kHz, at least 50 kHz | 22.46 kHz, 60.80 kHz | tt |
-| pole_drift (reported) | none | 14.12 kHz at 125 C, 33.41 kHz at -40 C | tt, vc = 0.3 V |
+| function_tt, function_corners: gain error in transient, both ends of vc | within 3% | -0.13% to -0.48% (tt), -0.57% (worst) | fast_hot |
+| gain_error: gain error at 1 kHz, mean and 3 sigma | within 3% (1.5% stretch) | -0.97% | fast_hot, vc = 0.3 V, 30 samples |
+| thd: 1 kHz, 1 Vpp differential | at most -50 dBc (-60 dBc stretch) | -58.03 dBc (stretch missed) | slow_cold, vc = 0.3 V |
+| offset: input-referred, mean and 3 sigma | within 6 mV | +3.17 mV | fast_hot, 30 samples |
+| pole_ratio | at least 2.4 | 2.616 | slow_cold |
+| pole_low, pole_high | at most 25 kHz, at least 50 kHz | 22.74 kHz, 61.28 kHz | tt |
+| pole_drift (reported) | none | 33.94 kHz at -40 C, 14.19 kHz at 125 C | tt, vc = 0.3 V |
 | mux_read: Kelvin read against in-circuit value, all six VCFRs | within 2% | +0.73% | slow_cold, vc = 0.8 V |
-| stability_dm, stability_cm: loop phase margin | at least 55 deg | 74.3 deg, 63.6 deg | fast_hot |
-| power at idle | at most 4 mW | 2.51 mW | tt |
-| startup: supply ramp to settled outputs | at most 200 us | 38.2 us | slow_cold |
-| model_f3db: model against transistors, -3 dB frequency | within 5% | +1.65% | fast_hot, vc = 0.3 V |
-| logic_bench, logic_reset: controller testbench around the model, reset test | 0 | 0 failures in 7299 checks, 0 unknown outputs | RTL in Icarus |
+| stability_dm, stability_cm: loop phase margin | at least 55 deg | 83.7 deg, 66.2 deg | fast_hot, vc = 0.3 V; fast_hot, vc = 0.8 V |
+| power at idle | at most 4 mW | 2.52 mW | tt |
+| startup: supply ramp to settled outputs | at most 200 us | 28.1 us | slow_cold |
+| model_f3db: model against transistors, -3 dB frequency | within 5% | -1.52% | tt |
+| logic_bench, logic_reset: controller testbench around the model, reset test | 0 | 0 failures, 0 unknown outputs | RTL in Icarus |
 | flow_setup, flow_hold, flow_violations: routed controller, 5% derate | at least 0 ns, 0 | 28.26 ns, 0.098 ns, 0 | slow, fast corner |
-| thd_mismatch (project row) | at most -50 dBc | -57.84 dBc | slow_cold, 10 samples a corner |
+| thd_mismatch (project row) | at most -50 dBc | -58.11 dBc | tt, 10 samples |
 | mux_return (project row): output common mode after the tester procedure | within 5 mV of 0.6 V | -0.18 mV | fast_hot, vc = 0.3 V |
-| gen_*_pm, replica_*_pm (project rows): every inner loop of the generator and the replica | at least 55 deg | 62.0 deg (generator averager), 63.0 deg (replica vtr loop) | fast_hot, vc = 0.8 V |
+| gen_*_pm, replica_*_pm (project rows): inner loops of the generator and the replica | at least 55 deg | 62.9 deg (generator), 60.9 deg (replica); gen_output_pm fails, open | fast_hot, vc = 0.8 V; fast_hot |
+| stopband_rejection (project row): least rejection, 10 to 90 MHz | at least 60 dB | 69.4 dB | fast_hot |
+| one_pole_excess (project row): excess over one pole up to 1 MHz | at most 3 dB | 0.67 dB | fast_hot |
+| overload_recovery (project row): 100 us after a fourfold overload | at most 1% | 0.030% | fast_hot, vc = 0.3 V |
+| supply_dip, supply_dip_vtr (project rows): after a 20 us dip to 1.0 V | at most 100 us | 3.7 us (outputs), 29.3 us (vtr) | slow_cold; fast_hot |
+| noise_density, noise_integrated (reported) | none | 341 to 740 nV/rtHz, 80.4 to 124.8 uV | every corner, both ends of vc |
+| input_resistance (reported) | none | 169 to 912 kOhm | every corner, both ends of vc |
 | array_ratio (vcfr_array.toml): R_in against R_F on the extracted array | 4 within 0.2% | 4 within 2.3e-5% | vc = 0.3 and 0.8 V |
 
 The array passes DRC and LVS (104 devices). Four planted faults are caught: the generator slip
 by pole_low, a C_F sized for half of R_F by pole_high, a lock that leaves its route closed by
-logic_bench, and two swapped gate lines in the array by its LVS. The op-amp's loaded GBW in the
-stage is 21.2 MHz at tt and at least 15.7 MHz at every corner (loop testbench, same run). The
-[datasheet](doc/datasheet.rst) has the tester procedure and the curves, the block figures are in
-[doc/measurements.rst](doc/measurements.rst), and the crossings of process, supply and passives in
-[doc/crossings.rst](doc/crossings.rst).
+logic_bench, and two swapped gate lines in the array by its LVS. The
+[datasheet](doc/datasheet.rst) has the tester procedure, the curves, the stop band, the noise,
+supply and common-mode rejection, overload, THD against amplitude, the supply events and the
+behaviour below 3.0 V, and the devices past the model flags. The block figures are in
+[doc/measurements.rst](doc/measurements.rst), the crossings of process, supply and passives in
+[doc/crossings.rst](doc/crossings.rst), the design review in
+[doc/design_review.rst](doc/design_review.rst) and the design failures in
+[doc/failures.rst](doc/failures.rst). Outside CI, `make supply-events` found 28 of 30 slow supply
+ramps settling and two stopping in ngspice at the supply hold's release; they are listed in
+signoff/pending as well.
 
 ## Tools
 
