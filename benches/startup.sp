@@ -2,6 +2,7 @@ AGAVE start-up with vdd first and with vddd first
 
 .param vc=0.3
 .include ../cells/agave.spice
+.include bench_source.spice
 
 * SHARED REFERENCES
 * Each copy has its own 1 kOhm to vc and vcm, so that one copy's start-up current does not move
@@ -24,8 +25,7 @@ vinn inn_source 0 0.6
 vvdd_a vdd_a 0 pwl(0 0 20u {vdd})
 vvddd_a vddd_a 0 pwl(0 0 50u 0 70u {vddd})
 vbench_a bench_a 0 pwl(0 0 20u {vdd})
-bibias_a bench_a ibias_a i = 10u*tanh(0.2*ln(1 + exp(v(bench_a, ibias_a)/0.02)))
-ribias_a bench_a ibias_a 20meg
+xibias_a bench_a ibias_a bench_source
 rinp_a inp_source inp_a 100
 rinn_a inn_source inn_a 100
 rtfh_a tfh_a 0 1k
@@ -41,8 +41,7 @@ xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a amp_outp_a amp_outn_a amp_outp
 vvdd_b vdd_b 0 pwl(0 0 50u 0 70u {vdd})
 vvddd_b vddd_b 0 pwl(0 0 20u {vddd})
 vbench_b bench_b 0 pwl(0 0 50u 0 70u {vdd})
-bibias_b bench_b ibias_b i = 10u*tanh(0.2*ln(1 + exp(v(bench_b, ibias_b)/0.02)))
-ribias_b bench_b ibias_b 20meg
+xibias_b bench_b ibias_b bench_source
 rinp_b inp_source inp_b 100
 rinn_b inn_source inn_b 100
 rtfh_b tfh_b 0 1k

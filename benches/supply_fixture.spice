@@ -16,13 +16,9 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * BENCH CURRENT SOURCE
-* 10 uA from the bench's own supply, with 20 MOhm across it. Its current falls to zero as the
-* voltage across it falls below about 0.2 V, as a real source loses compliance (9.6 uA at 0.2 V,
-* 1.4 uA at 0 V, 0.16 uA at -50 mV). The knee is a smooth softplus: a max() there gave NaN in
-* the transient operating point and at the supply hold's release. An ideal source drives ibias
-* far above vdd while vdd is low.
-bibias bench ibias i = 10u*tanh(0.2*ln(1 + exp(v(bench, ibias)/0.02)))
-ribias bench ibias 20meg
+* 10 uA that loses its compliance below about 0.2 V (bench_source.spice).
+.include bench_source.spice
+xibias bench ibias bench_source
 
 * STAGE
 * The controller's lines stay low: every route open and the amplifier on.

@@ -468,7 +468,8 @@ node (in place of 40 fF), which slows its snap, still failed one of four ramps, 
 on the hold's two other loop nodes, and a soft close of the op-amp's output switches (a weak
 inverter into 1 pF on their gates). The knee is now a softplus, 10 uA times
 tanh(0.2 ln(1 + exp(V/20 mV))), which keeps the source's compliance (9.6 uA at 0.2 V, 1.4 uA at
-0 V) with smooth derivatives, in benches/supply_fixture.spice and benches/startup.sp.
+0 V) with smooth derivatives, in benches/bench_source.spice, which the supply-event fixture and
+the start-up testbench share.
 
 That cured the dip, but one of four ramps at tt still stopped at the release, where the voltage
 across the source is over 1 V. The cause there was the release itself: the hold's output dropped
