@@ -157,8 +157,8 @@ Over the six crossings of process, supply and passives of doc/crossings.rst it r
 1.59 and 2.54 V, always below 3.0 V. Between the release and 3.0 V the stage runs, with no
 figure specified.
 
-``make supply-events`` runs three events on the whole stage, each with 10 fixed-seed mismatch
-samples at the lock's three corners (transistors, extracted array), with a bench current source
+``make supply-events`` on dcf9404 runs three events on the whole stage, each with 10 fixed-seed
+mismatch samples at the lock's three corners (transistors, extracted array), with a bench current source
 on ibias that loses its compliance below about 0.2 V across it: a 5 ms ramp of vdd and of the
 bench source's supply together (supply_ramp), a dip of vdd to 1.0 V for 20 us (supply_dip, also a
 CI row at every corner, nominal, at most 100 us) and ibias arriving 100 us after vdd (late_bias).
@@ -360,7 +360,8 @@ the row model_f3db allows 5%). doc/measurements.rst gives its parameters and rec
 Curves
 ------
 
-The curves come from the transistors at tt (3.3 V), with the extracted array, from ``make plots``.
+The curves come from the transistors at tt (3.3 V), with the extracted array, from ``make plots``
+on c746795, whose stage differs from the CI run's only in how the op-amp's outputs are released.
 It runs the testbench benches/datasheet/response.sp (an .ac sweep from 100 Hz to 100 MHz at one
 value of vc, with the stage and fixture of the pole testbench) and the thd testbench through
 ``signoff sim``, and the scripts under doc/plots/ draw the PNGs from those runs. Where a figure of
@@ -484,7 +485,8 @@ the differential input resistance at 1 kHz. From the clean-clone CI run of fde4f
 .. image:: plots/stopband.png
    :alt: response against the one-pole line, vc = 0.3 and 0.8 V
 
-The plot comes from ``make stopband-plot`` (or ``make plots``), the response testbench at tt. The
+The plot comes from ``make plots`` on c746795 (``make stopband-plot`` runs the same), the response
+testbench at tt. The
 stop band is set by two parts added for it (doc/measurements.rst, Stop band). Each R_in gate is
 driven through 260 kOhm of rppd and held by 5 pF, so that it stops following the input above
 about 60 kHz: a gate that follows with a lag near 1 MHz turns R_in's channel capacitance into
@@ -498,7 +500,7 @@ Pole drift with temperature
 ---------------------------
 
 At fixed vc the pole follows the mobility of the VCFR channels, so it falls as the temperature
-rises. The drift is reported and not bound. From ``make plots`` on dcf9404 (the response
+rises. The drift is reported and not bound. From ``make plots`` on c746795 (the response
 testbench at tt and 3.3 V, transistors with the extracted array; the CI row pole_drift runs the
 pole testbench at the same points):
 
@@ -607,7 +609,8 @@ reached the summing node through R_in's gate capacitance.
 .. image:: plots/noise.png
    :alt: output noise density at vc = 0.3 and 0.8 V
 
-The plot comes from ``make noise-plot``, which runs the same testbench at tt and both ends of vc.
+The plot comes from ``make noise-plot`` on c746795, which runs the same testbench at tt and both
+ends of vc (transistors, extracted array).
 
 Supply and common-mode rejection
 --------------------------------
