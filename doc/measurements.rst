@@ -824,6 +824,7 @@ records, outside CI.
 The clean-clone run of ``.ci/run`` on fde4f60 took 25 minutes on 8 cores (1502 s for ``make
 test``, of which the stage's ``signoff run`` spent 1409 s on its rows and 48 s on its planted
 faults), against 31 to 35 minutes before the stop band, the views and the supply dip were added.
+The run on 54a9c1c took 28 minutes (1656 s) with the same figures.
 
 Controller
 ----------

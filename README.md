@@ -57,7 +57,8 @@ OPEN: every locked row is met, and one project row, the generator output followe
 [signoff/pending](signoff/pending) with its figure. Only SIGNOFF PASS is signed off.
 
 Figures from the clean-clone run of `.ci/run` on commit fde4f60 (2026-12-25, 25 minutes on 8
-cores), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
+cores; the run on 54a9c1c, after the bench source moved into one subcircuit, took 28 minutes and
+gave the same figures), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
 a row asks for them):
 
 | row | limit | figure | where |
