@@ -74,7 +74,7 @@ BREAKDOWN_VC ?= 0.3
 breakdown: rtl
 	mkdir -p build/breakdown
 	set -e; for group in $(BREAKDOWN_GROUPS); do \
-		$(PYTHON) benches/mismatch_groups.py $$group build/breakdown/cells/$$group; \
+		$(PYTHON) measure/mismatch_groups.py $$group build/breakdown/cells/$$group; \
 		signoff sim $(CONFIG) gain --schematic -D cell_folder=build/breakdown/cells/$$group --corner $(BREAKDOWN_CORNERS) \
 			--at vc=$(BREAKDOWN_VC) -j 2 --out build/breakdown/$$group-vc$(BREAKDOWN_VC) \
 			> build/breakdown/$$group-vc$(BREAKDOWN_VC).log 2>&1; \
@@ -126,7 +126,7 @@ MODEL_RECORDS := build/model-records
 model-records: rtl layout
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 2 --out $(MODEL_RECORDS)/corners
 	signoff sim $(CONFIG) model --corner tt --at temp=-40,125 -j 2 --out $(MODEL_RECORDS)/temperature
-	$(PYTHON) benches/model_records.py $(MODEL_RECORDS)/corners/spec $(MODEL_RECORDS)/temperature/spec --out $(MODEL_RECORDS)
+	$(PYTHON) model/model_records.py $(MODEL_RECORDS)/corners/spec $(MODEL_RECORDS)/temperature/spec --out $(MODEL_RECORDS)
 
 # DATASHEET
 # Outside CI. The plots of doc/datasheet.rst from the transistors at tt with the extracted array,
@@ -153,7 +153,7 @@ stopband-plot: rtl layout
 model-flags: rtl layout
 	signoff sim $(DATASHEET) model_flags --corner fast_hot,slow_cold --at vdd=3.6 --at route=0,1,2,3,4,5,6,7 \
 		--at vc=0.3,0.8 -j 2 --out $(PLOTS)/model_flags
-	$(PYTHON) benches/datasheet/model_flags.py $$(find $(PLOTS)/model_flags -name flags_netlist -printf '%h\n' | sort) \
+	$(PYTHON) measure/model_flags.py $$(find $(PLOTS)/model_flags -name flags_netlist -printf '%h\n' | sort) \
 		> $(PLOTS)/model_flags.txt
 	cat $(PLOTS)/model_flags.txt
 

@@ -597,7 +597,7 @@ with them (the noise testbench before and after, same corner).
 
 The last two columns give each group's share of the output noise power, and show that both the
 VCFR units and the rppd resistors make noise. ngspice lists every noise source of every device
-when its .noise gets a summary count, and benches/noise_groups.py adds the sources' powers by group:
+when its .noise gets a summary count, and measure/noise_groups.py adds the sources' powers by group:
 the units under the array's instance, and the r3_cmc element of each kit resistor (every rppd,
 and the CMFB's one rhigh). The line that ngspice gives for a device as a whole is not used,
 because for the kit's OSDI devices (PSP and r3_cmc) it does not hold the sum of the device's
@@ -694,7 +694,7 @@ Recovery from overload
 
 The overload testbench (benches/overload.sp) drives the stage at 1 kHz with 62.5 mV a side, which
 gives 1 Vpp between the outputs, raises the input fourfold from 1 ms to 2 ms, and returns to the
-normal amplitude at a zero crossing. benches/recovery.py compares the differential output after
+normal amplitude at a zero crossing. measure/recovery.py compares the differential output after
 the overload with its waveform two periods earlier, at the same phase. The row overload_recovery
 holds the largest deviation from 100 us after the overload to the end of the record (0.9 ms) to
 1% of the settled amplitude, at every corner and both ends of vc. From the clean-clone CI run of fde4f60 (transistors,
@@ -956,7 +956,7 @@ benches/datasheet/model_flags.sp at fast_hot and at slow_cold with vdd raised to
 0.3 and 0.8 V. It solves 64 operating points: normal operation with the inputs held at either peak
 of 1 Vpp differential output, and each of routes 1 to 7 closed with +50 nA and -50 nA forced (the
 amplifier on for route 5). For each point ngspice writes its expanded netlist and every node
-voltage, and benches/datasheet/model_flags.py takes each transistor's six terminal voltages, keeps
+voltage, and measure/model_flags.py takes each transistor's six terminal voltages, keeps
 the largest of each over all points and lists those past the flags (``make model-flags`` on
 dcf9404). 226 transistors pass at least one flag.
 

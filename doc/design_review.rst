@@ -32,7 +32,7 @@ the tracked pole) or to CI time; their rows say which.
      - high
      - The model carries the op-amp's omega_t and C_F,eff = C_F + C_gF/12, both from block
        simulations. Nothing is fitted to the compared figure.
-     - row model_f3db at every corner (the model testbench, benches/model.py)
+     - row model_f3db at every corner (the model testbench, model/model.py)
    * - R3
      - A VCFR's conductance seen from one terminal is k(V_C - beta u), so a 10 mV difference
        between the input and output common modes moves the gain by 0.73%.

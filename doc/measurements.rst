@@ -203,7 +203,7 @@ same loops at the crossings.
 Margins under the stricter script
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/loop_gain.py, which benches/inner_loops.py shares, now wraps the phase into -180 to 180
+measure/loop_gain.py, which measure/inner_loops.py shares, now wraps the phase into -180 to 180
 degrees and prints a margin of -180 degrees, with the reason on stderr, when the loop gain
 crosses unity more than once, when its phase rises by more than 90 degrees below the crossover,
 or when the margin had to be wrapped. Every loop testbench (loop, amp, gen_loop, replica_loop)
@@ -299,7 +299,7 @@ Random gain error
 -----------------
 
 The gain testbench with mismatch left in one group of devices at a time, every other kit device
-with mm_ok=0 (``make breakdown``: benches/mismatch_groups.py writes the cell copies, and each group
+with mm_ok=0 (``make breakdown``: measure/mismatch_groups.py writes the cell copies, and each group
 runs as ``signoff sim signoff/agave.toml gain --schematic -D cell_folder=... --at vc=0.3``, 30
 samples, fixed seed). These runs were made on the split R_F with the generator before its rebuild,
 on the schematic array, since the extracted netlist keeps every unit's mismatch.
@@ -664,7 +664,7 @@ Model against the transistors
 
 model/agave_model.sv integrates H(s) = -G/(1 + s/w_p + (1 + G)s/w_t + s^2/(w_p w_t)) with
 w_p = k_f(V_C + eps)/C_F,eff and C_F,eff = C_F + C_g/48 (derived in the model's notes). The model
-testbench (benches/model.py, ``signoff sim signoff/agave.toml model --corner
+testbench (model/model.py, ``signoff sim signoff/agave.toml model --corner
 tt,slow_cold,fast_hot -j 2``) takes every parameter from the transistors at the corner: k_f and
 eps from the tester's reads of R_F1 and R_F2 through the mux at +-50 nA and vc = 0.3 and 0.8 V,
 C_F from a simulation of the cap_cmim, the channel share from the extracted unit, and w_t as the

@@ -6,10 +6,10 @@ import unittest
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "measure"))
 import harmonics  # noqa: E402
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "harmonics.py"
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "measure" / "harmonics.py"
 FREQUENCY = 1e3
 
 

@@ -6,12 +6,12 @@ import unittest
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "measure"))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import inner_loops  # noqa: E402
 from test_loop_gain import FREQUENCY, amplifier, half_circuit, load, pole_pair, true_margin  # noqa: E402
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "inner_loops.py"
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "measure" / "inner_loops.py"
 
 
 def write_point(folder, point, models):

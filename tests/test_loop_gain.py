@@ -6,10 +6,10 @@ import unittest
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "measure"))
 import loop_gain  # noqa: E402
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "loop_gain.py"
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "measure" / "loop_gain.py"
 FREQUENCY = np.logspace(3, 9, 601)
 
 

@@ -5,10 +5,10 @@ import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "measure"))
 import mismatch_groups  # noqa: E402
 
-SCRIPT = ROOT / "benches" / "mismatch_groups.py"
+SCRIPT = ROOT / "measure" / "mismatch_groups.py"
 
 CELL = """.subckt block a b vss
 xkept a g s vss sg13_hv_nmos w=2u l=10u ; kept, comment stays

@@ -8,7 +8,7 @@ import unittest
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import model  # noqa: E402
 
 FREQUENCY = np.logspace(2, 7, 501)
@@ -208,7 +208,7 @@ class SimulatorOutput(unittest.TestCase):
 
     def test_bench_without_inputs_fails(self):
         with tempfile.TemporaryDirectory() as folder:
-            done = subprocess.run([sys.executable, str(ROOT / "benches/model.py"), "--header", str(pathlib.Path(folder) / "absent.spice"),
+            done = subprocess.run([sys.executable, str(ROOT / "model/model.py"), "--header", str(pathlib.Path(folder) / "absent.spice"),
                                    "--netlist", str(pathlib.Path(folder) / "absent.spice"), "--folder", folder],
                                   capture_output=True, text=True)
             self.assertNotEqual(done.returncode, 0)

@@ -6,10 +6,10 @@ import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "datasheet"))
+sys.path.insert(0, str(ROOT / "measure"))
 import model_flags  # noqa: E402
 
-SCRIPT = ROOT / "benches" / "datasheet" / "model_flags.py"
+SCRIPT = ROOT / "measure" / "model_flags.py"
 
 
 def write_run(folder, devices, states):

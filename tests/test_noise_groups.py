@@ -4,10 +4,10 @@ import sys
 import tempfile
 import unittest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "measure"))
 import noise_groups  # noqa: E402
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "noise_groups.py"
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "measure" / "noise_groups.py"
 # tests/cases/noise_totals_known: 5 uV in all, 3 uV from an array unit (9 of 25 pV2), 2 uV from
 # an rppd's body (4 of 25), and 2 and 2.83 uV of flicker and channel noise from an op-amp device
 # (12 of 25). Device lines hold the values that the kit's OSDI devices print there.

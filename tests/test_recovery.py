@@ -6,10 +6,10 @@ import unittest
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "measure"))
 import recovery  # noqa: E402
 
-SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "benches" / "recovery.py"
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "measure" / "recovery.py"
 FREQUENCY = 1e3
 START, END = 1e-3, 2e-3
 

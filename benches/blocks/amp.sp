@@ -40,7 +40,7 @@ cloadp outp 0 2.7p
 cloadn outn 0 2.7p
 
 * LOOP PROBES
-* Node and probe names follow the stage's loop testbench, so benches/loop_gain.py reads both.
+* Node and probe names follow the stage's loop testbench, so measure/loop_gain.py reads both.
 vprobe_p outp amp_outp dc 0 ac 0
 vprobe_n outn amp_outn dc 0 ac 0
 iprobe_p 0 outp dc 0 ac 0

@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+MODEL = ROOT / "model"
 
 VC_ENDS = (0.3, 0.8)
 GAIN = 4.0                 # R_in is four strings of R_F's ten units in parallel
@@ -196,7 +197,7 @@ def model_corner(parameters, vc, folder):
     """-3 dB frequency of the real-number model in Icarus, with its DC gain as the reference."""
     name = f"model_vc{vc:g}".replace(".", "p")
     build = [f"-Pmodel_response.{key}={value:.9g}" for key, value in parameters.items()]
-    run(["iverilog", "-g2012", *build, "-o", f"{name}.vvp", str(ROOT / "model/agave_model.sv"), str(BENCHES / "model_response.sv")], folder, f"{name}_build")
+    run(["iverilog", "-g2012", *build, "-o", f"{name}.vvp", str(MODEL / "agave_model.sv"), str(MODEL / "model_response.sv")], folder, f"{name}_build")
     pole = parameters["K_F"] * (vc + parameters["EPS"]) / (2 * math.pi * parameters["C_F_EFF"])
     text = run(["vvp", "-n", f"{name}.vvp", f"+vc={vc:g}", f"+f_low={pole / MODEL_SPAN:.9g}", f"+f_high={pole * MODEL_SPAN:.9g}",
                 f"+points={MODEL_POINTS}"], folder, name)

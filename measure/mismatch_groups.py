@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes copies of the cells in which one group of devices keeps its mismatch and every other
-kit device gets mm_ok=0: python3 benches/mismatch_groups.py GROUP FOLDER"""
+kit device gets mm_ok=0: python3 measure/mismatch_groups.py GROUP FOLDER"""
 
 import pathlib
 import sys

@@ -57,8 +57,8 @@ def model_gain(values, vc, amplitude, folder):
     """Gain of the model at GAIN_FREQUENCY, from model_response.sv with two close points."""
     name = f"gain_{len(list(folder.glob('gain_*.vvp')))}"
     build = [f"-Pmodel_response.{key}={value:.9g}" for key, value in (values | {"AMPLITUDE": amplitude}).items()]
-    model.run(["iverilog", "-g2012", *build, "-o", f"{name}.vvp", str(model.ROOT / "model/agave_model.sv"),
-               str(model.BENCHES / "model_response.sv")], folder, f"{name}_build")
+    model.run(["iverilog", "-g2012", *build, "-o", f"{name}.vvp", str(model.MODEL / "agave_model.sv"),
+               str(model.MODEL / "model_response.sv")], folder, f"{name}_build")
     text = model.run(["vvp", "-n", f"{name}.vvp", f"+vc={vc:g}", f"+f_low={GAIN_FREQUENCY:g}", f"+f_high={GAIN_FREQUENCY * 1.001:g}",
                       "+points=3"], folder, name)
     return model.model_points(text)[2][0]
@@ -68,8 +68,8 @@ def tester_reads(values, folder):
     """k_f and eps that the tester procedure takes from the model's own test access."""
     name = f"reads_{len(list(folder.glob('reads_*.vvp')))}"
     build = [f"-Pmodel_reads.{key}={values[key]:.9g}" for key in ("K_F", "EPS", "K_IN")]
-    model.run(["iverilog", "-g2012", *build, "-o", f"{name}.vvp", str(model.ROOT / "model/agave_model.sv"),
-               str(model.BENCHES / "model_reads.sv")], folder, f"{name}_build")
+    model.run(["iverilog", "-g2012", *build, "-o", f"{name}.vvp", str(model.MODEL / "agave_model.sv"),
+               str(model.MODEL / "model_reads.sv")], folder, f"{name}_build")
     sensed = {}
     for line in model.run(["vvp", "-n", f"{name}.vvp"], folder, name).split("\n"):
         words = line.split()

@@ -135,10 +135,11 @@ of the documents. The plot targets need matplotlib (give `PYTHON=` an interprete
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; agave.spice is the top; vcfr_array.spice is typed out by vcfr_array.py |
 | rtl/ | agave_ctrl.sv, the test-access controller |
-| model/ | agave_model.sv, the real-number model of the stage with its test access |
+| model/ | agave_model.sv, the real-number model of the stage with its test access; its SystemVerilog benches (model_response.sv, model_reads.sv), and model.py and model_records.py, which fit it to the transistors and run it |
 | flow/ | the controller's run through the stock OpenROAD flow and its timing at the slow and fast corners |
 | layout/ | vcfr_array.py (the array's layout script), check_rules.py (LU.b and wide-line spacing), the layout PNG and its script |
-| benches/ | stage testbenches (plain ngspice decks), their measurement scripts, and block testbenches in blocks/ |
+| benches/ | stage testbenches (plain ngspice decks) and their fixtures, block testbenches in blocks/, the datasheet's decks in datasheet/; mux_stimulus.spice is typed out by mux_stimulus.py beside it |
+| measure/ | the measurement scripts that the testbenches' post steps and the make targets run: harmonics, loop and inner-loop margins, noise groups, overload recovery, model flags, the mismatch breakdown's cell copies |
 | tests/ | unit tests of the measurement scripts, the controller testbenches and reset test (ctrl/), test cases and planted faults |
 | signoff/ | the sign-off configurations (the stage, and the array of kind analog), the locked limits and the list of open items |
 | doc/ | measurements, design review, design failures |
