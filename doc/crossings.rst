@@ -214,19 +214,19 @@ ff hot at 3.0 V with slow passives, tt with slow passives, tt with fast passives
      - 1.22, 0.13
      - 1.22, 0.13
    * - detect: trip rising, falling (V)
-     - 0.895, 0.874
-     - 0.895, 0.874
-     - 0.722, 0.678
-     - 0.722, 0.678
-     - 0.860, 0.826
-     - 0.861, 0.826
+     - 0.832, 0.799
+     - 0.877, 0.847
+     - 0.808, 0.745
+     - 0.721, 0.663
+     - 0.794, 0.749
+     - 0.857, 0.813
    * - detect: current with vddd valid (uA)
-     - 1.06
-     - 1.06
-     - 0.79
-     - 0.79
-     - 1.17
-     - 1.17
+     - 0.14
+     - 0.24
+     - 0.34
+     - 0.21
+     - 0.18
+     - 0.30
    * - mux_leak: leakage into sump and fbmid (pA)
      - 0.85
      - 0.85
@@ -271,6 +271,11 @@ What the crossings show
 - Fast passives raise the generator's step overshoot to 19 to 25%, with 1.7 to 1.9 dB of peaking
   into 4 pF, against 5 to 12% with slow ones. The replica's vtr overshoots a 20 mV step of vcm by
   up to 15% (ff at 3.0 V) and settles within 2% of the step in 9 us at most.
+- The detector's load is rhigh, so its trip points now move with the resistor corner as well:
+  slow passives lower them. Its falling trip reaches 0.663 V at ff, hot and 3.0 V with slow
+  passives, below the 0.72 V that the lock's corners keep, where the earlier PMOS-string load
+  read 0.678 V at ff, hot and 3.0 V with either passives. The detect rows were rerun on the
+  present detector with ``make crossings CROSSING_BENCHES=detect``.
 - The supply hold releases the amplifier between 1.59 V (ff, hot, slow passives) and 2.54 V (ss,
   cold, fast passives), so it releases below the 3.0 V end of the supply range at every crossing.
 

@@ -487,3 +487,16 @@ both, the failing samples at slow_cold and fast_hot ran through (``signoff sim
 signoff/agave.toml supply_ramp --corner slow_cold,fast_hot --samples 2``), and the op-amp
 block's release from amp_off takes 4.8 to 6.6 us instead of 4.4 to 6.2 us (amp_off testbench at
 the three corners). The supply-event runs with every sample are in doc/measurements.rst.
+
+Detector at a quarter of its current
+------------------------------------
+
+The first cut of the low-current detector kept the PMOS string as its load, lengthened to twelve
+units of W 0.3 um (0.25 uA at tt), and a sense device four times longer. Two faults showed in the
+detect testbench at the lock's corners. The trip points spread over 0.27 V (0.98 V rising at
+slow_cold, 0.71 V falling at fast_hot), because the long sense device ran in weak inversion,
+where its threshold's fall with temperature is not offset by mobility. And the runs at tt stopped
+with 'timestep too small' on the string's top node as vddd stepped, with 2 or 5 fF on each of
+its eleven inner nodes. The load is now rhigh, four segments of about 3.5 MOhm, whose current
+rises hot by its -2300 ppm/K, and the sense device is five short devices in series. The trip
+points lie within 0.776 to 0.848 V and every run completes.

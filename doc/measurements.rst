@@ -424,13 +424,25 @@ fast_hot``). Below 1 pA it is the 1 TOhm shunt that the configuration puts on ev
      - 0.5 nA
      - 2.0 nA
    * - detector trip, vddd rising and falling
-     - 0.859, 0.826 V
-     - 0.894, 0.874 V
-     - 0.787, 0.740 V
+     - 0.820, 0.776 V
+     - 0.832, 0.799 V
+     - 0.848, 0.779 V
    * - detector current with vddd valid
-     - 1.17 uA
-     - 1.06 uA
-     - 1.17 uA
+     - 0.23 uA
+     - 0.14 uA
+     - 0.41 uA
+   * - detector peak current, vddd swept over 500 us
+     - 171 uA
+     - 134 uA
+     - 194 uA
+
+The detector stays on in standby, so its load was cut from 1.17 to 0.23 uA at tt. Its rhigh load
+(about 14 MOhm) draws more current hot, which offsets the sense string's falling threshold, and
+the trip points now lie within 0.776 to 0.848 V at the lock's corners against 0.740 to 0.894 V
+before (``signoff sim benches/crossings.toml detect`` at the three corners). At fast_hot the
+load draws 0.41 uA, which the standby figure at that corner includes. The peak current is the
+output inverter's crowbar while vddd sweeps slowly through the trip, bounded by its long
+devices as before.
 
 Devices past the kit's model flags
 ----------------------------------
