@@ -40,6 +40,12 @@
 // fails. While amp_off is high the outputs are held at VCM (the real outputs float), and the
 // states sit at their steady state for the present input, so the amplifier's few microseconds
 // of recovery are left out.
+//
+// STANDBY
+// While pd is high every bias is off: the outputs are released (held at VCM here, as with
+// amp_off), the VCFRs are open, so a route to R_in or R_F reads NaN, and the states are
+// discharged. After pd falls the outputs stay released for T_WAKE while the generator and
+// replica loops restart, and the stage then starts from empty states.
 
 module agave_model #(
     parameter real K_F     = 2.87e-6,   // A/V2, R_F1 and R_F2 in series
@@ -49,11 +55,13 @@ module agave_model #(
     parameter real W_O     = 2.83e6,    // rad/s, pole of the output filter with its load
     parameter real K_IN    = 11.48e-6,  // A/V2, the four strings of R_in
     parameter real STEP    = 50e-9,     // s
-    parameter real VCM     = 0.6        // V, output common mode
+    parameter real VCM     = 0.6,       // V, output common mode
+    parameter real T_WAKE  = 60e-6      // s, from pd falling until the loops hold the gain
 ) (
     input  real        in_p, in_n, vc,
     input  logic [7:1] route,
     input  logic       amp_off,
+    input  logic       pd,
     input  real        i_force,         // forced from tfh to tfl by the tester
     output real        out_p, out_n,
     output real        v_sense          // tsh - tsl
@@ -63,6 +71,10 @@ module agave_model #(
 
     real v_cap, y, z, u_last;
     real wp_last;
+    real waking;                        // s left of the wake-up
+    logic asleep;
+
+    assign asleep = pd || waking > 0.0;
 
     function automatic real drive(input real control);
         return (control + EPS > 0.0) ? control + EPS : 0.0;
@@ -74,6 +86,7 @@ module agave_model #(
         z       = 0.0;
         u_last  = 0.0;
         wp_last = 0.0;
+        waking  = 0.0;
         out_p   = VCM;
         out_n   = VCM;
     end
@@ -90,7 +103,16 @@ module agave_model #(
         wp = K_F * drive(vc) / C_F_EFF;
         h  = STEP;
 
-        if (amp_off) begin
+        if (pd)
+            waking = T_WAKE;
+        else if (waking > 0.0)
+            waking = waking - h;
+
+        if (asleep) begin
+            v_cap = 0.0;
+            y     = 0.0;
+            z     = 0.0;
+        end else if (amp_off) begin
             y     = -GAIN * u;
             v_cap = GAIN * u;
             z     = y;
@@ -122,13 +144,15 @@ module agave_model #(
 
         u_last  = u;
         wp_last = wp;
-        out_p   = amp_off ? VCM : VCM + 0.5 * z;
-        out_n   = amp_off ? VCM : VCM - 0.5 * z;
+        out_p   = (amp_off || asleep) ? VCM : VCM + 0.5 * z;
+        out_n   = (amp_off || asleep) ? VCM : VCM - 0.5 * z;
     end
 
     // KELVIN SENSE
     always @* begin
-        case (route)
+        if (asleep && route != 7'b0000000 && route != 7'b0010000)
+            v_sense = 0.0 / 0.0;
+        else case (route)
             7'b0000000: v_sense = 0.0;
             7'b0000001,
             7'b0000010: v_sense = i_force / (K_IN * drive(vc));
@@ -136,7 +160,7 @@ module agave_model #(
             7'b0001000,
             7'b0100000,
             7'b1000000: v_sense = i_force / (2.0 * K_F * drive(vc));
-            7'b0010000: v_sense = amp_off ? 0.0 : y;
+            7'b0010000: v_sense = (amp_off || asleep) ? 0.0 : y;
             default:    v_sense = 0.0 / 0.0;
         endcase
     end

@@ -173,6 +173,29 @@ def model_points(text):
     return reference, frequency, magnitude
 
 
+def model_standby(text, reference):
+    """Wake-up time of the model from the line that model_response.sv prints after its points.
+
+    In standby the outputs must not move, and after the wake-up the DC gain must be the reference
+    again, within 1e-4 of it."""
+    lines = [line.split() for line in text.split("\n") if line.split()[:1] == ["standby"]]
+    if len(lines) != 1 or len(lines[0]) != 4:
+        raise BenchError("the model's output lacks one standby line of three figures")
+    try:
+        released, wake, gain = (float(word) for word in lines[0][1:])
+    except ValueError:
+        raise BenchError(f"the model's standby line is garbled: {' '.join(lines[0])}") from None
+    if not all(map(math.isfinite, (released, wake, gain))):
+        raise BenchError("the model's standby line is not finite")
+    if released != 0:
+        raise BenchError(f"the model's outputs moved by {released:g} V in standby")
+    if wake <= 0:
+        raise BenchError("the model's outputs returned at once when pd fell")
+    if abs(gain / reference - 1) > 1e-4:
+        raise BenchError(f"the model's gain after standby is {gain:g}, against {reference:g}")
+    return wake
+
+
 # SIMULATORS
 def run(command, folder, name):
     log = folder / f"{name}.log"
@@ -202,6 +225,7 @@ def model_corner(parameters, vc, folder):
     text = run(["vvp", "-n", f"{name}.vvp", f"+vc={vc:g}", f"+f_low={pole / MODEL_SPAN:.9g}", f"+f_high={pole * MODEL_SPAN:.9g}",
                 f"+points={MODEL_POINTS}"], folder, name)
     reference, frequency, magnitude = model_points(text)
+    model_standby(text, reference)
     return corner_frequency(frequency, magnitude, reference)
 
 

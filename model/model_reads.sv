@@ -11,6 +11,7 @@ module model_reads #(
     real in_p, in_n, vc, i_force, out_p, out_n, v_sense;
     logic [7:1] route;
     logic amp_off;
+    logic pd = 1'b0;
     real ends[2] = '{0.3, 0.8};
 
     agave_model #(.K_F(K_F), .EPS(EPS), .K_IN(K_IN)) dut (.*);

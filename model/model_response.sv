@@ -9,6 +9,7 @@ module model_response #(
     parameter real W_O       = 2.83e6,
     parameter real K_IN      = 11.48e-6,
     parameter real STEP      = 50e-9,
+    parameter real T_WAKE    = 60e-6,
     parameter real AMPLITUDE = 0.1,     // V, differential input
     parameter real SETTLE    = 20.0,    // slow time constants before each reading
     parameter real WINDOW    = 100e-6   // s, least reading window
@@ -20,13 +21,13 @@ module model_response #(
     real in_p, in_n, vc, i_force;
     real out_p, out_n, v_sense;
     logic [7:1] route;
-    logic amp_off;
+    logic amp_off, pd;
 
-    agave_model #(.K_F(K_F), .EPS(EPS), .C_F_EFF(C_F_EFF), .W_T(W_T), .W_O(W_O), .K_IN(K_IN), .STEP(STEP)) dut (
-        .in_p(in_p), .in_n(in_n), .vc(vc), .route(route), .amp_off(amp_off), .i_force(i_force),
+    agave_model #(.K_F(K_F), .EPS(EPS), .C_F_EFF(C_F_EFF), .W_T(W_T), .W_O(W_O), .K_IN(K_IN), .STEP(STEP), .T_WAKE(T_WAKE)) dut (
+        .in_p(in_p), .in_n(in_n), .vc(vc), .route(route), .amp_off(amp_off), .pd(pd), .i_force(i_force),
         .out_p(out_p), .out_n(out_n), .v_sense(v_sense));
 
-    real f_low, f_high, frequency, tau, settle_time, u, t;
+    real f_low, f_high, frequency, tau, settle_time, u, t, wake_time, released;
     real y_re, y_im, u_re, u_im, weight;
     integer points, index, samples, k;
 
@@ -55,6 +56,7 @@ module model_response #(
 
         route   = '0;
         amp_off = 1'b0;
+        pd      = 1'b0;
         i_force = 0.0;
         in_p    = VCM;
         in_n    = VCM;
@@ -97,6 +99,26 @@ module model_response #(
             $display("point %.12e %.12e", frequency,
                      $sqrt((y_re * y_re + y_im * y_im) / (u_re * u_re + u_im * u_im)));
         end
+
+        // STANDBY
+        // The largest output seen in standby and through the wake-up, then the DC gain again.
+        released = 0.0;
+        pd = 1'b1;
+        samples = $rtoi(settle_time / STEP);
+        for (k = 0; k < samples; k++) begin
+            hold_step(AMPLITUDE, y);
+            if ((y < 0.0 ? -y : y) > released)
+                released = (y < 0.0 ? -y : y);
+        end
+        pd = 1'b0;
+        wake_time = 0.0;
+        while (out_p == VCM && out_n == VCM && wake_time < 1.0) begin
+            hold_step(AMPLITUDE, y);
+            wake_time += STEP;
+        end
+        for (k = 0; k < samples; k++)
+            hold_step(AMPLITUDE, y);
+        $display("standby %.12e %.12e %.12e", released, wake_time, y / AMPLITUDE);
         $finish;
     end
 

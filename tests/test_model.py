@@ -206,6 +206,16 @@ class SimulatorOutput(unittest.TestCase):
         with self.assertRaises(model.BenchError):
             model.model_points("")
 
+    def test_model_standby(self):
+        text = "reference -4.0\npoint 1e3 3.99\nstandby 0 6.005e-05 -4.0001\n"
+        self.assertAlmostEqual(model.model_standby(text, -4.0), 60.05e-6)
+        for garbled in ("standby 1e-3 6e-05 -4.0", "standby 0 0 -4.0", "standby 0 6e-05 -3.9", "standby 0 6e-05 4.0",
+                        "standby 0 6e-05", "standby 0 oops -4.0", "standby 0 nan -4.0", ""):
+            with self.assertRaises(model.BenchError, msg=garbled):
+                model.model_standby(text.replace("standby 0 6.005e-05 -4.0001", garbled), -4.0)
+        with self.assertRaises(model.BenchError):
+            model.model_standby(text + "standby 0 6e-05 -4.0\n", -4.0)
+
     def test_bench_without_inputs_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             done = subprocess.run([sys.executable, str(ROOT / "model/model.py"), "--header", str(pathlib.Path(folder) / "absent.spice"),
@@ -244,6 +254,19 @@ class RealNumberModel(unittest.TestCase):
         expected = stage_corner(values["K_F"] * 0.3 / values["C_F_EFF"], w_t, w_o=w_o)
         self.assertAlmostEqual(found / expected, 1, delta=1e-3)
         self.assertLess(expected, stage_corner(values["K_F"] * 0.3 / values["C_F_EFF"], w_t) * 0.98)
+
+    def test_standby_wake(self):
+        # The wake-up lasts T_WAKE, whatever its value, and the gain returns after it.
+        with tempfile.TemporaryDirectory() as folder:
+            build = subprocess.run(["iverilog", "-g2012", "-Pmodel_response.T_WAKE=2.5e-05", "-o", f"{folder}/wake.vvp",
+                                    str(ROOT / "model/agave_model.sv"), str(ROOT / "model/model_response.sv")],
+                                   capture_output=True, text=True)
+            self.assertEqual(build.returncode, 0, build.stdout + build.stderr)
+            done = subprocess.run(["vvp", "-n", f"{folder}/wake.vvp", "+vc=0.5", "+f_low=1e4", "+f_high=1e5", "+points=3"],
+                                  capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stdout)
+        reference, _, _ = model.model_points(done.stdout)
+        self.assertAlmostEqual(model.model_standby(done.stdout, reference), 25e-6, delta=0.2e-6)
 
     def test_access(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -10,6 +10,7 @@ module model_access_tb;
     real in_p, in_n, vc, i_force, out_p, out_n, v_sense;
     logic [7:1] route;
     logic amp_off;
+    logic pd = 1'b0;
     integer failures = 0;
 
     agave_model #(.K_F(K_F), .K_IN(K_IN), .EPS(EPS)) dut (.*);
@@ -79,6 +80,27 @@ module model_access_tb;
         route = '0;
         #200000;
         expect_near("differential output after amp_off", out_p - out_n, -0.02 * K_IN / K_F);
+
+        // STANDBY
+        pd = 1'b1;
+        #1000;
+        expect_near("out_p in standby", out_p, 0.6);
+        expect_near("out_n in standby", out_n, 0.6);
+        route = 7'b0000001;
+        #1;
+        if (v_sense == v_sense) begin
+            $display("FAIL route 1 in standby: %g, expected NaN", v_sense);
+            failures++;
+        end
+        route = 7'b0010000;
+        #1;
+        expect_near("route 5 in standby", v_sense, 0.0);
+        route = '0;
+        pd = 1'b0;
+        #50000;
+        expect_near("out_p 50 us after pd falls", out_p, 0.6);
+        #400000;
+        expect_near("differential output after standby", out_p - out_n, -0.02 * K_IN / K_F);
 
         $display("failures = %0d", failures);
         $finish;

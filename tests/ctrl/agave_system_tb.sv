@@ -21,6 +21,7 @@ module agave_system_tb;
     wire        tdo;
     wire  [7:1] route;
     wire        amp_off;
+    logic       pd = 1'b0;                      // the stage runs throughout
 
     real in_p, in_n, vc, i_force;
     real out_p, out_n, v_sense;
@@ -35,7 +36,7 @@ module agave_system_tb;
     );
 
     agave_model #(.K_F(K_F), .EPS(EPS), .K_IN(K_IN), .VCM(VCM)) stage (
-        .in_p(in_p), .in_n(in_n), .vc(vc), .route(route), .amp_off(amp_off),
+        .in_p(in_p), .in_n(in_n), .vc(vc), .route(route), .amp_off(amp_off), .pd(pd),
         .i_force(i_force), .out_p(out_p), .out_n(out_n), .v_sense(v_sense)
     );
 
