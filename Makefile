@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings supply-events model-records plots stopband-plot model-flags rejection noise-plot thd-amplitude clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings supply-events model-records plots stopband-plot model-flags rejection noise-plot thd-amplitude standby-length clean
 
 all: main
 
@@ -130,7 +130,7 @@ model-records: rtl layout
 
 # DATASHEET
 # Outside CI. The plots of doc/datasheet.rst from the transistors at tt with the extracted array,
-# and the transistors past the kit's model flags at 3.6 V. The plot scripts need matplotlib.
+# and the transistors past the kit's model flags at 3.6 V, in operation and in standby. The plot scripts need matplotlib.
 PLOTS := build/plots
 DATASHEET := benches/datasheet/datasheet.toml
 VC_STEPS := vc=0.3,0.4,0.5,0.6,0.7,0.8
@@ -153,6 +153,8 @@ stopband-plot: rtl layout
 model-flags: rtl layout
 	signoff sim $(DATASHEET) model_flags --corner fast_hot,slow_cold --at vdd=3.6 --at route=0,1,2,3,4,5,6,7 \
 		--at vc=0.3,0.8 -j 2 --out $(PLOTS)/model_flags
+	signoff sim $(DATASHEET) model_flags --corner fast_hot,slow_cold --at vdd=3.6 --at standby=1 --at vc=0.3 \
+		-j 2 --out $(PLOTS)/model_flags/standby
 	$(PYTHON) measure/model_flags.py $$(find $(PLOTS)/model_flags -name flags_netlist -printf '%h\n' | sort) \
 		> $(PLOTS)/model_flags.txt
 	cat $(PLOTS)/model_flags.txt
@@ -182,6 +184,18 @@ thd-amplitude: rtl layout
 	signoff sim $(DATASHEET) thd_amplitude --corner tt,slow_cold --at vc=0.3,0.8 --at $(THD_AMPLITUDES) -j 2 \
 		--out $(PLOTS)/thd_amplitude > $(VIEWS)/thd_amplitude.log 2>&1 || { cat $(VIEWS)/thd_amplitude.log; exit 1; }
 	$(PYTHON) doc/plots/thd_amplitude.py $(PLOTS)/thd_amplitude doc/plots/thd_amplitude.png
+
+# STANDBY LENGTH
+# Outside CI. The wake-up testbench after 100 us, 1 ms and 10 ms of standby at tt, nominal; every
+# loop node sits at a rail in standby, so the three must wake alike. The record is in
+# doc/measurements.rst.
+STANDBY_LENGTHS ?= sleep=100u,1m,10m
+
+standby-length: rtl layout
+	mkdir -p build/standby-length
+	signoff sim $(CONFIG) wake_up --corner tt --samples 0 --at $(STANDBY_LENGTHS) -j 2 --out build/standby-length/runs \
+		> build/standby-length/wake_up.log 2>&1 || { cat build/standby-length/wake_up.log; exit 1; }
+	cat build/standby-length/wake_up.log
 
 clean:
 	rm -rf build

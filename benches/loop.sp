@@ -21,7 +21,7 @@ iprobe_n 0 amp_outn dc 0 ac 0
 
 vctl ctl_low 0 0
 xdut vdd vddd vss inp inn outp outn amp_outp amp_outn opamp_outp opamp_outn vc vcm ibias tfh tfl tsh tsl
-+ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
++ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 .control
 set num_threads=1

@@ -21,8 +21,9 @@ rtsl tsl tester_cm 100g
 vrst rst_n 0 pwl(0 0 20u 0 20.01u {vddd})
 vtck tck 0 pulse(0 {vddd} 8u 10n 10n 1.99u 4u)
 rtdo tdo 0 1meg
+vpd pd 0 0
 
-xdut vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi tdo rst_n agave
+xdut vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi tdo rst_n pd agave
 
 .control
 set num_threads=1

@@ -18,8 +18,9 @@ vtck tck 0 0
 vtcs tcs_n 0 {vddd}
 vtdi tdi 0 0
 rtdo tdo 0 1meg
+vpd pd 0 0
 
-xdut vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi tdo rst_n agave
+xdut vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi tdo rst_n pd agave
 
 .control
 set num_threads=1

@@ -19,8 +19,8 @@ vinp inp_source 0 0.6
 vinn inn_source 0 0.6
 
 * VDD FIRST
-* Each supply rises in 20 us, the second 50 us after the first. The controller's eight lines stay
-* low throughout, as the power-on reset holds it until vddd is valid. The bench's 10 uA source
+* Each supply rises in 20 us, the second 50 us after the first. The controller's eight lines and pd
+* stay low throughout, as the power-on reset holds it until vddd is valid. The bench's 10 uA source
 * loses its compliance below about 0.2 V across it, as in the supply event testbenches.
 vvdd_a vdd_a 0 pwl(0 0 20u {vdd})
 vvddd_a vddd_a 0 pwl(0 0 50u 0 70u {vddd})
@@ -35,7 +35,7 @@ rtsl_a tsl_a 0 1k
 cloadp_a outp_a 0 2p
 cloadn_a outn_a 0 2p
 xfirst vdd_a vddd_a vss inp_a inn_a outp_a outn_a amp_outp_a amp_outn_a amp_outp_a amp_outn_a vc_a vcm_a ibias_a tfh_a tfl_a tsh_a tsl_a
-+ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
++ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 * VDDD FIRST
 vvdd_b vdd_b 0 pwl(0 0 50u 0 70u {vdd})
@@ -51,7 +51,7 @@ rtsl_b tsl_b 0 1k
 cloadp_b outp_b 0 2p
 cloadn_b outn_b 0 2p
 xsecond vdd_b vddd_b vss inp_b inn_b outp_b outn_b amp_outp_b amp_outn_b amp_outp_b amp_outn_b vc_b vcm_b ibias_b tfh_b tfl_b tsh_b tsl_b
-+ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
++ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 .control
 set num_threads=1

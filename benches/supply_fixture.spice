@@ -21,6 +21,6 @@ cloadn outn 0 2p
 xibias bench ibias bench_source
 
 * STAGE
-* The controller's lines stay low: every route open and the amplifier on.
+* The controller's lines and pd stay low: every route open and the amplifier on.
 xstage vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl
-+ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
++ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core

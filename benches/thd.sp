@@ -15,7 +15,7 @@ rinn inn_source inn 100
 
 vctl ctl_low 0 0
 xdut vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl
-+ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
++ ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low agave_core
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 .subckt agave_core vdd vddd vss inp inn outp outn amp_outp amp_outn opamp_outp opamp_outn vc vcm ibias
-+ tfh tfl tsh tsl ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off
++ tfh tfl tsh tsl ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off pd
 
 * The op-amp's own output pins (opamp_outp, opamp_outn) come out apart from the nodes that they
 * drive (amp_outp, amp_outn: R_F2, C_F, the CMFB, the mux, the generators and the output filter),
@@ -7,8 +7,8 @@
 * pins outp and outn are the filter's outputs.
 
 * BIAS AND THRESHOLD REPLICA
-xbias ibias nbias pbias vdd vss bias
-xreplica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss vt_replica
+xbias ibias nbias pbias vdd vss standby bias
+xreplica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss standby vt_replica
 
 * VCFR ARRAY
 xarray inp inn sump sumn fbmidp fbmidn amp_outp amp_outn g_inp g_inn g_fbp1 g_fbp2 g_fbn1 g_fbn2
@@ -16,12 +16,12 @@ xarray inp inn sump sumn fbmidp fbmidn amp_outp amp_outn g_inp g_inn g_fbp1 g_fb
 
 * GATE GENERATORS
 * Each reads the two terminals of its own VCFR.
-xgen_inp inp sump vc vtr vcm gd_inp nbias pbias vdd vss vcfr_gen
-xgen_inn inn sumn vc vtr vcm gd_inn nbias pbias vdd vss vcfr_gen
-xgen_fbp1 fbmidp sump vc vtr vcm g_fbp1 nbias pbias vdd vss vcfr_gen
-xgen_fbp2 amp_outp fbmidp vc vtr vcm g_fbp2 nbias pbias vdd vss vcfr_gen
-xgen_fbn1 fbmidn sumn vc vtr vcm g_fbn1 nbias pbias vdd vss vcfr_gen
-xgen_fbn2 amp_outn fbmidn vc vtr vcm g_fbn2 nbias pbias vdd vss vcfr_gen
+xgen_inp inp sump vc vtr vcm gd_inp nbias pbias vdd vss standby vcfr_gen
+xgen_inn inn sumn vc vtr vcm gd_inn nbias pbias vdd vss standby vcfr_gen
+xgen_fbp1 fbmidp sump vc vtr vcm g_fbp1 nbias pbias vdd vss standby vcfr_gen
+xgen_fbp2 amp_outp fbmidp vc vtr vcm g_fbp2 nbias pbias vdd vss standby vcfr_gen
+xgen_fbn1 fbmidn sumn vc vtr vcm g_fbn1 nbias pbias vdd vss standby vcfr_gen
+xgen_fbn2 amp_outn fbmidn vc vtr vcm g_fbn2 nbias pbias vdd vss standby vcfr_gen
 
 * R_IN GATE FILTER
 * R_in's gate follows the input through its generator, and couples it to the summing node
@@ -56,13 +56,14 @@ xshift5 ctl_route5 route5 vdd_ok vddd vdd vss level_shift
 xshift6 ctl_route6 route6 vdd_ok vddd vdd vss level_shift
 xshift7 ctl_route7 route7 vdd_ok vddd vdd vss level_shift
 xshift8 ctl_amp_off amp_req vdd_ok vddd vdd vss level_shift
+xshift9 pd standby vdd_ok vddd vdd vss level_shift ; standby, low while vddd is invalid, so the stage runs
 xmux route1 route2 route3 route4 route5 route6 route7 inp inn sump sumn fbmidp fbmidn amp_outp amp_outn
 + tfh tfl tsh tsl vss test_mux
 
 * SUPPLY HOLD
 * Holds the amplifier off while vdd is too low for its input pair at vcm. Below about 1.9 V at
 * slow_cold the stage's common-mode loop otherwise cycles between 0 and 1 V.
-xhold amp_req amp_off vdd vss supply_hold
+xhold amp_req amp_off vdd vss standby supply_hold
 
 * WIRE LOADS
 * Estimates for the routing between blocks, until the stage is drawn.
@@ -90,13 +91,14 @@ xw_route4 route4 vss cparasitic c=30f
 xw_route5 route5 vss cparasitic c=30f
 xw_route6 route6 vss cparasitic c=30f
 xw_route7 route7 vss cparasitic c=30f
+xw_standby standby vss cparasitic c=80f
 .ends agave_core
 
 
-.subckt agave vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi tdo rst_n
+.subckt agave vdd vddd vss inp inn outp outn vc vcm ibias tfh tfl tsh tsl tck tcs_n tdi tdo rst_n pd
 
 xcore vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl
-+ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off agave_core
++ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off pd agave_core
 
 * CONTROLLER
 * The RTL runs in Icarus through d_cosim. The bridges stand for the controller's own pads and

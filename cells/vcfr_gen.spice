@@ -1,5 +1,5 @@
 .subckt vcfr_gen_core d s vc vtr vcm g nbias pbias vdd vss
-+ w w_fb fvx fvx_fb xf xf_fb xc xc_fb xo xo_fb k
++ w w_fb fvx fvx_fb xf xf_fb xc xc_fb xo xo_fb k standby
 
 * LOCAL BIAS
 xbn pref nbias bn vss sg13_hv_nmos w=8u l=8u ; 5 uA, half the reference; sets the eps step
@@ -102,6 +102,23 @@ xo6 g xo_fb vss vss sg13_hv_nmos w=40u l=1u ; shunt, strong enough for R_in's ga
 xo7 g pref vdd vdd sg13_hv_pmos w=160u l=10u ; 20 uA
 xoc xo g cap_cmim w=22u l=22u ; 0.73 pF, bandwidth of g against margin of the shunt loop
 
+* STANDBY
+* Every node that holds a loop's state is switched to a rail where it draws no current, so a
+* wake-up starts from the same state however long the generator slept. y and w need no switch:
+* with both averager stages off, the divider holds them at vcm.
+xsrunp run standby vdd vdd sg13_hv_pmos w=1u l=0.5u ; inverter, run high while running
+xsrunn run standby vss vss sg13_hv_nmos w=0.5u l=0.5u
+xspref pref run vdd vdd sg13_hv_pmos w=1u l=1u ; pref at vdd, every PMOS source off
+xsn1a n1a standby vss vss sg13_hv_nmos w=0.5u l=1u ; n1a at vss, xa7 off, xca from vcm to vss
+xsn1v n1v standby vss vss sg13_hv_nmos w=0.5u l=1u ; n1v at vss, xv5 off
+xsk k standby vss vss sg13_hv_nmos w=0.5u l=1u ; k at vss, both follower sinks off, xcv at vss
+xsxf xf standby vss vss sg13_hv_nmos w=0.5u l=1u ; xf and fv at vss, xfc empty
+xsfv fv standby vss vss sg13_hv_nmos w=0.5u l=1u
+xsxc xc standby vss vss sg13_hv_nmos w=0.5u l=1u ; xc and sc at vss, xcc empty, probe off
+xssc sc standby vss vss sg13_hv_nmos w=0.5u l=1u
+xsxo xo standby vss vss sg13_hv_nmos w=0.5u l=1u ; xo and g at vss, xoc empty, the VCFR off
+xsg g standby vss vss sg13_hv_nmos w=0.5u l=1u
+
 * WIRE LOADS
 * Estimates, until the block is drawn.
 xw_g g vss cparasitic c=20f
@@ -114,6 +131,6 @@ xw_fv fv vss cparasitic c=10f
 
 * The ports after vss come out apart so that the loop testbench can open each inner loop between
 * a node and the gates it drives, and hold k. Every other user joins them here.
-.subckt vcfr_gen d s vc vtr vcm g nbias pbias vdd vss
-xcore d s vc vtr vcm g nbias pbias vdd vss w w fvx fvx xf xf xc xc xo xo k vcfr_gen_core
+.subckt vcfr_gen d s vc vtr vcm g nbias pbias vdd vss standby
+xcore d s vc vtr vcm g nbias pbias vdd vss w w fvx fvx xf xf xc xc xo xo k standby vcfr_gen_core
 .ends vcfr_gen

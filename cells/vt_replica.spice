@@ -1,5 +1,5 @@
 .subckt vt_replica_core rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss
-+ z z_fb n1s n1s_fb
++ z z_fb n1s n1s_fb standby
 
 * GATE LADDER
 * The units are read in triode, two at z + V0 and two at z + 2 V0. The loop sets z where the
@@ -85,6 +85,19 @@ xcz zs vss cap_cmim w=37u l=37u ; 2 pF, dominant pole, crossover near 0.3 MHz
 xs7 rep_s n1s_fb vss vss sg13_hv_nmos w=20u l=10u ; sinks what xrsh leaves
 xrsh rep_s vss vss rppd w=1u l=577u ; 150 kOhm, 3.6 uA
 
+* STANDBY
+* Every node that holds a loop's state is switched to a rail where it draws no current, so a
+* wake-up starts from the same state however long the replica slept. With z at vss the ladder,
+* which carries no current once xil is off, puts vtr and the units' gates at vss as well.
+xsrunp run standby vdd vdd sg13_hv_pmos w=1u l=0.5u ; inverter, run high while running
+xsrunn run standby vss vss sg13_hv_nmos w=0.5u l=0.5u
+xserr err run vdd vdd sg13_hv_pmos w=1u l=1u ; err at vdd, driver off, xcc from vdd to vss
+xspa pa run vdd vdd sg13_hv_pmos w=1u l=1u ; pa at vdd, mirror off
+xsz z standby vss vss sg13_hv_nmos w=0.5u l=1u ; z, vtr and the ladder at vss, every unit off
+xsn1s n1s standby vss vss sg13_hv_nmos w=0.5u l=1u ; n1s at vss, xs7 off, xcz at vss
+xsnr nr standby vss vss sg13_hv_nmos w=0.5u l=1u ; nr at vss, every sink off
+xssu su standby vss vss sg13_hv_nmos w=0.5u l=1u ; su at vss, the start-up pull armed for the wake
+
 * WIRE LOADS
 * Estimates, until the block is drawn.
 xw_z z vss cparasitic c=10f
@@ -98,6 +111,6 @@ xw_rep_g3 rep_g3 vss cparasitic c=15f
 
 * The ports after vss come out apart so that the loop testbench can open both loops between a
 * node and what it drives. Every other user joins them here.
-.subckt vt_replica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss
-xcore rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss z z n1s n1s vt_replica_core
+.subckt vt_replica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss standby
+xcore rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss z z n1s n1s standby vt_replica_core
 .ends vt_replica

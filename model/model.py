@@ -270,7 +270,7 @@ def reads_deck(header, netlist):
         "* TESTER", "vtester_cm tester_cm 0 0.6", "vtfl tfl tester_cm 0", "rtfh tfh tester_cm 100g", "rtsh tsh tester_cm 100g",
         "rtsl tsl tester_cm 100g", steps("iforce", "tester_cm tfh", force), "",
         "* CONTROL", steps("vvc", "vc_source 0", vc_points), "vctl_low ctl_low 0 0", *sources,
-        f"xdut vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl {controls} ctl_amp_off agave_core", "",
+        f"xdut vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl {controls} ctl_amp_off ctl_low agave_core", "",
         ".control", "set num_threads=1", "save v(tsh) v(tsl)", f"tran 0.5u {stop:.9g} 0 1u", "let sensed = v(tsh) - v(tsl)", *measures,
         ".endc", ".end", ""]
     return "\n".join(deck), list(windows)

@@ -11,7 +11,7 @@ vss vss 0 0
 vddb vddb 0 {vdd}
 iibias vddb ibias 10u
 ribias vddb ibias 20meg
-xbias ibias nbias pbias vddb vss bias
+xbias ibias nbias pbias vddb vss vss bias
 
 * INPUTS
 * Every source is flat until the transient, which gives the ramps to d, s and vc.
@@ -30,7 +30,7 @@ bvtr vtr_src 0 v = {vcmv} + (temper < -6 ? 0.990 : (temper > 76 ? 0.676 : 0.846)
 rvtr vtr_src vtr 2.2k
 
 * GENERATOR AND GATE LOAD
-xgen d s vc vtr vcm g nbias pbias vdd vss vcfr_gen
+xgen d s vc vtr vcm g nbias pbias vdd vss vss vcfr_gen
 cg g 0 4p
 
 .control

@@ -9,7 +9,7 @@ vss vss 0 0
 vbench bench_supply 0 {vdd}
 iibias bench_supply ibias 10u
 ribias bench_supply ibias 20meg
-xbias ibias nbias pbias vdd vss bias
+xbias ibias nbias pbias vdd vss vss bias
 
 * REFERENCES
 * vtr stands where the replica puts it at each corner (V_TN of a unit at 0.6 V, from the unit
@@ -30,7 +30,7 @@ rdf df_src df 100
 vsf sf_src 0 0.6
 rsf sf_src sf 100
 xgf df sf vc vtr vcm gf nbias pbias vdd vss
-+ f_w f_w_fb f_fvx f_fvx_fb f_xf f_xf_fb f_xc f_xc_fb f_xo f_xo_fb f_k vcfr_gen_core
++ f_w f_w_fb f_fvx f_fvx_fb f_xf f_xf_fb f_xc f_xc_fb f_xo f_xo_fb f_k vss vcfr_gen_core
 xf0 df gf f1 vss sg13_hv_nmos w=2u l=10u ad=0.68p pd=4.68u as=0.68p ps=4.68u
 xf1 f1 gf f2 vss sg13_hv_nmos w=2u l=10u ad=0.68p pd=4.68u as=0.68p ps=4.68u
 xf2 f2 gf f3 vss sg13_hv_nmos w=2u l=10u ad=0.68p pd=4.68u as=0.68p ps=4.68u
@@ -46,7 +46,7 @@ rdi di_src di 100
 vsi si_src 0 0.6
 rsi si_src si 100
 xgi di si vc vtr vcm gdi nbias pbias vdd vss
-+ i_w i_w_fb i_fvx i_fvx_fb i_xf i_xf_fb i_xc i_xc_fb i_xo i_xo_fb i_k vcfr_gen_core
++ i_w i_w_fb i_fvx i_fvx_fb i_xf i_xf_fb i_xc i_xc_fb i_xo i_xo_fb i_k vss vcfr_gen_core
 xrgi gdi gi vss rppd w=0.5u l=500u
 xcgi gi vss cap_cmim w=58u l=58u
 xw_gdi gdi vss cparasitic c=20f

@@ -10,7 +10,7 @@ vss vss 0 0
 * req, from the level shifter, is high for 50 us at the top.
 vreq req 0 pwl(0 0 2.0m 0 2.001m {vdd} 2.05m {vdd} 2.051m 0)
 
-xhold req amp_off vdd vss supply_hold
+xhold req amp_off vdd vss vss supply_hold
 cload amp_off 0 50f ; op-amp's amp_off gates and wiring
 
 .control

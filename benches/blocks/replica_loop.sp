@@ -9,7 +9,7 @@ vss vss 0 0
 vbench bench_supply 0 {vdd}
 iibias bench_supply ibias 10u
 ribias bench_supply ibias 20meg
-xbias ibias nbias pbias vdd vss bias
+xbias ibias nbias pbias vdd vss vss bias
 
 * REFERENCES
 vvcm vcm_src 0 0.6
@@ -18,7 +18,7 @@ vvc vc_src 0 {vc}
 rvc vc_src vc 1k
 
 * REPLICA AND ITS FOUR UNITS
-xrep d1 d2 d3 d4 g1 g2 g3 g4 rs vcm vtr nbias pbias vdd vss z z_fb n1s n1s_fb vt_replica_core
+xrep d1 d2 d3 d4 g1 g2 g3 g4 rs vcm vtr nbias pbias vdd vss z z_fb n1s n1s_fb vss vt_replica_core
 xu1 d1 g1 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xu2 d2 g2 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xu3 d3 g3 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -28,12 +28,12 @@ xu4 d4 g4 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * As in the stage: six generators, each reading its own VCFR terminals at the common mode.
 xw_vtr vtr vss cparasitic c=50f
 vterm term 0 0.6
-xgen1 term term vc vtr vcm gate1 nbias pbias vdd vss vcfr_gen
-xgen2 term term vc vtr vcm gate2 nbias pbias vdd vss vcfr_gen
-xgen3 term term vc vtr vcm gate3 nbias pbias vdd vss vcfr_gen
-xgen4 term term vc vtr vcm gate4 nbias pbias vdd vss vcfr_gen
-xgen5 term term vc vtr vcm gate5 nbias pbias vdd vss vcfr_gen
-xgen6 term term vc vtr vcm gate6 nbias pbias vdd vss vcfr_gen
+xgen1 term term vc vtr vcm gate1 nbias pbias vdd vss vss vcfr_gen
+xgen2 term term vc vtr vcm gate2 nbias pbias vdd vss vss vcfr_gen
+xgen3 term term vc vtr vcm gate3 nbias pbias vdd vss vss vcfr_gen
+xgen4 term term vc vtr vcm gate4 nbias pbias vdd vss vss vcfr_gen
+xgen5 term term vc vtr vcm gate5 nbias pbias vdd vss vss vcfr_gen
+xgen6 term term vc vtr vcm gate6 nbias pbias vdd vss vss vcfr_gen
 cg1 gate1 0 0.5p
 cg2 gate2 0 0.5p
 cg3 gate3 0 0.5p

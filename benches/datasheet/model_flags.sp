@@ -1,6 +1,6 @@
 AGAVE terminal voltages of every transistor, at the signal peaks or with one route closed
 
-.param vc=0.3 route=0
+.param vc=0.3 route=0 standby=0
 .include ../../cells/agave.spice
 .include ../stage_fixture.spice
 vvc vc_source 0 {vc}
@@ -16,6 +16,10 @@ vroute5 ctl_route5 0 {(route == 5) * vddd}
 vroute6 ctl_route6 0 {(route == 6) * vddd}
 vroute7 ctl_route7 0 {(route == 7) * vddd}
 vamp_off ctl_amp_off 0 {forced * vddd}
+
+* STANDBY
+* With standby = 1 pd is high, the bias opens ibias and the bench's source rests at its compliance.
+vpd ctl_pd 0 {standby * vddd}
 
 * INPUTS
 * In normal operation the inputs are held at the peaks of 1 Vpp differential output, one polarity
@@ -42,7 +46,7 @@ iforce 0 tfh dc 0
 .csparam force={forced * 50n}
 
 xdut vdd vddd vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc vcm ibias tfh tfl tsh tsl
-+ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off agave_core
++ ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off ctl_pd agave_core
 
 .control
 set num_threads=1
