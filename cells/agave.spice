@@ -7,7 +7,7 @@
 * pins outp and outn are the filter's outputs.
 
 * BIAS AND THRESHOLD REPLICA
-xbias ibias nbias pbias vdd vss standby bias
+xbias ibias nbias pbias vdd vss standby vddd bias
 xreplica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss standby vt_replica
 
 * VCFR ARRAY

@@ -86,17 +86,17 @@ xs7 rep_s n1s_fb vss vss sg13_hv_nmos w=20u l=10u ; sinks what xrsh leaves
 xrsh rep_s vss vss rppd w=1u l=577u ; 150 kOhm, 3.6 uA
 
 * STANDBY
-* Every node that holds a loop's state is switched to a rail where it draws no current, so a
-* wake-up starts from the same state however long the replica slept. With z at vss the ladder,
-* which carries no current once xil is off, puts vtr and the units' gates at vss as well.
+* Every node that holds a loop's state is switched to a level where it draws no current, so a
+* wake-up starts from the same state however long the replica slept. err at vss turns the driver
+* fully on, and with every sink and xil off it holds z, vtr and the ladder at vdd. The replica then
+* wakes from above, as on a supply ramp, and does not wait for the 1 uA start-up pull.
 xsrunp run standby vdd vdd sg13_hv_pmos w=1u l=0.5u ; inverter, run high while running
 xsrunn run standby vss vss sg13_hv_nmos w=0.5u l=0.5u
-xserr err run vdd vdd sg13_hv_pmos w=1u l=1u ; err at vdd, driver off, xcc from vdd to vss
+xserr err standby vss vss sg13_hv_nmos w=0.5u l=1u ; err at vss, z and vtr at vdd, xcc from vss to vdd
 xspa pa run vdd vdd sg13_hv_pmos w=1u l=1u ; pa at vdd, mirror off
-xsz z standby vss vss sg13_hv_nmos w=0.5u l=1u ; z, vtr and the ladder at vss, every unit off
-xsn1s n1s standby vss vss sg13_hv_nmos w=0.5u l=1u ; n1s at vss, xs7 off, xcz at vss
 xsnr nr standby vss vss sg13_hv_nmos w=0.5u l=1u ; nr at vss, every sink off
-xssu su standby vss vss sg13_hv_nmos w=0.5u l=1u ; su at vss, the start-up pull armed for the wake
+xsn1s n1s standby vss vss sg13_hv_nmos w=0.5u l=1u ; n1s at vss, xs7 off, xcz at vss
+xssu su standby vss vss sg13_hv_nmos w=0.5u l=1u ; su at vss
 
 * WIRE LOADS
 * Estimates, until the block is drawn.

@@ -49,7 +49,7 @@ iprobe_n 0 outn dc 0 ac 0
 * BLOCKS
 xamp sump sumn amp_outp amp_outn cmfb amp_off nbias pbias vdda vss opamp
 xcmfb outp outn vcm cmfb nbias pbias vdda vss cmfb
-xbias ibias nbias pbias vddb vss vss bias
+xbias ibias nbias pbias vddb vss vss vss bias
 
 .control
 set num_threads=1

@@ -53,7 +53,7 @@ ipushp 0 outp pwl(0 0 2u 0 2.1u {push} 20u {push} 20.1u 0)
 ipushn outn 0 pwl(0 0 2u 0 2.1u {push} 20u {push} 20.1u 0)
 xamp sump sumn outp outn cmfb amp_off nbias pbias vdd vss opamp
 xcmfb outp outn vcm cmfb nbias pbias vdd vss cmfb
-xbias ibias nbias pbias vdd vss vss bias
+xbias ibias nbias pbias vdd vss vss vss bias
 
 .control
 set num_threads=1

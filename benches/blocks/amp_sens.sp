@@ -48,7 +48,7 @@ iproben 0 oan dc 0 ac 0
 * BLOCKS
 xamp sump sumn oap oan cmfb amp_off nbias pbias vdda vss opamp
 xcmfb outp outn vcm cmfb nbias pbias vdda vss cmfb
-xbias ibias nbias pbias vddb vss vss bias
+xbias ibias nbias pbias vddb vss vss vss bias
 
 .control
 set num_threads=1

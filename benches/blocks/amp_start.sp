@@ -38,7 +38,7 @@ cloadp outp 0 2.7p
 cloadn outn 0 2.7p
 xamp sump sumn outp outn cmfb amp_off nbias pbias vdd vss opamp
 xcmfb outp outn vcm cmfb nbias pbias vdd vss cmfb
-xbias ibias nbias pbias vdd vss vss bias
+xbias ibias nbias pbias vdd vss vss vss bias
 
 .control
 set num_threads=1

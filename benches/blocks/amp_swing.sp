@@ -41,7 +41,7 @@ cfn sumn outn 0.4p
 * BLOCKS
 xamp sump sumn outp outn cmfb amp_off nbias pbias vdda vss opamp
 xcmfb outp outn vcm cmfb nbias pbias vdda vss cmfb
-xbias ibias nbias pbias vddb vss vss bias
+xbias ibias nbias pbias vddb vss vss vss bias
 
 .control
 set num_threads=1

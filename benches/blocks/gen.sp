@@ -11,7 +11,7 @@ vss vss 0 0
 vddb vddb 0 {vdd}
 iibias vddb ibias 10u
 ribias vddb ibias 20meg
-xbias ibias nbias pbias vddb vss vss bias
+xbias ibias nbias pbias vddb vss vss vss bias
 
 * INPUTS
 * Every source is flat until the transient, which gives the ramps to d, s and vc.

@@ -9,7 +9,7 @@ vss vss 0 0
 vbench bench_supply 0 {vdd}
 iibias bench_supply ibias 10u
 ribias bench_supply ibias 20meg
-xbias ibias nbias pbias vdd vss vss bias
+xbias ibias nbias pbias vdd vss vss vss bias
 
 * REFERENCES
 * vtr stands where the replica puts it at each corner (V_TN of a unit at 0.6 V, from the unit

@@ -9,7 +9,7 @@ vss vss 0 0
 vbench bench_supply 0 {vdd}
 iibias bench_supply ibias 10u
 ribias bench_supply ibias 20meg
-xbias ibias nbias pbias vdd vss vss bias
+xbias ibias nbias pbias vdd vss vss vss bias
 
 * REFERENCES
 vvcm vcm_src 0 0.6
