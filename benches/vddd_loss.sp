@@ -25,7 +25,7 @@ xdut vdd vddd_stage vss inp inn outp outn amp_outp amp_outn amp_outp amp_outn vc
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn)
-tran 0.5u 400u
+tran 0.2u 400u
 
 * GAIN AFTER RECOVERY
 * From the last 40 us of each polarity, the stage inverting. The 40 us before the first window must agree within

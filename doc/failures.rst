@@ -487,3 +487,24 @@ both, the failing samples at slow_cold and fast_hot ran through (``signoff sim
 signoff/agave.toml supply_ramp --corner slow_cold,fast_hot --samples 2``), and the op-amp
 block's release from amp_off takes 4.8 to 6.6 us instead of 4.4 to 6.2 us (amp_off testbench at
 the three corners). The supply-event runs with every sample are in doc/measurements.rst.
+
+NMOS opener starved the bias at slow_cold
+-----------------------------------------
+
+The first ibias opener was an NMOS cascode with its gate on vdd above an NMOS switch driven by
+run. At slow_cold the bias stack (feed) sits at 1.81 V, so the cascode's source stood at 1.92 V
+and, with its threshold raised by that source level, it left only 14 mV across the bench's source
+(ibias at 2.986 V with the source's supply at 3.0 V). The bias ran far below 10 uA: the replica's
+ladder carried 0.96 uA instead of 4 uA, and vtr read 1.177 V against 1.589 V on e5acb0f. Within 100 us of the transient operating point vtr fell to 1.066 V and every generator's
+threshold servo went to its rail (k from 2.43 V to 0.012 V), and the outputs were still moving
+after 1 ms (12.7 mV). These figures are from copies of the wake_up testbench's deck with pd low
+(``signoff sim signoff/agave.toml wake_up --corner slow_cold``, run folder, extracted array),
+and the wake_up testbench itself printed a failing 10000 us at slow_cold. At tt the same
+opener delayed the start-up testbench's settling from 25.0 us to 31.3 us, because the bias
+waited for vdd to pass feed plus the cascode's threshold.
+
+The opener is now two PMOS in series, each in its own well. Both gates sit at vss while running,
+so the pin conducts as soon as it passes a threshold. In standby the upper gate goes to vdd and
+the lower one to vddd, which holds the middle node near vddd plus a PMOS threshold and shares the
+pin's voltage between the two. The gain testbench at slow_cold then reads -0.0822%, as on e5acb0f
+(``signoff sim signoff/agave.toml gain --corner slow_cold --samples 0``).
