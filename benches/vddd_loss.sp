@@ -49,12 +49,15 @@ end
 
 * RECOVERY
 * From the start of the collapse until the common mode stays within 0.6 V +- 5 mV and each
-* output within 1 mV of its value in the first window.
+* output within 1 mV of its value in the first window. The testbench reads up to 110 us: a stage
+* still outside at 120 us, or settled with its common mode outside, gets a failing 10000 us.
 let common = (v(outp) + v(outn))/2
 let outside = (abs(common - 0.6) gt 0.005) + (abs(v(outp) - outp_plus) gt 0.001) + (abs(v(outn) - outn_plus) gt 0.001)
 let outside = outside*(time lt 200u)
-let recover_us = (vecmax((outside gt 0)*time) - 10u)*1e6
-if drift > 1e-4
+let last_outside = vecmax((outside gt 0)*time)
+let recover_us = (last_outside - 10u)*1e6
+let common_plus = (outp_plus + outn_plus)/2
+if drift > 1e-4 | last_outside > 120u | abs(common_plus - 0.6) > 0.005
   let recover_us = 10000
 end
 print gain_error_pct recover_us

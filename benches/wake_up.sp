@@ -28,8 +28,8 @@ save v(outp) v(outn) v(inp) v(inn)
 tran 0.5u $&stop
 
 * SETTLED VALUES
-* Each output's own value over the last 40 us. The 40 us before must agree within 0.1 mV, or the
-* run ended before the outputs settled and the figure is a failing 10000 us.
+* Each output's own value over the last 40 us. The 40 us before must agree within 0.1 mV and the
+* common mode must lie within 5 mV of 0.6 V, or the figure is a failing 10000 us.
 let late = stop - 40u
 let early = stop - 80u
 meas tran outp_end avg v(outp) from=$&late to=$&stop
@@ -49,7 +49,8 @@ let common = (v(outp) + v(outn))/2
 let outside = (abs(common - 0.6) gt 0.005) + (abs(v(outp) - outp_end) gt 0.001)
 let outside = outside + (abs(v(outn) - outn_end) gt 0.001) + (abs(gain/gain_end - 1) gt 0.01)
 let wake_up_us = (vecmax((outside gt 0)*time) - sleep)*1e6
-if drift > 1e-4
+let common_end = (outp_end + outn_end)/2
+if drift > 1e-4 | abs(common_end - 0.6) > 0.005
   let wake_up_us = 10000
 end
 let settled_gain = -gain_end

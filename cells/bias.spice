@@ -27,7 +27,7 @@ xrunn run standby vss vss sg13_hv_nmos w=0.5u l=0.5u
 xnoff nbias standby vss vss sg13_hv_nmos w=1u l=0.5u
 xfoff feed standby vss vss sg13_hv_nmos w=1u l=0.5u
 xpoff pbias run vdd vdd sg13_hv_pmos w=1u l=0.5u
-xmoff mirror run vddd vddd sg13_hv_pmos w=0.5u l=0.5u ; mirror at vddd, so xm4 and xm3 share vdd
+xmoff vddd standby mirror vss sg13_hv_nmos w=0.5u l=0.5u ; mirror at vddd, so xm4 and xm3 share vdd
 
 * WIRE LOADS
 * Estimates, until the block is drawn.
