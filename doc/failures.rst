@@ -508,3 +508,21 @@ so the pin conducts as soon as it passes a threshold. In standby the upper gate 
 the lower one to vddd, which holds the middle node near vddd plus a PMOS threshold and shares the
 pin's voltage between the two. The gain testbench at slow_cold then reads -0.0822%, as on e5acb0f
 (``signoff sim signoff/agave.toml gain --corner slow_cold --samples 0``).
+
+Bias clamped by a vddd well after vddd was lost
+-----------------------------------------------
+
+The bias's mirror node was first held at vddd in standby by a PMOS from vddd in a vddd well. When
+vddd fell to 0 V with pd high, the stage left standby as it should, but the PMOS's drain junction
+to its well then clamped the mirror node, the PMOS reference stopped, and both outputs stayed near
+14 mV (vddd_loss testbench at all three corners on 9987d64). That run's recovery figure still read
+190 us, because the testbench took the end of its first polarity as settled. It now fails a run
+whose common mode never reaches 0.6 V, and so does the wake_up testbench. An NMOS with its gate on
+standby now passes vddd to the node, and its junctions stay reverse biased without vddd.
+
+Vddd loss stopped at slow_cold in 0.5 us steps
+----------------------------------------------
+
+With 0.5 us steps the vddd_loss testbench (aad9b0b) stopped at slow_cold with 'timestep too small' at
+24.8 us, 14 us after vddd was lost, with ngspice naming vc. In 0.2 us steps, as the supply dip
+testbench runs, it runs through at every corner.

@@ -845,3 +845,165 @@ flip-flops and 22 hold delay cells in 3324 um2 at 39% utilisation. Routed and ex
 corner (1.32 V, -40 C), with 5% cell and net derates, and no routing or antenna violation (same
 run). The flow ships one RC rule set, so the slow and fast corners scale it by +11% and -11%. The
 flow's own make lvs fails as installed and is not used, so no LVS was run on the controller.
+
+Standby
+-------
+
+With pd high the bias opens ibias and turns every mirror off, the op-amp's outputs are released
+as with amp_off, and each loop node of the generators and the replica sits at a rail (the levels
+are stated beside the switches in the cells). Figures are from the schematic with the extracted
+array, nominal.
+
+Standby current from a transient, 40 us after the transient operating point (``signoff sim
+signoff/agave.toml standby --corner tt,slow_cold,fast_hot --samples 0`` on 393dad1). The
+detector's share comes from a second vddd_detect on supplies of its own in the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - total (uA)
+     - vdd (uA)
+     - vddd (uA)
+     - ibias (uA)
+     - vddd_detect (uA)
+     - rest of the stage (uA)
+   * - tt
+     - 1.183
+     - 1.183
+     - 0.00008
+     - 0.00002
+     - 1.169
+     - 0.014
+   * - slow_cold
+     - 1.072
+     - 1.072
+     - 0.00007
+     - 0.00002
+     - 1.061
+     - 0.010
+   * - fast_hot
+     - 1.289
+     - 1.288
+     - 0.0005
+     - 0.0007
+     - 1.168
+     - 0.121
+
+Only the detector stays on in standby, since its vdd_ok keeps pd valid. The nine level shifters
+and the standby inverters have no static current, and the supply hold's divider opens. The rest
+is leakage. So the standby_current row (1 uA at tt) waits for the detector's redesign: at its
+0.3 uA target, tt would read about 0.31 uA.
+
+The opener holds the bench source's compliance voltage. From the same run and from the standby
+part of ``make model-flags`` (vdd = 3.6 V, fast_hot and slow_cold, on 393dad1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - ibias pin (V)
+     - mid (V)
+     - xopen V_DS (V)
+     - xsplit V_DS (V)
+   * - tt, 3.3 V
+     - 3.417
+     - 1.336
+     - 2.08
+     - 1.34
+   * - fast_hot, 3.6 V
+     - 3.715
+     - 1.436
+     - 2.28
+     - 1.44
+   * - slow_cold, 3.6 V
+     - 3.717
+     - 1.386
+     - 2.33
+     - 1.39
+
+Both stay under the kit's 3.3 V drain-source maximum. The bias's mirror node sits at vddd, so
+its cascode xm4 holds 2.3 V instead of 3.6 V. Elsewhere the parked nodes put the whole supply
+across devices that are off: at 3.6 V, 112 transistors hold more than 3.3 V from drain to source
+in standby against 50 in operation (route 0, vc = 0.3 V, on aad9b0b), and 82 of them only in
+standby. They are the generators' PMOS sources and their output and servo loads (54, nine a
+generator), the replica's sources, sinks, mirror and cascodes (11), the op-amp's and CMFB's
+tails, cascodes, inverter and park device (8), the supply hold's NOR and foot (4), the ninth
+shifter's latch (4) and the bias's inverter. Each is off and holds the supply as an off logic
+device does at 3.6 V. None of them has been judged against the kit's reliability rules, and they
+are open.
+
+Wake-up with 125 mV of DC differential input, from pd falling until the common mode is within
+5 mV of 0.6 V and each output within 1 mV of its own settled value, the gain within 1% of its
+own (``signoff sim signoff/agave.toml wake_up vddd_loss --corner tt,slow_cold,fast_hot
+--samples 0`` on 393dad1). The vddd_loss testbench loses vddd with pd high, and reads the gain
+at DC with the input reversed, so that the offset drops out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wake_up (us)
+     - settled gain
+     - vddd loss, recovery (us)
+     - vddd loss, gain error
+   * - tt
+     - 72.32
+     - 3.980
+     - 73.01
+     - -0.506%
+   * - slow_cold
+     - 71.98
+     - 3.979
+     - 72.46
+     - -0.522%
+   * - fast_hot
+     - 78.90
+     - 3.979
+     - 79.70
+     - -0.528%
+
+With 10 mismatch samples at tt (``--samples 10``) wake-up takes 71.1 to 73.4 us (393dad1). It is about three
+times the start-up testbench's power-up (25.3 us at tt), and which loop sets it has not been
+traced.
+
+``make standby-length`` runs the wake_up testbench at tt after 100 us, 1 ms and 10 ms of standby
+(on 9987d64): 72.30, 72.27 and 72.23 us, with the same settled outputs to 10 uV. The target took
+8.1 CPU minutes, most of it in the 10 ms run.
+
+The stage's other figures at tt are unchanged by standby (aad9b0b against e5acb0f, ``signoff sim
+signoff/agave.toml BENCH --corner tt --samples 0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - figure
+     - with standby
+     - e5acb0f
+   * - gain
+     - error_pct
+     - -0.1170%
+     - -0.117%
+   * - pole
+     - f_low_khz, f_high_khz
+     - 22.742, 61.285
+     - 22.74, 61.28
+   * - power
+     - supply_mw
+     - 2.520
+     - 2.52
+   * - startup
+     - settle_us
+     - 25.29
+     - 25.02
+   * - loop
+     - pm_dm_deg, pm_cm_deg (vc = 0.3, 0.8 V)
+     - 92.48, 92.85; 72.98, 72.11
+     - 72.1 (pm_cm, vc = 0.8 V)
+
+The offset testbench reads -0.0000008 mV on the nominal circuit, and the start-up is 0.27 us
+later.
+
+CPU per run: standby 28 s, wake_up 55 to 65 s and vddd_loss about 70 s (0.2 us steps), each a
+corner.
