@@ -968,8 +968,8 @@ times the start-up testbench's power-up (25.3 us at tt), and which loop sets it 
 traced.
 
 ``make standby-length`` runs the wake_up testbench at tt after 100 us, 1 ms and 10 ms of standby
-(on 9987d64): 72.30, 72.27 and 72.23 us, with the same settled outputs to 10 uV. The target took
-8.1 CPU minutes, most of it in the 10 ms run.
+(on 393dad1): 72.30, 72.27 and 72.23 us, with the same settled outputs to 10 uV. The target took
+7.7 CPU minutes, most of it in the 10 ms run.
 
 The stage's other figures at tt are unchanged by standby (aad9b0b against e5acb0f, ``signoff sim
 signoff/agave.toml BENCH --corner tt --samples 0``):
@@ -1003,7 +1003,9 @@ signoff/agave.toml BENCH --corner tt --samples 0``):
      - 72.1 (pm_cm, vc = 0.8 V)
 
 The offset testbench reads -0.0000008 mV on the nominal circuit, and the start-up is 0.27 us
-later.
+later. On 393dad1 at tt, the mux testbench (vc = 0.3 V, with the controller) reads every VCFR
+within -0.47% to +0.59% and returns the outputs to -0.11 mV, the supply dip recovers in 3.32 us
+(vtr 21.8 us) and the late bias settles in 25.9 us, inside the datasheet's ranges for tt.
 
 CPU per run: standby 28 s, wake_up 55 to 65 s and vddd_loss about 70 s (0.2 us steps), each a
 corner.
