@@ -500,3 +500,42 @@ with 'timestep too small' on the string's top node as vddd stepped, with 2 or 5 
 its eleven inner nodes. The load is now rhigh, four segments of about 3.5 MOhm, whose current
 rises hot by its -2300 ppm/K, and the sense device is five short devices in series. The trip
 points lie within 0.776 to 0.848 V and every run completes.
+
+NMOS opener starved the bias at slow_cold
+-----------------------------------------
+
+The first ibias opener was an NMOS cascode with its gate on vdd above an NMOS switch driven by
+run. At slow_cold the bias stack (feed) sits at 1.81 V, so the cascode's source stood at 1.92 V
+and, with its threshold raised by that source level, it left only 14 mV across the bench's source
+(ibias at 2.986 V with the source's supply at 3.0 V). The bias ran far below 10 uA: the replica's
+ladder carried 0.96 uA instead of 4 uA, and vtr read 1.177 V against 1.589 V on e5acb0f. Within 100 us of the transient operating point vtr fell to 1.066 V and every generator's
+threshold servo went to its rail (k from 2.43 V to 0.012 V), and the outputs were still moving
+after 1 ms (12.7 mV). These figures are from copies of the wake_up testbench's deck with pd low
+(``signoff sim signoff/agave.toml wake_up --corner slow_cold``, run folder, extracted array),
+and the wake_up testbench itself printed a failing 10000 us at slow_cold. At tt the same
+opener delayed the start-up testbench's settling from 25.0 us to 31.3 us, because the bias
+waited for vdd to pass feed plus the cascode's threshold.
+
+The opener is now two PMOS in series, each in its own well. Both gates sit at vss while running,
+so the pin conducts as soon as it passes a threshold. In standby the upper gate goes to vdd and
+the lower one to vddd, which holds the middle node near vddd plus a PMOS threshold and shares the
+pin's voltage between the two. The gain testbench at slow_cold then reads -0.0822%, as on e5acb0f
+(``signoff sim signoff/agave.toml gain --corner slow_cold --samples 0``).
+
+Bias clamped by a vddd well after vddd was lost
+-----------------------------------------------
+
+The bias's mirror node was first held at vddd in standby by a PMOS from vddd in a vddd well. When
+vddd fell to 0 V with pd high, the stage left standby as it should, but the PMOS's drain junction
+to its well then clamped the mirror node, the PMOS reference stopped, and both outputs stayed near
+14 mV (vddd_loss testbench at all three corners on 9987d64). That run's recovery figure still read
+190 us, because the testbench took the end of its first polarity as settled. It now fails a run
+whose common mode never reaches 0.6 V, and so does the wake_up testbench. An NMOS with its gate on
+standby now passes vddd to the node, and its junctions stay reverse biased without vddd.
+
+Vddd loss stopped at slow_cold in 0.5 us steps
+----------------------------------------------
+
+With 0.5 us steps the vddd_loss testbench (aad9b0b) stopped at slow_cold with 'timestep too small' at
+24.8 us, 14 us after vddd was lost, with ngspice naming vc. In 0.2 us steps, as the supply dip
+testbench runs, it runs through at every corner.
