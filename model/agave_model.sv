@@ -56,7 +56,7 @@ module agave_model #(
     parameter real K_IN    = 11.48e-6,  // A/V2, the four strings of R_in
     parameter real STEP    = 50e-9,     // s
     parameter real VCM     = 0.6,       // V, output common mode
-    parameter real T_WAKE  = 60e-6      // s, from pd falling until the loops hold the gain
+    parameter real T_WAKE  = 72e-6      // s, from pd falling until the loops hold the gain (wake_up, tt)
 ) (
     input  real        in_p, in_n, vc,
     input  logic [7:1] route,

@@ -9,7 +9,7 @@ module model_response #(
     parameter real W_O       = 2.83e6,
     parameter real K_IN      = 11.48e-6,
     parameter real STEP      = 50e-9,
-    parameter real T_WAKE    = 60e-6,
+    parameter real T_WAKE    = 72e-6,
     parameter real AMPLITUDE = 0.1,     // V, differential input
     parameter real SETTLE    = 20.0,    // slow time constants before each reading
     parameter real WINDOW    = 100e-6   // s, least reading window
