@@ -867,8 +867,9 @@ are stated beside the switches in the cells). Figures are from the schematic wit
 array, nominal.
 
 Standby current from a transient, 40 us after the transient operating point (``signoff sim
-signoff/agave.toml standby --corner tt,slow_cold,fast_hot --samples 0`` on 393dad1). The
-detector's share comes from a second vddd_detect on supplies of its own in the same deck.
+signoff/agave.toml standby --corner tt,slow_cold,fast_hot`` on e70daa2, with the 0.23 uA
+detector). The detector's share comes from a second vddd_detect on supplies of its own in the
+same deck.
 
 .. list-table::
    :header-rows: 1
@@ -881,31 +882,31 @@ detector's share comes from a second vddd_detect on supplies of its own in the s
      - vddd_detect (uA)
      - rest of the stage (uA)
    * - tt
-     - 1.183
-     - 1.183
-     - 0.00008
+     - 0.242
+     - 0.242
+     - 0.00009
      - 0.00002
-     - 1.169
+     - 0.228
      - 0.014
    * - slow_cold
-     - 1.072
-     - 1.072
-     - 0.00007
+     - 0.154
+     - 0.154
+     - 0.00008
      - 0.00002
-     - 1.061
+     - 0.143
      - 0.010
    * - fast_hot
-     - 1.289
-     - 1.288
+     - 0.534
+     - 0.533
      - 0.0005
      - 0.0007
-     - 1.168
+     - 0.413
      - 0.121
 
 Only the detector stays on in standby, since its vdd_ok keeps pd valid. The nine level shifters
 and the standby inverters have no static current, and the supply hold's divider opens. The rest
-is leakage. So the standby_current row (1 uA at tt) waits for the detector's redesign: at its
-0.3 uA target, tt would read about 0.31 uA.
+is leakage, which grows to 0.12 uA at 125 C. With the earlier 1.17 uA detector the same testbench
+read 1.183 uA at tt (393dad1), past the standby_current row's 1 uA.
 
 The opener holds the bench source's compliance voltage. From the same run and from the standby
 part of ``make model-flags`` (vdd = 3.6 V, fast_hot and slow_cold, on 393dad1):
