@@ -34,6 +34,28 @@ xr3 w1 w2 vss rppd w=1u l=385u
 xr4 w2 w3 vss rppd w=1u l=385u
 xr5 w3 vcm vss rppd w=1u l=385u
 
+* QUADRATIC TERM
+* Current into w lowers y by 100 kOhm times that current. The pair on w and vcm and the double
+* device on the tap w2 = (w + vcm)/2 share one source, and in square law the pair carries
+* exactly K x^2 / 2 more than the double device, with x = w - vcm and K that of one device. The
+* pair's drains feed w and the double device is mirrored out of w, so only the difference flows.
+* The stage's HD3 is least with about 0.087/V for beta2, twice the threshold's own curvature,
+* because the channel's cubic in V_DS has the same shape. K follows hole mobility, so beta2
+* comes out about 1.3 times as large at slow_cold and 0.7 times at fast_hot.
+xqt cq pref vdd vdd sg13_hv_pmos w=4u l=10u ; 0.5 uA tail, sets only the overdrive (0.26 V)
+xq1 w w_fb cq cq sg13_hv_pmos w=1.3u l=10u ; K about 1.8 uA/V2 for 0.9 uA/V2 into w
+xq2 w vcm cq cq sg13_hv_pmos w=1.3u l=10u
+xq3 dq w2 cq cq sg13_hv_pmos w=1.3u l=10u ; double device, two units
+xq4 dq w2 cq cq sg13_hv_pmos w=1.3u l=10u
+xq5 dq dq q5 vss sg13_hv_nmos w=2u l=10u ; mirror input, a 40 um string
+xq5b q5 dq q5b vss sg13_hv_nmos w=2u l=10u ; so that its mismatch stays near 1%
+xq5c q5b dq q5c vss sg13_hv_nmos w=2u l=10u
+xq5d q5c dq vss vss sg13_hv_nmos w=2u l=10u
+xq6 w dq q6 vss sg13_hv_nmos w=2u l=10u ; mirror output into w
+xq6b q6 dq q6b vss sg13_hv_nmos w=2u l=10u
+xq6c q6b dq q6c vss sg13_hv_nmos w=2u l=10u
+xq6d q6c dq vss vss sg13_hv_nmos w=2u l=10u
+
 * THRESHOLD SERVO
 * Sets the current k of both followers so that vcm + Vsg + step = vtr. The vc follower then
 * shifts vc by V_TN less the step. The pair always balances, so it runs in weak inversion.

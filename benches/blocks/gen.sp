@@ -1,4 +1,4 @@
-VCFR gate generator: offset, midpoint gain, linearity at R_F2's swing, headroom, bandwidth and supply current
+VCFR gate generator: offset, midpoint gain, quadratic term, linearity at R_F2's swing, headroom, bandwidth and supply current
 
 * vtr stands where the replica puts it at each corner (V_TN of a unit at 0.6 V, from the unit
 * testbench), so the generator works at its real levels. The ideal line uses the node itself.
@@ -28,6 +28,9 @@ rvc vc_src vc 1k
 * V_TN does not depend on vdd, so the value is picked by temper; -40 C at 3.0 V and at 3.6 V alike.
 bvtr vtr_src 0 v = {vcmv} + (temper < -6 ? 0.990 : (temper > 76 ? 0.676 : 0.846))
 rvtr vtr_src vtr 2.2k
+* beta2 is the quadratic term that gives the stage its least HD3 at each corner, from thd runs with
+* an ideal term; the threshold's own curvature from the unit testbench is about half of it.
+bbeta2 beta2 0 v = temper < -6 ? 0.091 : (temper > 76 ? 0.087 : 0.085)
 
 * GENERATOR AND GATE LOAD
 xgen d s vc vtr vcm g nbias pbias vdd vss vcfr_gen
@@ -103,10 +106,12 @@ alter @vd[pwl] = [ 0 0.35 10u 0.35 110u 0.85 115u 0.6 235u 0.6 240u 0.35 250u 0.
 alter @vs[pwl] = [ 0 0.6 115u 0.6 120u 0.35 130u 0.35 230u 0.85 235u 0.475 250u 0.475 350u 0.725 355u 0.6 400u 0.6 405u 0.725 420u 0.725 720u 1.925 ]
 alter @vvc_rise[pwl] = [ 0 0 400u 0 405u 0.5 ]
 tran 0.25u 720u
-linearize v(d) v(s) v(g) v(vc) v(vtr) v(vcm) v(vdd)
-let ideal = v(vc) + v(vtr) + 1.25*((v(d) + v(s))/2 - v(vcm))
-let err = v(g) - ideal
+linearize v(d) v(s) v(g) v(vc) v(vtr) v(vcm) v(vdd) v(beta2)
 let xall = (v(d) + v(s))/2 - v(vcm)
+let target = v(beta2)
+let beta2_target = target[0]
+let ideal = v(vc) + v(vtr) + 1.25*xall - beta2_target*xall*xall
+let err = v(g) - ideal
 
 * Orthogonal fit on each ramp, leaving out 4 us at both ends: the gain from the linear and
 * cubic terms, and the second and third order errors at the ends of the span.
@@ -157,9 +162,14 @@ let span = vecmax(abs(x))
 let gain_m = 1.25 + c1 + c3*m4/m2
 let err2_mv = abs(c2)*span*span*1e3
 let err3_mv = abs(c3)*span*span*span*1e3
+let beta2 = beta2_target - c2
+let beta2_ratio = beta2/beta2_target
 echo "gain_m = $&gain_m"
 echo "err2_mv = $&err2_mv"
 echo "err3_mv = $&err3_mv"
+echo "beta2 = $&beta2"
+echo "beta2_target = $&beta2_target"
+echo "beta2_ratio = $&beta2_ratio"
 
 let gs = v(g)
 let before = gs[1478]
