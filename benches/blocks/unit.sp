@@ -7,6 +7,10 @@ vg g 0 {vsrc + 0.7}
 xunit d g s vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vss vss 0 0
 
+* The unit has no supply, but signoff sets vdd at every corner and refuses a deck that leaves it
+* unused, so vdd gets a node of its own.
+vdd vdd 0 {vdd}
+
 .control
 set num_threads=1
 
@@ -60,9 +64,22 @@ let vg_high = 0.6 + vt_0v6 + 0.8
 meas dc g_low find gds at=vg_low
 meas dc g_high find gds at=vg_high
 let degradation = (g_high/g_low)/(0.8/0.3)
+
+* CURVATURE AT CONSTANT CONDUCTANCE
+* The gate that holds the conductance of vc = 0.3 V at each source level, against the threshold's
+* own bend, tells whether mobility adds to the quadratic term.
+set level = $&g_low
+setplot dc1
+meas dc gate_0v5 when gds=$level
+setplot dc3
+meas dc gate_0v7 when gds=$level
+setplot dc2
+let beta2_conductance = (2*vg_low - dc1.gate_0v5 - dc3.gate_0v7)/0.02
+
 let beta = (dc3.vt_0v7 - dc1.vt_0v5)/0.2
+let beta2_threshold = (2*vt_0v6 - dc1.vt_0v5 - dc3.vt_0v7)/0.02
 let vt_0v5 = dc1.vt_0v5
 let vt_0v7 = dc3.vt_0v7
-print vt_0v5 vt_0v6 vt_0v7 beta k_unit_uav2 degradation
+print vt_0v5 vt_0v6 vt_0v7 beta beta2_threshold beta2_conductance k_unit_uav2 degradation
 .endc
 .end
