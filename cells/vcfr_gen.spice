@@ -39,12 +39,12 @@ xr5 w3 vcm vss rppd w=1u l=385u
 * device on the tap w2 = (w + vcm)/2 share one source, and in square law the pair carries
 * exactly K x^2 / 2 more than the double device, with x = w - vcm and K that of one device. The
 * pair's drains feed w and the double device is mirrored out of w, so only the difference flows.
-* The stage's HD3 is least with about 0.087/V for beta2, twice the threshold's own curvature,
-* because the channel's cubic in V_DS has the same shape. K follows hole mobility, so beta2
-* comes out about 1.3 times as large at slow_cold and 0.7 times at fast_hot.
+* The stage's HD3 is least near beta2 = 0.087/V at every corner, twice the threshold's own bend,
+* because the channel's cubic in V_DS has the same shape. K follows hole mobility, so beta2 is
+* sized to err equally at slow_cold (0.124/V) and fast_hot (0.058/V).
 xqt cq pref vdd vdd sg13_hv_pmos w=4u l=10u ; 0.5 uA tail, sets only the overdrive (0.26 V)
-xq1 w w_fb cq cq sg13_hv_pmos w=1.3u l=10u ; K about 1.8 uA/V2 for 0.9 uA/V2 into w
-xq2 w vcm cq cq sg13_hv_pmos w=1.3u l=10u
+xq1 w w_fb cq cq sg13_hv_pmos w=1.3u l=10u ; on w_fb, so the averager loop test opens it too
+xq2 w vcm cq cq sg13_hv_pmos w=1.3u l=10u ; K about 1.8 uA/V2 for 0.09/V at tt
 xq3 dq w2 cq cq sg13_hv_pmos w=1.3u l=10u ; double device, two units
 xq4 dq w2 cq cq sg13_hv_pmos w=1.3u l=10u
 xq5 dq dq q5 vss sg13_hv_nmos w=2u l=10u ; mirror input, a 40 um string
