@@ -845,3 +845,177 @@ flip-flops and 22 hold delay cells in 3324 um2 at 39% utilisation. Routed and ex
 corner (1.32 V, -40 C), with 5% cell and net derates, and no routing or antenna violation (same
 run). The flow ships one RC rule set, so the slow and fast corners scale it by +11% and -11%. The
 flow's own make lvs fails as installed and is not used, so no LVS was run on the controller.
+
+Quadratic term in the generator
+-------------------------------
+
+The generator's linear gain of 1.25 follows the threshold's slope, but the threshold bends with the
+channel's potential, and the residue shows as third harmonic. The term -beta2 (M - vcm)^2 is made in
+the divider. A current into the tap w lowers y by 100 kOhm times that current, since the averager
+holds w at M. A PMOS pair on w and vcm and a double device on the tap w2 = (w + vcm)/2 share one
+source, so in square law the pair carries K x^2 / 2 more than the double device (x = w - vcm). The
+pair's drains feed w and the double device is mirrored out of w, so only the difference flows.
+
+Sizing
+~~~~~~
+
+The unit testbench (``signoff sim signoff/agave.toml unit --corner tt,slow_cold,fast_hot -j 3``,
+schematic) gives the threshold's bend from its three source levels, and the bend of the gate that
+holds a unit's conductance at vc = 0.3 V with 1 mV across it. The two agree, so mobility adds
+nothing to the quadratic term at the midpoint.
+
+We then ran the thd testbench with an ideal term, a behavioural source that subtracted the term
+from y ahead of the output follower, in copies of the cells kept outside the project (``signoff
+sim signoff/agave.toml thd --corner tt,slow_cold,fast_hot --samples 0 -j 3 -D cell_folder=COPY``,
+extracted array), at 0.5, 1 and 2 times the threshold's bend as read from the printed thresholds
+(0.0445, 0.0425 and 0.0505 /V at tt, slow_cold and fast_hot). The stage without the term is the
+same testbench on e5acb0f (``signoff sim signoff/agave.toml thd --corner tt,slow_cold,fast_hot -j
+3``). Every THD figure here is nearly all HD3, and HD2 stays under -120 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - beta2 of the threshold
+     - 0.0446 /V
+     - 0.0429 /V
+     - 0.0506 /V
+   * - beta2 at constant conductance, vc = 0.3 V
+     - 0.0451 /V
+     - 0.0437 /V
+     - 0.0507 /V
+   * - THD without the term
+     - -58.36 dBc
+     - -58.03 dBc
+     - -58.14 dBc
+   * - THD, ideal term at 0.5 times the threshold's bend
+     - -60.99 dBc
+     - -60.33 dBc
+     - -61.11 dBc
+   * - THD, ideal term at the threshold's bend
+     - -64.82 dBc
+     - -63.48 dBc
+     - -65.69 dBc
+   * - THD, ideal term at twice the threshold's bend
+     - -83.10 dBc
+     - -82.31 dBc
+     - -73.43 dBc
+   * - beta2 of least HD3, from the three
+     - 0.085 /V
+     - 0.091 /V
+     - 0.087 /V
+
+The HD3 amplitude falls in a straight line with beta2 and crosses zero at about twice the
+threshold's bend, so the threshold accounts for half of the HD3 without the term. The other half
+comes with the voltage across the strings, since a unit with 1 mV across it bends no more than its
+threshold. It is the channel's own cubic in V_DS at the low overdrive of its drain end, and in
+R_F2, whose midpoint and V_DS both follow the output, it has the shape of the threshold's term.
+The generator's own second and third order were 0.012 and 0.001 mV at R_F2's swing (Generator and
+replica, above), far below the 1.6 mV of the threshold's term at the peak of M - vcm = 0.19 V. The
+term is therefore sized for the least HD3, not for the threshold. From the slope of the HD3
+amplitude, THD stays under -60 dBc for beta2 within about 0.07 /V of the optimum.
+
+The built term
+~~~~~~~~~~~~~~
+
+K follows the mobility of holes, so the realised beta2 falls with temperature while the optimum
+hardly moves. The devices were sized so that the errors at slow_cold and fast_hot are about equal
+and opposite. From the gen testbench (``signoff sim signoff/agave.toml gen --corner
+tt,slow_cold,fast_hot -j 3``, schematic), whose ideal line now carries the optimum beta2 so that
+err2 and err3 are the residues against it, and from the same command with ``--samples 20`` for the
+sigmas. The figures in brackets are from the generator before the term, with the testbench's
+linear ideal line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - beta2 realised, and against the optimum
+     - 0.0888 /V (1.04)
+     - 0.1235 /V (1.36)
+     - 0.0581 /V (0.67)
+   * - beta2, sigma of 20 samples
+     - 0.00045 /V
+     - 0.00058 /V
+     - 0.00035 /V
+   * - second and third order at R_F2's swing
+     - 0.111, 0.001 mV
+     - 0.963, 0.004 mV
+     - 0.855, 0.011 mV
+   * - midpoint gain
+     - 1.2507 (1.2499)
+     - 1.2509 (1.2499)
+     - 1.2508 (1.2501)
+   * - generator current
+     - 83.77 uA (83.22)
+     - 83.40 uA (82.86)
+     - 84.20 uA (83.65)
+   * - offset of g
+     - -31.91 mV (-31.83)
+     - -34.79 mV (-34.69)
+     - -25.71 mV (-25.66)
+   * - offset of g, sigma of 20 samples
+     - 0.93 mV (0.84)
+     - 0.90 mV (0.81)
+     - 0.93 mV (0.89)
+
+The term adds 0.54 uA a generator, 3.3 uA for the six, and its systematic zero error moves g by
+under 0.1 mV. Its mismatch adds about 0.35 mV of offset sigma, within the generator's 1.0 mV.
+
+Stage with the term
+~~~~~~~~~~~~~~~~~~~
+
+On the extracted array. THD is from ``signoff sim signoff/agave.toml thd --corner
+tt,slow_cold,fast_hot --samples 0 -j 3``, against the same testbench without the term (Sizing,
+above). The gain error comes from ``signoff sim signoff/agave.toml gain --corner
+tt,slow_cold,fast_hot --samples 30 -j 3``, and the offset from the same command with ``offset``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - THD with the term (without)
+     - -84.93 dBc (-58.36)
+     - -66.89 dBc (-58.03)
+     - -67.72 dBc (-58.14)
+   * - THD, 10 samples
+     - -85.9 to -71.9 dBc
+     - -66.9 to -65.6 dBc
+     - -67.8 to -66.2 dBc
+   * - gain error at vc = 0.3 V, mean and 3 sigma of 30 samples
+     - -1.04 to +0.82%
+     - -0.97 to +0.82%
+     - -1.13 to +0.77%
+   * - gain error, sigma (before the term)
+     - 0.310% (0.280%)
+     - 0.299% (0.265%)
+     - 0.318% (0.276%)
+   * - offset, mean and 3 sigma of 30 samples
+     - -2.63 to +2.69 mV
+     - -2.50 to +2.56 mV
+     - -2.78 to +2.82 mV
+
+THD samples are from ``signoff sim signoff/agave.toml thd --corner tt --samples 10 -j 3``, and
+the same command at slow_cold and fast_hot. Before the term, 10 samples at tt read -58.8 to -58.1 dBc. The pole testbench
+(``signoff sim signoff/agave.toml pole --corner tt,slow_cold,fast_hot -j 3``) reads 22.74 and
+61.28 kHz at tt, as before.
+
+The inner loops (``signoff sim signoff/agave.toml gen_loop --corner tt,slow_cold,fast_hot --at
+vc=0.3,0.8 -j 3``, schematic) keep their margins. The averager's least margin falls from 62.9 to
+62.0 degrees (fast_hot, vc = 0.8 V), and the servo and both followers are unchanged, at 65.7
+degrees or more. The output loop still fails at the same four points of corner and vc, with 93.7
+to 96.6 degrees at the other two, as before. The term adds one loop of its own, from w through the
+divider to w2 and the double device back into w. Opened at the double device's gates in a copy of
+the cell with one more pair of ports (the gen_loop testbench on that copy, schematic), with every
+other loop closed, its gain is at most 0.020 at
+every corner and both ends of vc (near 1 MHz) and never reaches unity, so it has no margin to hold
+and no row.
