@@ -499,9 +499,9 @@ Quadratic term sized to the threshold alone
 -------------------------------------------
 
 A term of -beta2 (M - vcm)^2 with beta2 from the threshold's bend (0.0425 /V at slow_cold) took THD
-from -58.0 to -63.5 dBc at slow_cold, and twice that beta2 gave -82.3 dBc (thd testbench with an ideal
-term, extracted array, doc/measurements.rst, "Quadratic term in the generator"). Half of the HD3
-comes from the channel's cubic in V_DS, which has the same shape in R_F2. The term is sized for the
-least HD3 (0.085 to 0.091 /V over the corners) instead. The first sizing (W 1.4 um) gave 1.45 times
-that at slow_cold and 0.71 times at fast_hot (gen testbench), since K follows the mobility of
+from -58.0 to -63.5 dBc at slow_cold, and twice that beta2 gave -82.3 dBc (thd testbench with an
+ideal term, extracted array; Block measurements, "Quadratic term in the generator"). Half of the
+HD3 comes from the channel's cubic in V_DS, which has the same shape in R_F2. The term is sized for
+the least HD3 (0.085 to 0.091 /V over the corners) instead. The first sizing (W 1.4 um) gave 1.45
+times that at slow_cold and 0.71 times at fast_hot (gen testbench), since K follows the mobility of
 holes. At W 1.3 um the two errors are about equal and opposite, 1.36 and 0.67 times.

@@ -1004,10 +1004,14 @@ tt,slow_cold,fast_hot --samples 30 -j 3``, and the offset from the same command 
      - -2.50 to +2.56 mV
      - -2.78 to +2.82 mV
 
-THD samples are from ``signoff sim signoff/agave.toml thd --corner tt --samples 10 -j 3``, and
-the same command at slow_cold and fast_hot. Before the term, 10 samples at tt read -58.8 to -58.1 dBc. The pole testbench
-(``signoff sim signoff/agave.toml pole --corner tt,slow_cold,fast_hot -j 3``) reads 22.74 and
-61.28 kHz at tt, as before.
+THD samples are from ``signoff sim signoff/agave.toml thd --corner tt --samples 10 -j 3``, and the
+same command at slow_cold and fast_hot. Before the term, 10 samples at tt read -58.8 to -58.1 dBc.
+The pole testbench (``signoff sim signoff/agave.toml pole --corner tt,slow_cold,fast_hot -j 3``)
+reads 22.74 and 61.28 kHz at tt, as before, and the start-up testbench (``signoff sim
+signoff/agave.toml startup --corner tt,slow_cold,fast_hot -j 3``) settles in 28.1 us at worst
+(slow_cold), as before. The function testbench at tt (``signoff sim signoff/agave.toml function
+--corner tt``) reads a gain error of -0.10 and +0.03% in transient at 1 Vpp, against -0.13 to -0.48%
+before the term, since the compression that goes with HD3 is gone too.
 
 The inner loops (``signoff sim signoff/agave.toml gen_loop --corner tt,slow_cold,fast_hot --at
 vc=0.3,0.8 -j 3``, schematic) keep their margins. The averager's least margin falls from 62.9 to
