@@ -1010,7 +1010,8 @@ The pole testbench (``signoff sim signoff/agave.toml pole --corner tt,slow_cold,
 reads 22.74 and 61.28 kHz at tt, as before, and the start-up testbench (``signoff sim
 signoff/agave.toml startup --corner tt,slow_cold,fast_hot -j 3``) settles in 28.1 us at worst
 (slow_cold), as before. The function testbench at tt (``signoff sim signoff/agave.toml function
---corner tt``) reads a gain error of -0.10 and +0.03% in transient at 1 Vpp, against -0.13 to -0.48%
+--corner tt``) reads a gain error of -0.10 and +0.03% at the two ends of vc in transient at 1 Vpp,
+against -0.13 to -0.48%
 before the term, since the compression that goes with HD3 is gone too.
 
 The inner loops (``signoff sim signoff/agave.toml gen_loop --corner tt,slow_cold,fast_hot --at
