@@ -1011,8 +1011,7 @@ reads 22.74 and 61.28 kHz at tt, as before, and the start-up testbench (``signof
 signoff/agave.toml startup --corner tt,slow_cold,fast_hot -j 3``) settles in 28.1 us at worst
 (slow_cold), as before. The function testbench at tt (``signoff sim signoff/agave.toml function
 --corner tt``) reads a gain error of -0.10 and +0.03% at the two ends of vc in transient at 1 Vpp,
-against -0.13 to -0.48%
-before the term, since the compression that goes with HD3 is gone too.
+against -0.13 to -0.48% before the term, since the compression that goes with HD3 is gone too.
 
 The inner loops (``signoff sim signoff/agave.toml gen_loop --corner tt,slow_cold,fast_hot --at
 vc=0.3,0.8 -j 3``, schematic) keep their margins. The averager's least margin falls from 62.9 to
