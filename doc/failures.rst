@@ -539,3 +539,21 @@ Vddd loss stopped at slow_cold in 0.5 us steps
 With 0.5 us steps the vddd_loss testbench (aad9b0b) stopped at slow_cold with 'timestep too small' at
 24.8 us, 14 us after vddd was lost, with ngspice naming vc. In 0.2 us steps, as the supply dip
 testbench runs, it runs through at every corner.
+
+Unit testbench refused by signoff
+---------------------------------
+
+``signoff sim signoff/agave.toml unit`` stopped with SIGNOFF ERROR before any run, because the deck
+never used {vdd}, which every corner sets. The unit needs no supply. The testbench now gives vdd a
+source on a node of its own, with a comment that says why.
+
+Quadratic term sized to the threshold alone
+-------------------------------------------
+
+A term of -beta2 (M - vcm)^2 with beta2 from the threshold's bend (0.0425 /V at slow_cold) took THD
+from -58.0 to -63.5 dBc at slow_cold, and twice that beta2 gave -82.3 dBc (thd testbench with an
+ideal term, extracted array; Block measurements, "Quadratic term in the generator"). Half of the
+HD3 comes from the channel's cubic in V_DS, which has the same shape in R_F2. The term is sized for
+the least HD3 (0.085 to 0.091 /V over the corners) instead. The first sizing (W 1.4 um) gave 1.45
+times that at slow_cold and 0.71 times at fast_hot (gen testbench), since K follows the mobility of
+holes. At W 1.3 um the two errors are about equal and opposite, 1.36 and 0.67 times.
