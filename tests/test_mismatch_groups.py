@@ -88,6 +88,8 @@ class Groups(unittest.TestCase):
     def test_none_freezes_every_kit_device(self):
         for cell, text in self.write("none").items():
             for line in text.splitlines():
+                if line.lstrip().startswith("*"):
+                    continue
                 if any(f" {device} " in line + " " for device in mismatch_groups.WITH_MISMATCH):
                     self.assertIn("mm_ok=0", line, f"{cell}: {line}")
 
