@@ -38,6 +38,7 @@ Block diagram
   tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x8 (vdd_ok from vddd_detect)
       -> route1..7 -> test_mux -> tfh tfl tsh tsl
       -> amp_off, held high by supply_hold while vdd is too low -> op-amp
+  pd -> ninth level_shift -> standby -> bias, generators, replica, supply_hold, op-amp
 
 The six VCFRs and the replica's four units are one common-centroid array of the kit's
 sg13_hv_nmos cells, drawn by layout/vcfr_array.py:
@@ -92,6 +93,9 @@ Pins
    * - tdo
      - output
      - controller status, vddd levels
+   * - pd
+     - input
+     - standby, high active, vddd levels; low, or vddd invalid, and the stage runs (Standby)
 
 Operating conditions
 --------------------
@@ -210,6 +214,39 @@ small' at the hold's release. The slow_cold one runs through from the same run f
 keeps its 0.5 us step, and the two stay open in signoff/pending. During the ramp, before the
 release, the outputs pass through the inputs' common mode with no loop driving them; the release
 step, the largest deviation from the settled outputs after the release, is 25 to 266 mV.
+
+Standby
+-------
+
+With pd high (vddd levels) the stage is in standby. The bias block opens the ibias pin, so the
+current source that feeds it sees a high impedance, pulls nbias to vss and pbias to vdd, and so
+turns every mirror of the stage off. The op-amp's outputs are released as during a Kelvin read,
+every VCFR gate is pulled to vss, and each loop node of the generators and the replica (servo and
+compensation capacitors, vtr, the generator outputs) is switched to a rail that draws no current,
+so that wake-up starts from the same state however long the stage slept. In standby the inputs
+see the off R_in strings and the outputs are high-impedance: their level is not defined.
+
+pd passes through a ninth level shifter, which holds it low while vddd_detect finds vddd invalid:
+if vddd collapses during standby the stage runs again. The controller, the level shifters and the test
+mux keep their supplies in standby, so routes can still be set, but no testbench closes a route in
+standby, and a VCFR read there would find it off. vddd_detect stays on in standby, since its
+vdd_ok keeps pd valid, and draws most of the standby current.
+
+STANDBY_TABLE
+
+The standby current is the sum of the currents into vdd, vddd and ibias, taken from a transient
+with pd high (benches/standby.sp). Wake-up is counted from pd falling, with 125 mV of DC
+differential input, until the output common mode is within 5 mV of 0.6 V, each output within 1 mV
+of its own settled value and the gain within 1% of its own (benches/wake_up.sp). After 100 us,
+1 ms and 10 ms of standby the wake-up takes the same time to within 0.1 us (``make
+standby-length``, doc/measurements.rst, Standby). The vddd loss testbench (benches/vddd_loss.sp)
+starts in standby and lets vddd, and pd with it, fall to 0 V; the gain is read at DC with the
+input reversed, so that the offset drops out.
+
+The device that opens ibias is a stack of two PMOS in wells of their own, and at 3.6 V each holds at
+most 2.33 V from drain to source (slow_cold), inside the kit's 3.3 V maximum. In standby the
+parked nodes put the whole supply across further devices that are off (Devices past the kit's
+model flags).
 
 Electrical characteristics
 --------------------------

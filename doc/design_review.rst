@@ -246,9 +246,11 @@ the tracked pole) or to CI time; their rows say which.
      - Standby at 1 uA fails at tt with the present detector (1.17 uA), and a 5 mV wake-up
        window on each output fails healthy samples.
      - high
-     - Later step (standby): detector under 0.3 uA, ibias opened in standby, wake-up judged by
-       the common mode and each output against its own settled value.
-     - not built yet: the standby and wake-up rows of the standby step
+     - Detector rebuilt at 0.23 uA (tt) with its trip points kept; ibias opened in standby and its
+       current counted; wake-up judged by the common mode within 5 mV and each output within 1 mV
+       of its own settled value, with the gain within 1% of its own.
+     - rows standby_current (tt), standby_current_fast_hot (reported), wake_up at every corner,
+       wake_up_samples (10 samples at tt); the detect testbench's trip and current figures
    * - R25
      - Holding 25 to 50 kHz over -40 to 125 C needs vc_int from 0.19 to 1.27 V, and the plan had
        the sign of R_ref's drift reversed.
@@ -301,9 +303,11 @@ the tracked pole) or to CI time; their rows say which.
      - In standby the generator and replica loops' capacitors float, so a long sleep wakes them
        from levels set by leakage.
      - medium
-     - Later step (standby): each floating loop node switched to a stated level in standby; a
-       sweep of standby length.
-     - not built yet: the wake-up row and the standby-length sweep
+     - Each loop node of the generators and the replica switched in standby to a rail that draws
+       no current (levels stated beside the switches in vcfr_gen_core and vt_replica); the
+       wake-up testbench starts from that state.
+     - rows wake_up and wake_up_samples; make standby-length (100 us, 1 ms and 10 ms of standby
+       wake alike within 0.1 us)
    * - R32
      - A device of a common-centroid pair moved to the wrong place keeps its connectivity and is
        seen by no check.
@@ -314,5 +318,8 @@ the tracked pole) or to CI time; their rows say which.
    * - R33
      - In standby the device that opens ibias would hold 3.6 V from drain to source.
      - low
-     - Later step (standby): stack or choose the device within 3.3 V; model flags in standby.
-     - not built yet: make model-flags in standby
+     - Two PMOS in wells of their own in series, the lower one with its gate at vddd in
+       standby; each holds at most 2.33 V at 3.6 V. Other devices that hold the whole supply only
+       in standby are listed, not cleared.
+     - make model-flags, which also runs in standby (datasheet, Devices past the kit's model
+       flags)

@@ -871,32 +871,6 @@ signoff/agave.toml standby --corner tt,slow_cold,fast_hot`` on e70daa2, with the
 detector). The detector's share comes from a second vddd_detect on supplies of its own in the
 same deck.
 
-Quadratic term in the generator
--------------------------------
-
-The generator's linear gain of 1.25 follows the threshold's slope, but the threshold bends with the
-channel's potential, and the residue shows as third harmonic. The term -beta2 (M - vcm)^2 is made in
-the divider. A current into the tap w lowers y by 100 kOhm times that current, since the averager
-holds w at M. A PMOS pair on w and vcm and a double device on the tap w2 = (w + vcm)/2 share one
-source, so in square law the pair carries K x^2 / 2 more than the double device (x = w - vcm). The
-pair's drains feed w and the double device is mirrored out of w, so only the difference flows.
-
-Sizing
-~~~~~~
-
-The unit testbench (``signoff sim signoff/agave.toml unit --corner tt,slow_cold,fast_hot -j 3``,
-schematic) gives the threshold's bend from its three source levels, and the bend of the gate that
-holds a unit's conductance at vc = 0.3 V with 1 mV across it. The two agree, so mobility adds
-nothing to the quadratic term at the midpoint.
-
-We then ran the thd testbench with an ideal term, a behavioural source that subtracted the term
-from y ahead of the output follower, in copies of the cells kept outside the project (``signoff
-sim signoff/agave.toml thd --corner tt,slow_cold,fast_hot --samples 0 -j 3 -D cell_folder=COPY``,
-extracted array), at 0.5, 1 and 2 times the threshold's bend as read from the printed thresholds
-(0.0445, 0.0425 and 0.0505 /V at tt, slow_cold and fast_hot). The stage without the term is the
-same testbench on e5acb0f (``signoff sim signoff/agave.toml thd --corner tt,slow_cold,fast_hot -j
-3``). Every THD figure here is nearly all HD3, and HD2 stays under -120 dBc.
-
 .. list-table::
    :header-rows: 1
 
@@ -929,6 +903,7 @@ same testbench on e5acb0f (``signoff sim signoff/agave.toml thd --corner tt,slow
      - 0.413
      - 0.121
 
+
 Only the detector stays on in standby, since its vdd_ok keeps pd valid. The nine level shifters
 and the standby inverters have no static current, and the supply hold's divider opens. The rest
 is leakage, which grows to 0.12 uA at 125 C. With the earlier 1.17 uA detector the same testbench
@@ -936,60 +911,6 @@ read 1.183 uA at tt (393dad1), past the standby_current row's 1 uA.
 
 The opener holds the bench source's compliance voltage. From the same run and from the standby
 part of ``make model-flags`` (vdd = 3.6 V, fast_hot and slow_cold, on 393dad1):
-
-   * - figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - beta2 of the threshold
-     - 0.0446 /V
-     - 0.0429 /V
-     - 0.0506 /V
-   * - beta2 at constant conductance, vc = 0.3 V
-     - 0.0451 /V
-     - 0.0437 /V
-     - 0.0507 /V
-   * - THD without the term
-     - -58.36 dBc
-     - -58.03 dBc
-     - -58.14 dBc
-   * - THD, ideal term at 0.5 times the threshold's bend
-     - -60.99 dBc
-     - -60.33 dBc
-     - -61.11 dBc
-   * - THD, ideal term at the threshold's bend
-     - -64.82 dBc
-     - -63.48 dBc
-     - -65.69 dBc
-   * - THD, ideal term at twice the threshold's bend
-     - -83.10 dBc
-     - -82.31 dBc
-     - -73.43 dBc
-   * - beta2 of least HD3, from the three
-     - 0.085 /V
-     - 0.091 /V
-     - 0.087 /V
-
-The HD3 amplitude falls in a straight line with beta2 and crosses zero at about twice the
-threshold's bend, so the threshold accounts for half of the HD3 without the term. The other half
-comes with the voltage across the strings, since a unit with 1 mV across it bends no more than its
-threshold. It is the channel's own cubic in V_DS at the low overdrive of its drain end, and in
-R_F2, whose midpoint and V_DS both follow the output, it has the shape of the threshold's term.
-The generator's own second and third order were 0.012 and 0.001 mV at R_F2's swing (Generator and
-replica, above), far below the 1.6 mV of the threshold's term at the peak of M - vcm = 0.19 V. The
-term is therefore sized for the least HD3, not for the threshold. From the slope of the HD3
-amplitude, THD stays under -60 dBc for beta2 within about 0.07 /V of the optimum.
-
-The built term
-~~~~~~~~~~~~~~
-
-K follows the mobility of holes, so the realised beta2 falls with temperature while the optimum
-hardly moves. The devices were sized so that the errors at slow_cold and fast_hot are about equal
-and opposite. From the gen testbench (``signoff sim signoff/agave.toml gen --corner
-tt,slow_cold,fast_hot -j 3``, schematic), whose ideal line now carries the optimum beta2 so that
-err2 and err3 are the residues against it, and from the same command with ``--samples 20`` for the
-sigmas. The figures in brackets are from the generator before the term, with the testbench's
-linear ideal line.
 
 .. list-table::
    :header-rows: 1
@@ -1015,6 +936,7 @@ linear ideal line.
      - 2.33
      - 1.39
 
+
 Both stay under the kit's 3.3 V drain-source maximum. The bias's mirror node sits at vddd, so
 its cascode xm4 holds 2.3 V instead of 3.6 V. Elsewhere the parked nodes put the whole supply
 across devices that are off: at 3.6 V, 112 transistors hold more than 3.3 V from drain to source
@@ -1031,50 +953,6 @@ Wake-up with 125 mV of DC differential input, from pd falling until the common m
 own (``signoff sim signoff/agave.toml wake_up vddd_loss --corner tt,slow_cold,fast_hot
 --samples 0`` on 393dad1). The vddd_loss testbench loses vddd with pd high, and reads the gain
 at DC with the input reversed, so that the offset drops out.
-
-   * - figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - beta2 realised, and against the optimum
-     - 0.0888 /V (1.04)
-     - 0.1235 /V (1.36)
-     - 0.0581 /V (0.67)
-   * - beta2, sigma of 20 samples
-     - 0.00045 /V
-     - 0.00058 /V
-     - 0.00035 /V
-   * - second and third order at R_F2's swing
-     - 0.111, 0.001 mV
-     - 0.963, 0.004 mV
-     - 0.855, 0.011 mV
-   * - midpoint gain
-     - 1.2507 (1.2499)
-     - 1.2509 (1.2499)
-     - 1.2508 (1.2501)
-   * - generator current
-     - 83.77 uA (83.22)
-     - 83.40 uA (82.86)
-     - 84.20 uA (83.65)
-   * - offset of g
-     - -31.91 mV (-31.83)
-     - -34.79 mV (-34.69)
-     - -25.71 mV (-25.66)
-   * - offset of g, sigma of 20 samples
-     - 0.93 mV (0.84)
-     - 0.90 mV (0.81)
-     - 0.93 mV (0.89)
-
-The term adds 0.54 uA a generator, 3.3 uA for the six, and its systematic zero error moves g by
-under 0.1 mV. Its mismatch adds about 0.35 mV of offset sigma, within the generator's 1.0 mV.
-
-Stage with the term
-~~~~~~~~~~~~~~~~~~~
-
-On the extracted array. THD is from ``signoff sim signoff/agave.toml thd --corner
-tt,slow_cold,fast_hot --samples 0 -j 3``, against the same testbench without the term (Sizing,
-above). The gain error comes from ``signoff sim signoff/agave.toml gain --corner
-tt,slow_cold,fast_hot --samples 30 -j 3``, and the offset from the same command with ``offset``.
 
 .. list-table::
    :header-rows: 1
@@ -1099,6 +977,7 @@ tt,slow_cold,fast_hot --samples 30 -j 3``, and the offset from the same command 
      - 3.979
      - 79.70
      - -0.528%
+
 
 With 10 mismatch samples at tt (``--samples 10``) wake-up takes 71.1 to 73.4 us (393dad1). It is about three
 times the start-up testbench's power-up (25.3 us at tt), and which loop sets it has not been
@@ -1147,6 +1026,141 @@ within -0.47% to +0.59% and returns the outputs to -0.11 mV, the supply dip reco
 CPU per run: standby 28 s, wake_up 55 to 65 s and vddd_loss about 70 s (0.2 us steps), each a
 corner.
 
+Quadratic term in the generator
+-------------------------------
+
+The generator's linear gain of 1.25 follows the threshold's slope, but the threshold bends with the
+channel's potential, and the residue shows as third harmonic. The term -beta2 (M - vcm)^2 is made in
+the divider. A current into the tap w lowers y by 100 kOhm times that current, since the averager
+holds w at M. A PMOS pair on w and vcm and a double device on the tap w2 = (w + vcm)/2 share one
+source, so in square law the pair carries K x^2 / 2 more than the double device (x = w - vcm). The
+pair's drains feed w and the double device is mirrored out of w, so only the difference flows.
+
+Sizing
+~~~~~~
+
+The unit testbench (``signoff sim signoff/agave.toml unit --corner tt,slow_cold,fast_hot -j 3``,
+schematic) gives the threshold's bend from its three source levels, and the bend of the gate that
+holds a unit's conductance at vc = 0.3 V with 1 mV across it. The two agree, so mobility adds
+nothing to the quadratic term at the midpoint.
+
+We then ran the thd testbench with an ideal term, a behavioural source that subtracted the term
+from y ahead of the output follower, in copies of the cells kept outside the project (``signoff
+sim signoff/agave.toml thd --corner tt,slow_cold,fast_hot --samples 0 -j 3 -D cell_folder=COPY``,
+extracted array), at 0.5, 1 and 2 times the threshold's bend as read from the printed thresholds
+(0.0445, 0.0425 and 0.0505 /V at tt, slow_cold and fast_hot). The stage without the term is the
+same testbench on e5acb0f (``signoff sim signoff/agave.toml thd --corner tt,slow_cold,fast_hot -j
+3``). Every THD figure here is nearly all HD3, and HD2 stays under -120 dBc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - beta2 of the threshold
+     - 0.0446 /V
+     - 0.0429 /V
+     - 0.0506 /V
+   * - beta2 at constant conductance, vc = 0.3 V
+     - 0.0451 /V
+     - 0.0437 /V
+     - 0.0507 /V
+   * - THD without the term
+     - -58.36 dBc
+     - -58.03 dBc
+     - -58.14 dBc
+   * - THD, ideal term at 0.5 times the threshold's bend
+     - -60.99 dBc
+     - -60.33 dBc
+     - -61.11 dBc
+   * - THD, ideal term at the threshold's bend
+     - -64.82 dBc
+     - -63.48 dBc
+     - -65.69 dBc
+   * - THD, ideal term at twice the threshold's bend
+     - -83.10 dBc
+     - -82.31 dBc
+     - -73.43 dBc
+   * - beta2 of least HD3, from the three
+     - 0.085 /V
+     - 0.091 /V
+     - 0.087 /V
+
+
+The HD3 amplitude falls in a straight line with beta2 and crosses zero at about twice the
+threshold's bend, so the threshold accounts for half of the HD3 without the term. The other half
+comes with the voltage across the strings, since a unit with 1 mV across it bends no more than its
+threshold. It is the channel's own cubic in V_DS at the low overdrive of its drain end, and in
+R_F2, whose midpoint and V_DS both follow the output, it has the shape of the threshold's term.
+The generator's own second and third order were 0.012 and 0.001 mV at R_F2's swing (Generator and
+replica, above), far below the 1.6 mV of the threshold's term at the peak of M - vcm = 0.19 V. The
+term is therefore sized for the least HD3, not for the threshold. From the slope of the HD3
+amplitude, THD stays under -60 dBc for beta2 within about 0.07 /V of the optimum.
+
+The built term
+~~~~~~~~~~~~~~
+
+K follows the mobility of holes, so the realised beta2 falls with temperature while the optimum
+hardly moves. The devices were sized so that the errors at slow_cold and fast_hot are about equal
+and opposite. From the gen testbench (``signoff sim signoff/agave.toml gen --corner
+tt,slow_cold,fast_hot -j 3``, schematic), whose ideal line now carries the optimum beta2 so that
+err2 and err3 are the residues against it, and from the same command with ``--samples 20`` for the
+sigmas. The figures in brackets are from the generator before the term, with the testbench's
+linear ideal line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - beta2 realised, and against the optimum
+     - 0.0888 /V (1.04)
+     - 0.1235 /V (1.36)
+     - 0.0581 /V (0.67)
+   * - beta2, sigma of 20 samples
+     - 0.00045 /V
+     - 0.00058 /V
+     - 0.00035 /V
+   * - second and third order at R_F2's swing
+     - 0.111, 0.001 mV
+     - 0.963, 0.004 mV
+     - 0.855, 0.011 mV
+   * - midpoint gain
+     - 1.2507 (1.2499)
+     - 1.2509 (1.2499)
+     - 1.2508 (1.2501)
+   * - generator current
+     - 83.77 uA (83.22)
+     - 83.40 uA (82.86)
+     - 84.20 uA (83.65)
+   * - offset of g
+     - -31.91 mV (-31.83)
+     - -34.79 mV (-34.69)
+     - -25.71 mV (-25.66)
+   * - offset of g, sigma of 20 samples
+     - 0.93 mV (0.84)
+     - 0.90 mV (0.81)
+     - 0.93 mV (0.89)
+
+
+The term adds 0.54 uA a generator, 3.3 uA for the six, and its systematic zero error moves g by
+under 0.1 mV. Its mismatch adds about 0.35 mV of offset sigma, within the generator's 1.0 mV.
+
+Stage with the term
+~~~~~~~~~~~~~~~~~~~
+
+On the extracted array. THD is from ``signoff sim signoff/agave.toml thd --corner
+tt,slow_cold,fast_hot --samples 0 -j 3``, against the same testbench without the term (Sizing,
+above). The gain error comes from ``signoff sim signoff/agave.toml gain --corner
+tt,slow_cold,fast_hot --samples 30 -j 3``, and the offset from the same command with ``offset``.
+
+.. list-table::
+   :header-rows: 1
+
    * - figure
      - tt
      - slow_cold
@@ -1171,6 +1185,7 @@ corner.
      - -2.63 to +2.69 mV
      - -2.50 to +2.56 mV
      - -2.78 to +2.82 mV
+
 
 THD samples are from ``signoff sim signoff/agave.toml thd --corner tt --samples 10 -j 3``, and the
 same command at slow_cold and fast_hot. Before the term, 10 samples at tt read -58.8 to -58.1 dBc.

@@ -23,6 +23,14 @@ module model_access_tb;
         end
     endtask
 
+    // NaN is the only real that differs from itself.
+    task automatic expect_nan(input string what, input real found);
+        if (found == found) begin
+            $display("FAIL %s: %g, expected NaN", what, found);
+            failures++;
+        end
+    endtask
+
     initial begin
         in_p = 0.6;
         in_n = 0.6;
@@ -67,10 +75,7 @@ module model_access_tb;
         expect_near("route 7 at vc = 0.3 V", v_sense, -40e-9 / (2 * K_F * 0.28));
         route = 7'b1000100;
         #1;
-        if (v_sense == v_sense) begin
-            $display("FAIL two routes: %g, expected NaN", v_sense);
-            failures++;
-        end
+        expect_nan("two routes", v_sense);
 
         // AMPLIFIER OFF
         #1000;
@@ -88,10 +93,7 @@ module model_access_tb;
         expect_near("out_n in standby", out_n, 0.6);
         route = 7'b0000001;
         #1;
-        if (v_sense == v_sense) begin
-            $display("FAIL route 1 in standby: %g, expected NaN", v_sense);
-            failures++;
-        end
+        expect_nan("route 1 in standby", v_sense);
         route = 7'b0010000;
         #1;
         expect_near("route 5 in standby", v_sense, 0.0);

@@ -28,6 +28,7 @@ inn -- mirror image of the half above -------- amp_outn -- out_filter -- outn
 tck tcs_n tdi rst_n -> agave_ctrl (RTL, vddd) -> level_shift x8 (vdd_ok from vddd_detect)
     -> route1..7 -> test_mux (26 NMOS switches) -> tfh tfl tsh tsl
     -> amp_off, held high by supply_hold while vdd is too low -> op-amp
+pd -> ninth level_shift -> standby -> bias, generators, replica, supply_hold, op-amp
 ```
 
 R_in is four parallel strings of ten units (W 2 um, L 10 um); R_F is two strings of five units in
@@ -126,7 +127,8 @@ make test   # what CI runs: unit tests, controller testbench, the array's layout
 `.ci/run` installs the Debian packages it needs and runs `make test`. A single testbench runs at
 one corner with `signoff sim signoff/agave.toml BENCH --corner tt`. Outside CI, `make crossings`,
 `make breakdown`, `make supply-events`, `make model-records`, `make plots`, `make stopband-plot`,
-`make model-flags`, `make rejection`, `make noise-plot` and `make thd-amplitude` make the records
+`make model-flags`, `make rejection`, `make noise-plot`, `make thd-amplitude` and `make standby-length`
+make the records
 of the documents. The plot targets need matplotlib (give `PYTHON=` an interpreter that has it).
 
 ## Repository
@@ -158,3 +160,4 @@ of the documents. The plot targets need matplotlib (give `PYTHON=` an interprete
 | tfh, tfl, tsh, tsl | analog | Kelvin force and sense pins of the test mux |
 | tck, tcs_n, tdi, rst_n | input | controller clock, frame select, data, reset (vddd levels) |
 | tdo | output | controller status |
+| pd | input | standby, high active (vddd levels); low, or vddd invalid, and the stage runs |
