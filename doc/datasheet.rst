@@ -226,22 +226,60 @@ compensation capacitors, vtr, the generator outputs) is switched to a rail that 
 so that wake-up starts from the same state however long the stage slept. In standby the inputs
 see the off R_in strings and the outputs are high-impedance: their level is not defined.
 
-pd passes through a ninth level shifter, which holds it low while vddd_detect finds vddd invalid:
-if vddd collapses during standby the stage runs again. The controller, the level shifters and the test
-mux keep their supplies in standby, so routes can still be set, but no testbench closes a route in
-standby, and a VCFR read there would find it off. vddd_detect stays on in standby, since its
-vdd_ok keeps pd valid, and draws most of the standby current.
+pd passes through a ninth level shifter, which holds it low while vddd_detect finds vddd
+invalid: if vddd collapses during standby the stage runs again. The controller, the level shifters
+and the test mux keep their supplies in standby, so routes can still be set, but no testbench
+closes a route in standby, and a VCFR read there would find it off. vddd_detect stays on in
+standby, since its vdd_ok keeps pd valid, and draws most of the standby current.
 
-STANDBY_TABLE
+From the clean-clone CI run of 1171941 (transistors, extracted array, nominal; rows
+standby_current, standby_current_fast_hot, wake_up, wake_up_samples, vddd_loss_gain and
+vddd_loss_recovery). The slow_cold standby current and the detector's share come from ``signoff
+sim signoff/agave.toml standby --corner tt,slow_cold,fast_hot`` on e70daa2, before the quadratic
+term, which is off in standby; it read the same 0.243 uA at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - standby current, vdd, vddd and ibias
+     - at most 1 uA at tt
+     - 0.243 uA
+     - 0.154 uA
+     - 0.535 uA
+   * - of which vddd_detect
+     -
+     - 0.228 uA
+     - 0.143 uA
+     - 0.413 uA
+   * - wake-up, pd falling to settled outputs and gain
+     - at most 200 us
+     - 72.8 us (71.5 to 73.9 us over 10 mismatch samples)
+     - 72.5 us
+     - 79.2 us
+   * - vddd lost in standby: outputs settled after
+     - at most 100 us
+     - 74.6 us
+     - 74.6 us
+     - 80.5 us
+   * - vddd lost in standby: gain error from 4 at DC after
+     - within 3%
+     - +0.01%
+     - +0.17%
+     - -0.19%
 
 The standby current is the sum of the currents into vdd, vddd and ibias, taken from a transient
 with pd high (benches/standby.sp). Wake-up is counted from pd falling, with 125 mV of DC
 differential input, until the output common mode is within 5 mV of 0.6 V, each output within 1 mV
 of its own settled value and the gain within 1% of its own (benches/wake_up.sp). After 100 us,
-1 ms and 10 ms of standby the wake-up takes the same time to within 0.1 us (``make
-standby-length``, doc/measurements.rst, Standby). The vddd loss testbench (benches/vddd_loss.sp)
-starts in standby and lets vddd, and pd with it, fall to 0 V; the gain is read at DC with the
-input reversed, so that the offset drops out.
+1 ms and 10 ms of standby the wake-up takes 72.62, 72.90 and 72.85 us at tt, with the same settled
+outputs to 10 uV (``make standby-length`` on 1171941; doc/measurements.rst, Standby). The vddd
+loss testbench (benches/vddd_loss.sp) starts in standby and lets vddd, and pd with it, fall to
+0 V; the gain is read at DC with the input reversed, so that the offset drops out.
 
 The device that opens ibias is a stack of two PMOS in wells of their own, and at 3.6 V each holds at
 most 2.33 V from drain to source (slow_cold), inside the kit's 3.3 V maximum. In standby the
@@ -253,7 +291,7 @@ Electrical characteristics
 
 Every figure below comes from the transistors, with the VCFR array extracted from its layout
 (capacitance only) and every other block as its schematic, and with the kit's models. They are from
-the clean-clone CI run of fde4f60 (2026-12-25), which ran ``signoff run signoff/agave.toml`` at the
+the clean-clone CI run of 1171941 (2026-12-25), which ran ``signoff run signoff/agave.toml`` at the
 three corners of the lock (tt at 3.3 V and 27 C, slow_cold at ss, 3.0 V and -40 C with slow
 passives, fast_hot at ff, 3.6 V and 125 C with fast passives), with 30 fixed-seed mismatch samples
 a corner where a row asks for them. Mismatch figures give the mean plus and minus three sigma. The
@@ -270,39 +308,40 @@ project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
      - worst corner
    * - gain error from 4 in transient at 1 kHz, whole circuit with the controller, vc = 0.3 and 0.8 V
      - within 3%
-     - -0.48%, -0.13%
-     - -0.57% (fast_hot)
+     - -0.10%, +0.03%
+     - -0.32% (fast_hot)
    * - gain error from 4 at 1 kHz, mean and 3 sigma of 30 samples
      - within 3% (stretch 1.5%)
-     - -0.89% to +0.85%
-     - -0.97% (fast_hot)
+     - -0.97% to +0.53%
+     - -1.04% (fast_hot)
    * - THD at 1 kHz, 1 Vpp differential output
      - at most -50 dBc (stretch -60 dBc)
-     - -58.4 dBc
-     - -58.0 dBc (slow_cold, vc = 0.3 V); -58.1 dBc at worst over 10 mismatch samples at tt (thd_mismatch)
+     - -84.9 dBc
+     - -66.9 dBc (slow_cold, vc = 0.3 V); -74.6 dBc at worst over 10 mismatch samples at tt
+       (thd_mismatch); without the quadratic term -58.4 dBc at tt and -58.0 dBc at slow_cold
    * - input-referred offset, mean and 3 sigma of 30 samples
      - within 6 mV
-     - -2.64 to +2.96 mV
-     - +3.17 mV (fast_hot)
+     - -2.39 to +2.74 mV
+     - +2.92 mV (fast_hot)
    * - -3 dB frequency at vc = 0.3 V
      - at most 25 kHz at tt
      - 22.74 kHz
-     - 17.08 kHz (fast_hot) to 28.02 kHz (slow_cold)
+     - 17.08 kHz (fast_hot) to 28.01 kHz (slow_cold)
    * - -3 dB frequency at vc = 0.8 V
      - at least 50 kHz at tt
      - 61.28 kHz
-     - 46.35 kHz (fast_hot) to 73.31 kHz (slow_cold)
+     - 46.34 kHz (fast_hot) to 73.30 kHz (slow_cold)
    * - ratio of the two -3 dB frequencies
      - at least 2.4
-     - 2.69
+     - 2.70
      - 2.62 (slow_cold)
    * - resistance read through the mux against its in-circuit value, all six VCFRs, vc = 0.3 and 0.8 V
      - within 2%
-     - -0.50% to +0.59%
-     - +0.73% (slow_cold, vc = 0.8 V)
+     - -0.55% to +0.51%
+     - -0.76% (slow_cold, vc = 0.8 V)
    * - differential loop phase margin, vc = 0.3 and 0.8 V
      - at least 55 deg
-     - 92.5 deg
+     - 92.4 deg
      - 83.7 deg (fast_hot, vc = 0.3 V)
    * - common-mode loop phase margin, vc = 0.3 and 0.8 V
      - at least 55 deg
@@ -310,12 +349,12 @@ project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
      - 66.2 deg (fast_hot, vc = 0.8 V)
    * - supply power at idle, vdd and vddd
      - at most 4 mW at tt
-     - 2.52 mW
+     - 2.53 mW
      - 
    * - supply ramp to outputs settled at the common mode, either supply first
      - at most 200 us
-     - 25.0 us
-     - 28.1 us (slow_cold)
+     - 25.3 us
+     - 28.4 us (slow_cold)
    * - output common mode after the tester procedure
      - within 5 mV
      - -0.11 mV
@@ -330,8 +369,8 @@ project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
      -
    * - least rejection from 10 to 90 MHz, both ends of vc
      - at least 60 dB
-     - 73.0 dB
-     - 69.4 dB (fast_hot)
+     - 73.1 dB
+     - 69.5 dB (fast_hot)
    * - excess over the one-pole line up to 1 MHz, both ends of vc
      - at most 3 dB
      - 0.26 dB
@@ -343,23 +382,23 @@ project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
    * - outputs back within 5 mV after a 20 us dip of vdd to 1.0 V
      - at most 100 us
      - 3.3 us
-     - 3.7 us (slow_cold)
+     - 3.6 us (slow_cold)
    * - vtr back within 1 mV after the same dip
      - at most 100 us
      - 21.8 us
-     - 29.3 us (fast_hot)
+     - 29.4 us (fast_hot)
    * - phase margin, generator averager
      - at least 55 deg
-     - 71.7 deg
-     - 62.9 deg (fast_hot, vc = 0.8 V)
+     - 70.7 deg
+     - 62.0 deg (fast_hot, vc = 0.8 V)
    * - phase margin, generator servo
      - at least 55 deg
      - 75.0 deg
      - 70.0 deg (fast_hot, vc = 0.8 V)
    * - phase margin, generator follower on vcm
      - at least 55 deg
-     - 72.0 deg
-     - 66.0 deg (slow_cold, vc = 0.3 V)
+     - 71.9 deg
+     - 65.9 deg (slow_cold, vc = 0.3 V)
    * - phase margin, generator follower on vc
      - at least 55 deg
      - 73.7 deg
@@ -376,6 +415,22 @@ project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
      - at least 55 deg
      - fails at vc = 0.8 V
      - fails at tt and fast_hot (vc = 0.8 V) and at slow_cold (both ends); open, signoff/pending
+   * - current into vdd, vddd and ibias in standby
+     - at most 1 uA at tt
+     - 0.243 uA
+     - 0.535 uA (fast_hot, reported)
+   * - wake-up from pd falling to settled outputs and gain
+     - at most 200 us
+     - 72.8 us; 71.5 to 73.9 us over 10 mismatch samples
+     - 79.2 us (fast_hot)
+   * - gain error from 4 at DC after vddd is lost in standby
+     - within 3%
+     - +0.01%
+     - -0.19% (fast_hot)
+   * - from the loss of vddd in standby to settled outputs
+     - at most 100 us
+     - 74.6 us
+     - 80.5 us (fast_hot)
 
 The generator's output follower fails the margin script's rule against a phase that rises by more
 than 90 degrees below crossover (doc/failures.rst, Generator output loop), and stays open in
@@ -398,7 +453,11 @@ Curves
 ------
 
 The curves come from the transistors at tt (3.3 V), with the extracted array, from ``make plots``
-on c746795, whose stage differs from the CI run's only in how the op-amp's outputs are released.
+on c746795, whose stage differs from the CI run's only in how the op-amp's outputs are released,
+and in standby and the generators' quadratic term. The THD plot and its table were run again on
+1171941 with the thd part of the same target (``signoff sim signoff/agave.toml thd --corner tt
+--samples 0 --at vc=0.3,0.4,0.5,0.6,0.7,0.8``), since the term moves THD; the pole is unchanged
+(22.74 and 61.28 kHz in both).
 It runs the testbench benches/datasheet/response.sp (an .ac sweep from 100 Hz to 100 MHz at one
 value of vc, with the stage and fixture of the pole testbench) and the thd testbench through
 ``signoff sim``, and the scripts under doc/plots/ draw the PNGs from those runs. Where a figure of
@@ -472,6 +531,13 @@ the same records (100 Ohm source, 2 pF loads):
      - 0.7 V
      - 0.8 V
    * - THD
+     - -84.9 dBc
+     - -75.9 dBc
+     - -74.1 dBc
+     - -73.7 dBc
+     - -73.9 dBc
+     - -74.4 dBc
+   * - THD without the quadratic term (c746795)
      - -58.4 dBc
      - -61.3 dBc
      - -63.8 dBc
@@ -479,9 +545,11 @@ the same records (100 Ohm source, 2 pF loads):
      - -67.9 dBc
      - -69.6 dBc
 
-THD falls as vc rises, because a larger overdrive keeps every channel further from moderate
-inversion at the signal peaks. vc = 0.3 V is the worst case, which is where the specification
-places its row.
+Without the term THD falls as vc rises, because a larger overdrive keeps every channel further
+from moderate inversion at the signal peaks, so vc = 0.3 V was the worst case, where the
+specification places its row. The term is sized for the least HD3 at vc = 0.3 V
+(doc/measurements.rst, Quadratic term in the generator). At tt it cancels nearly all of it there,
+and from 0.4 V up it leaves -74 to -76 dBc, 4.8 to 14.6 dB better than without it.
 
 Stop band and input resistance
 ------------------------------
@@ -493,7 +561,8 @@ rejection from 10 to 90 MHz against the passband (at least 60 dB), and one_pole_
 largest excess of the response over the one-pole line H_0/(1 + jf/f_p) through its own -3 dB
 point f_p, from f_p to 1 MHz (at most 3 dB; falling below the line is allowed, and is printed as
 0.00 dB here). Both come from the pole testbench's sweep from 100 Hz to 100 MHz, which also gives
-the differential input resistance at 1 kHz. From the clean-clone CI run of fde4f60 (transistors, extracted array):
+the differential input resistance at 1 kHz. From the clean-clone CI run of 1171941 (transistors, extracted
+array):
 
 .. list-table::
    :header-rows: 1
@@ -505,18 +574,18 @@ the differential input resistance at 1 kHz. From the clean-clone CI run of fde4f
      - input resistance at 1 kHz, differential
    * - tt
      - 0.26, 0.00 dB
-     - 73.0 dB
+     - 73.1 dB
      - 22.74, 61.28 kHz
      - 619, 226 kOhm
    * - slow_cold
      - 0.07, 0.00 dB
-     - 75.9 dB
-     - 28.02, 73.31 kHz
+     - 76.0 dB
+     - 28.01, 73.30 kHz
      - 458, 169 kOhm
    * - fast_hot
      - 0.67, 0.03 dB
-     - 69.4 dB
-     - 17.08, 46.35 kHz
+     - 69.5 dB
+     - 17.08, 46.34 kHz
      - 912, 336 kOhm
 
 .. image:: plots/stopband.png
@@ -569,7 +638,8 @@ Output noise
 ------------
 
 The output noise comes from the transistors with the extracted array, in the noise testbench
-(benches/noise.sp), row noise_density and the rows after it, from the clean-clone CI run of fde4f60. It runs ngspice's
+(benches/noise.sp), row noise_density and the rows after it, from the clean-clone CI run of 1171941. It runs
+ngspice's
 .noise on the differential output at the pins from 10 Hz to 1 MHz at 20 points a decade.
 The SNR compares a 1 Vpp differential sine (354 mV rms) with the noise from 10 Hz to 1 MHz.
 
@@ -588,42 +658,42 @@ The SNR compares a 1 Vpp differential sine (354 mV rms) with the noise from 10 H
      - 554 nV/rtHz
      - 101.2 uV
      - 70.9 dB
-     - 68.2%
+     - 68.1%
      - 17.3%
    * - tt
      - 0.8 V
      - 419 nV/rtHz
      - 97.5 uV
      - 71.2 dB
-     - 66.6%
+     - 66.5%
      - 18.3%
    * - slow_cold
      - 0.3 V
      - 437 nV/rtHz
      - 84.0 uV
      - 72.5 dB
-     - 68.3%
+     - 68.2%
      - 18.6%
    * - slow_cold
      - 0.8 V
      - 341 nV/rtHz
-     - 80.4 uV
+     - 80.5 uV
      - 72.9 dB
-     - 65.7%
+     - 65.6%
      - 19.4%
    * - fast_hot
      - 0.3 V
      - 740 nV/rtHz
-     - 124.8 uV
+     - 124.9 uV
      - 69.0 dB
-     - 67.6%
+     - 67.5%
      - 15.7%
    * - fast_hot
      - 0.8 V
      - 540 nV/rtHz
-     - 121.7 uV
+     - 121.8 uV
      - 69.3 dB
-     - 66.2%
+     - 66.1%
      - 17.4%
 
 The integrated noise hardly moves with vc, because the density that R_F makes and the band that
@@ -639,7 +709,7 @@ the units under the array's instance, and the r3_cmc element of each kit resisto
 and the CMFB's one rhigh). The line that ngspice gives for a device as a whole is not used,
 because for the kit's OSDI devices (PSP and r3_cmc) it does not hold the sum of the device's
 sources. The sources themselves add up to the total noise, which the script checks to 0.1%. The
-rest, 14.5% at tt and vc = 0.3 V, comes from the generators' and the amplifier's transistors;
+rest, 14.6% at tt and vc = 0.3 V, comes from the generators' and the amplifier's transistors;
 before the two filters it was 34.6%, most of it from the two input generators, whose gate noise
 reached the summing node through R_in's gate capacitance.
 
@@ -685,7 +755,7 @@ figures (transistors, extracted array):
      - 95.5 dB
    * - slow_cold
      - 0.8 V
-     - 151.0 dB
+     - 151.1 dB
      - 86.3 dB
      - 104.1 dB
    * - fast_hot
@@ -734,8 +804,8 @@ gives 1 Vpp between the outputs, raises the input fourfold from 1 ms to 2 ms, an
 normal amplitude at a zero crossing. measure/recovery.py compares the differential output after
 the overload with its waveform two periods earlier, at the same phase. The row overload_recovery
 holds the largest deviation from 100 us after the overload to the end of the record (0.9 ms) to
-1% of the settled amplitude, at every corner and both ends of vc. From the clean-clone CI run of fde4f60 (transistors,
-extracted array):
+1% of the settled amplitude, at every corner and both ends of vc. From the clean-clone CI run of
+1171941 (transistors, extracted array):
 
 .. list-table::
    :header-rows: 1
@@ -785,12 +855,9 @@ THD against amplitude
 ---------------------
 
 ``make thd-amplitude`` runs benches/datasheet/thd_amplitude.sp, the thd testbench with its input
-scaled, at tt and slow_cold and both ends of vc (transistors, extracted array). The amplitude is
-the differential output that a gain of 4 would give, and THD takes harmonics 2 to 9 at 1 kHz.
-The table and the plot are from the stage before its output filter, R_in's gate filter, the
-op-amp's cascodes and the supply hold, and were not rerun on the present stage. At 1 Vpp its thd
-testbench reads the same figures at tt (-58.4 and -69.6 dBc) and at slow_cold, vc = 0.3 V
-(-58.0 dBc), and the overload testbench clips at the same 1.08 to 1.11 V peak.
+scaled, at tt and slow_cold and both ends of vc (transistors, extracted array; on 1171941, with
+the generators' quadratic term). The amplitude is the differential output that a
+gain of 4 would give, and THD takes harmonics 2 to 9 at 1 kHz.
 
 .. list-table:: THD at 1 kHz (dBc)
    :header-rows: 1
@@ -801,54 +868,59 @@ testbench reads the same figures at tt (-58.4 and -69.6 dBc) and at slow_cold, v
      - slow_cold, vc = 0.3 V
      - slow_cold, vc = 0.8 V
    * - 0.5 Vpp
-     - -70.4
-     - -81.7
-     - -70.0
-     - -80.5
+     - -94.5
+     - -86.1
+     - -78.5
+     - -80.8
    * - 1 Vpp
-     - -58.4
-     - -69.6
-     - -58.0
-     - -68.4
+     - -84.9
+     - -74.4
+     - -66.9
+     - -69.0
    * - 1.5 Vpp
-     - -51.3
-     - -61.8
-     - -51.0
-     - -60.8
+     - -85.9
+     - -69.1
+     - -61.1
+     - -63.0
    * - 2 Vpp
-     - -43.2
-     - -50.1
-     - -44.8
-     - -51.6
+     - -46.8
+     - -53.5
+     - -54.3
+     - -59.1
    * - 2.25 Vpp
-     - -35.2
-     - -39.9
-     - -36.7
-     - -41.0
+     - -35.1
+     - -39.6
+     - -36.2
+     - -40.7
    * - 2.5 Vpp
-     - -27.3
      - -26.4
-     - -27.7
-     - -26.8
+     - -26.0
+     - -26.4
+     - -26.2
    * - 2.75 Vpp
-     - -21.9
-     - -21.3
-     - -22.1
-     - -21.5
+     - -21.4
+     - -21.2
+     - -21.4
+     - -21.2
    * - 3 Vpp
-     - -19.0
-     - -18.6
-     - -19.1
      - -18.7
+     - -18.5
+     - -18.6
+     - -18.5
 
 .. image:: plots/thd_amplitude.png
    :alt: THD against output amplitude
 
-Up to 1.5 Vpp THD rises by about 12 dB for each doubling of the amplitude, as the channels' cubic
-term predicts. It stays under -50 dBc to 1.5 Vpp at vc = 0.3 V and to 2 Vpp at 0.8 V. It passes
-1% (-40 dBc) near 2.1 Vpp at vc = 0.3 V and near 2.25 Vpp at 0.8 V, and beyond that the outputs
-clip: at 2.5 Vpp every case reads -26 to -28 dBc, whatever vc. The 1 Vpp figures agree with the
-thd testbench of the CI run to the printed digits. Each run took 80 to 124 s.
+The quadratic term cancels the third-order bend of the channels near its optimum, which it meets
+at tt and vc = 0.3 V: there THD stays near -85 dBc up to 1.5 Vpp, where the residue of higher
+order takes over. Elsewhere the term is partly off its optimum (its beta2 follows hole mobility,
+1.36 times the optimum at slow_cold), and THD rises by about 10 to 12 dB for each doubling of the
+amplitude, as a cubic residue does. THD stays under -50 dBc to 2 Vpp in every case but tt at
+vc = 0.3 V, where it reads -46.8 dBc at 2 Vpp. From 2.25 Vpp the outputs clip, and at 2.5 Vpp
+every case reads -26 dBc, whatever vc. The 1 Vpp figures agree with the thd testbench at the same
+corner to the printed digits. Before the term the same sweep read -58.4 and -69.6 dBc at tt and
+1 Vpp, and stayed under -50 dBc only to 1.5 Vpp at vc = 0.3 V. Each run took 2 to 3.5 minutes
+of wall time, four at a time.
 
 Tester procedure
 ----------------
@@ -988,73 +1060,108 @@ The kit's hv MOS models flag V_GS, V_GD, V_GB and V_DS above 3.0 V, and V_SB and
 1.6 V. On a 3.6 V supply the devices below pass these flags. The flags mark where the models are
 characterised. They are not the kit's reliability rules, which have not been checked here.
 
-Every transistor of the stage was checked (660, with the array extracted) with the testbench
-benches/datasheet/model_flags.sp at fast_hot and at slow_cold with vdd raised to 3.6 V, at vc =
-0.3 and 0.8 V. It solves 64 operating points: normal operation with the inputs held at either peak
-of 1 Vpp differential output, and each of routes 1 to 7 closed with +50 nA and -50 nA forced (the
-amplifier on for route 5). For each point ngspice writes its expanded netlist and every node
-voltage, and measure/model_flags.py takes each transistor's six terminal voltages, keeps
-the largest of each over all points and lists those past the flags (``make model-flags`` on
-dcf9404). 226 transistors pass at least one flag.
+Every transistor of the stage was checked (844, with the array extracted) with the testbench
+benches/datasheet/model_flags.sp at fast_hot and at slow_cold with vdd raised to 3.6 V. In
+operation it solves 64 operating points at vc = 0.3 and 0.8 V: the inputs held at either peak of
+1 Vpp differential output, and each of routes 1 to 7 closed with +50 nA and -50 nA forced (the
+amplifier on for route 5). In standby (pd high, vc = 0.3 V) it solves four more, with the bench's
+ibias source resting at its compliance. For each point ngspice writes its expanded netlist and
+every node voltage, and measure/model_flags.py takes each transistor's six terminal voltages,
+keeps the largest of each over all points and lists those past the flags (``make model-flags`` on
+1171941). 346 transistors pass at least one flag: 278 in operation and 266 in standby,
+68 of them only in standby. The split between the two modes is the same script run on the
+operation and the standby folders apart.
 
-The op-amp's output-stage PMOS loads, which saw 3.31 V from drain to source at 3.6 V, now sit
-under PMOS cascodes and pass no flag. The kit's 3.3 V drain-source maximum is still passed by the
-vdd-domain logic, which holds the full supply across an off device at 3.6 V, and by the replica's
-start-up sink xsu2 (3.58 V), which is open: a stacked sink is for the bias block's final form.
+The kit's 3.3 V drain-source maximum is passed in operation by 85 transistors, all of them logic
+in the vdd domain that holds the full supply across an off device (the nine level shifters, the
+detector, the supply hold, the op-amp's amp_off and park inverters, and the standby inverters of
+the bias, each generator and the replica), and by the replica's start-up sink xsu2 and its standby
+switch xssu on the same node (3.58 V), which stay open. In standby it is passed by 112, 79 of them
+only in standby: the parked loop nodes sit at the rails, so current sources, cascodes and tails
+that are off hold the supply. The device that opens ibias in standby is a stack of two PMOS, each
+at most 2.33 V (doc/measurements.rst, Standby). The quadratic term's devices pass only V_DB (its
+tail xqt, 2.31 V in operation, 2.96 V in standby).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 22 16 40
+   :widths: 22 12 20 12 34
 
    * - block and devices
+     - mode
      - voltages past the flags
      - largest
      - reason
-   * - level shifters (64 devices), vddd detector (11), supply hold (11), the op-amp's amp_off
-       and park inverters (xinvn, xinvp, xpkn, xpkp)
-     - V_GS, V_GD, V_GB, V_DS, V_DB, and V_SB in the detector's xp4 and the hold
+   * - level shifters (72 devices), vddd detector (7), supply hold (18), the op-amp's amp_off
+       and park inverters (xinvn, xinvp, xpkn, xpkp), standby inverters of the bias, the
+       generators and the replica
+     - both
+     - V_GS, V_GD, V_GB, V_DS, V_DB, and V_SB in the hold
      - 3.60 V
      - vdd-domain logic swings from vss to vdd; V_DS of 3.6 V is past the kit's 3.3 V maximum
    * - test mux switches (26)
+     - operation
      - V_GS, V_GD, V_GB
-     - 3.60 V (V_GB), 3.00 V (V_GD)
+     - 3.60 V (V_GB)
      - gate at vdd while closed, at vss while open
    * - op-amp output switches xswn, xswp
+     - operation
      - V_GS, V_GD, V_GB
      - 3.25 V (V_GS), 3.60 V (V_GB)
      - gate at vdd while the amplifier is on, output at 0.35 V at the signal peak
-   * - op-amp output cascodes xcasn, xcasp
-     - V_DB
-     - 3.25 V
-     - bulk at vdd, drain at the output
    * - op-amp park devices xparkn, xparkp
-     - V_GB
+     - both
+     - V_GB; V_GS, V_GD in standby
      - 3.60 V
-     - gate at vdd while the amplifier is released, only while a VCFR is routed under test
-   * - op-amp tail xtail, cascode bias xncas and xpcas, CMFB tails xtaila and xtailb, bias xm2
-       and xm4
-     - V_DB
-     - 2.41 V
-     - drain far from the bulk at vdd or vss
+     - gate at vdd while the amplifier is released
+   * - op-amp output cascodes xcasn, xcasp, tail xtail, cascode bias xncas and xpcas, CMFB tails
+       xtaila and xtailb
+     - both
+     - V_DB; V_DS and V_GD in standby
+     - 3.25 V (operation), 3.55 V (standby)
+     - drain far from the bulk at vdd or vss; off in standby with the whole supply across
+   * - bias: mirror xm2 and cascode xm4; opener xopen, pull-downs and mirror switch
+       (xnoff, xpoff, xfoff, xmoff); split gate xsplitn and xsplitp
+     - both
+     - V_DB (xm2, xm4, xopen); V_GS, V_GD, V_GB (switches)
+     - 2.41 V (operation), 3.60 V (standby)
+     - the switches' gates swing to the rails; xopen's well holds the pin (2.32 V)
    * - each generator: averager load xa8
+     - both
      - V_DS, V_DB
-     - 3.24 V (R_F2's, fast_hot, vc = 0.8 V), 3.04 V (R_in's)
+     - 3.24 V (R_F2's, slow_cold, vc = 0.8 V), 3.04 V (R_in's)
      - source at vdd, drain at the averager output, which follows the channel midpoint down to
        about 0.36 V
-   * - each generator: 13 further current sources, sinks and shunts
-     - V_DB
-     - 2.76 V
-     - drain far from the bulk at vdd or vss
-   * - replica: start-up sink xsu2 and pull xsu3
-     - V_DS, V_DB (xsu2), V_GD, V_DB (xsu3)
+   * - each generator: 13 current sources, sinks, shunts and the quadratic term's tail xqt
+     - both
+     - V_DB; V_DS and V_GD in standby
+     - 2.76 V (operation), 3.60 V (standby)
+     - drain far from the bulk at vdd or vss; off in standby with the whole supply across
+   * - each generator: standby switches (xsg, xsk, xssc in both modes; xsfv, xsn1a, xsn1v,
+       xspref, xsxc, xsxf, xsxo in standby) and the servo's vtr input xv2
+     - both
+     - V_DB in operation; V_GS, V_GD, V_GB in standby
+     - 3.60 V
+     - gate at vdd in standby, to park the loop nodes; xv2's gate on vtr, parked at vdd
+   * - replica: start-up sink xsu2, its switch xssu and pull xsu3
+     - both
+     - V_DS, V_DB (xsu2, xssu), V_GD, V_DB (xsu3)
      - 3.58 V
      - su sits at vdd once the units conduct, so the 50 nA sink holds the supply; past the 3.3 V
        maximum, open
-   * - replica: bleed reference xib
-     - V_DS, V_DB
-     - 3.02 V
-     - source at vdd, drain at the local NMOS reference diode
-   * - replica: pairs, tails and drivers (xca1, xca2, xcb1 to xcb4, xdr, xid, xts1, xts2)
-     - V_DB
-     - 2.62 V
-     - drain far from the bulk at vdd or vss
+   * - replica: bleed reference xib, pairs, tails and drivers (xca1, xca2, xcb1 to xcb4, xdr,
+       xid, xts1, xts2), switch xserr
+     - both
+     - V_DS (xib), V_DB; V_DS, V_GS or V_GD in standby
+     - 3.02 V (operation), 3.60 V (standby)
+     - drain far from the bulk at vdd or vss; off in standby with the whole supply across
+   * - replica: standby switches and parked devices (xdr2, xpb1, xpb2, xsk, xsn1s, xsnr, xspa,
+       xsu1)
+     - standby
+     - V_GS, V_GD, V_GB, V_DS, V_DB
+     - 3.60 V
+     - switches' gates at vdd, and z and vtr parked at vdd
+   * - VCFR array: the replica's four units (x4, x25, x51, x52)
+     - standby
+     - V_GS, V_GD, V_GB
+     - 3.60 V
+     - their gates hang on the ladder from vtr, which is parked at vdd in standby

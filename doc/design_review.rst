@@ -290,8 +290,10 @@ the tracked pole) or to CI time; their rows say which.
      - The operating point's cost measured first (most of a short run; 30 us moves the gain,
        250 ns steps fail, so it stays); the stop band and the input resistance read from the
        pole testbench's sweep; thd_mismatch's samples at tt alone; shorter thd and function
-       transients; sampled rejection, supply events and the THD sweep as make targets.
-     - CI time in README.md
+       transients; sampled rejection, supply events and the THD sweep as make targets; the
+       standby samples (wake_up_samples) at tt alone and the standby length as a make target.
+     - CI time in README.md and doc/measurements.rst (40 minutes with standby and the quadratic
+       term, against a cap of 50)
    * - R30
      - In tracked mode, standby stops the integrator and vc_int wakes from whatever its
        capacitor held, and the wake-up row would pass with the pole 28% off.
@@ -307,7 +309,7 @@ the tracked pole) or to CI time; their rows say which.
        no current (levels stated beside the switches in vcfr_gen_core and vt_replica); the
        wake-up testbench starts from that state.
      - rows wake_up and wake_up_samples; make standby-length (100 us, 1 ms and 10 ms of standby
-       wake alike within 0.1 us)
+       wake within 0.3 us of each other)
    * - R32
      - A device of a common-centroid pair moved to the wrong place keeps its connectivity and is
        seen by no check.

@@ -456,6 +456,14 @@ the generator's servo load xv6 (3.04 V) no longer appear. New are the cascodes t
 sink xsu2, which holds 3.58 V from drain to source once the replica runs: past the kit's 3.3 V
 maximum, and open. None of these has been judged against the kit's reliability rules.
 
+With standby and the quadratic term, ``make model-flags`` on 1171941 runs four standby
+points as well and finds 346 of 844 transistors past a flag: 278 in operation and 266 in standby
+(the same script on each mode's folders apart). In operation the new ones are the standby
+inverters (V_DS 3.6 V, as the other vdd-domain logic), the standby switches whose drains sit on
+loop nodes (V_DB), and the quadratic term's tail xqt (V_DB 2.31 V). The kit's 3.3 V drain-source
+maximum is passed by 85 transistors in operation and by 112 in standby, 79 of them only in
+standby.
+
 Stop band
 ---------
 
@@ -838,6 +846,15 @@ test``, of which the stage's ``signoff run`` spent 1409 s on its rows and 48 s o
 faults), against 31 to 35 minutes before the stop band, the views and the supply dip were added.
 The run on 54a9c1c took 28 minutes (1656 s) with the same figures.
 
+The run on 1171941, with standby and the quadratic term, took 40 minutes (2377 s for ``make
+test``, of which the stage's ``signoff run`` spent 2243 s on its rows and 70 s on its four planted
+faults). Added up from the run folders' file times, the stage's testbench runs took about 17200 s
+of wall time in all, eight at a time: gain and offset 3155 and 3467 s (90 runs each), mux 2395 s
+(6), function 2022 s (3), thd 1736 s (13), loop 994 s (6), startup 662 s (3), and the new wake_up,
+vddd_loss and standby testbenches 617, 186 and 56 s. The standby testbenches account for about
+110 s of the 834 s by which the rows' time rose from 1409 s; the rest has not been traced, since
+no run folders of the earlier run were kept to compare.
+
 Controller
 ----------
 
@@ -985,7 +1002,8 @@ traced.
 
 ``make standby-length`` runs the wake_up testbench at tt after 100 us, 1 ms and 10 ms of standby
 (on 393dad1): 72.30, 72.27 and 72.23 us, with the same settled outputs to 10 uV. The target took
-7.7 CPU minutes, most of it in the 10 ms run.
+7.7 CPU minutes, most of it in the 10 ms run. With the quadratic term (on 1171941) it reads 72.62,
+72.90 and 72.85 us, again with the same settled outputs to 10 uV.
 
 The stage's other figures at tt are unchanged by standby (aad9b0b against e5acb0f, ``signoff sim
 signoff/agave.toml BENCH --corner tt --samples 0``):

@@ -5,8 +5,11 @@ industrial and automotive chip on IHP SG13G2. Its gain is 4, set by the ratio of
 floating resistors (VCFRs), and its one pole is tuned by a control voltage vc from 0.3 to 0.8 V.
 Each VCFR is a string of triode sg13_hv_nmos units whose gate is held by a generator of its own
 at (V_D + V_S)/2 + V_C + V_TN, so its conductance is k(V_C + eps) and the gain does not move with
-vc. V_TN comes from one shared threshold replica. A key-protected controller routes each VCFR,
-or the outputs, to Kelvin test pins.
+vc. V_TN comes from one shared threshold replica. A quadratic term in each generator cancels the
+bend of the channels' threshold and of their cubic in V_DS, which takes THD at 1 Vpp under
+-66 dBc. A key-protected controller routes each VCFR, or the outputs, to Kelvin test pins. A pin
+pd puts the stage in standby, where it draws 0.24 uA at tt and from which it wakes in under
+80 us.
 
 ## Block diagram
 
@@ -57,44 +60,47 @@ OPEN: every locked row is met, and one project row, the generator output followe
 (gen_output_pm), fails the margin script's rules and stands open in
 [signoff/pending](signoff/pending) with its figure. Only SIGNOFF PASS is signed off.
 
-Figures from the clean-clone run of `.ci/run` on commit fde4f60 (2026-12-25, 25 minutes on 8
-cores; the run on 54a9c1c, after the bench source moved into one subcircuit, took 28 minutes and
-gave the same figures), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
+Figures from the clean-clone run of `.ci/run` on commit 1171941 (2026-12-25, 40 minutes on 8
+cores), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
 a row asks for them):
 
 | row | limit | figure | where |
 |---|---|---|---|
-| function_tt, function_corners: gain error in transient, both ends of vc | within 3% | -0.13% to -0.48% (tt), -0.57% (worst) | fast_hot |
-| gain_error: gain error at 1 kHz, mean and 3 sigma | within 3% (1.5% stretch) | -0.97% | fast_hot, vc = 0.3 V, 30 samples |
-| thd: 1 kHz, 1 Vpp differential | at most -50 dBc (-60 dBc stretch) | -58.03 dBc (stretch missed) | slow_cold, vc = 0.3 V |
-| offset: input-referred, mean and 3 sigma | within 6 mV | +3.17 mV | fast_hot, 30 samples |
-| pole_ratio | at least 2.4 | 2.616 | slow_cold |
+| function_tt, function_corners: gain error in transient, both ends of vc | within 3% | -0.10% and +0.03% (tt), -0.32% (worst) | fast_hot |
+| gain_error: gain error at 1 kHz, mean and 3 sigma | within 3% (1.5% stretch) | -1.04% | fast_hot, vc = 0.3 V, 30 samples |
+| thd: 1 kHz, 1 Vpp differential | at most -50 dBc (-60 dBc stretch) | -66.89 dBc (stretch met; -58.03 dBc without the quadratic term) | slow_cold, vc = 0.3 V |
+| offset: input-referred, mean and 3 sigma | within 6 mV | +2.92 mV | fast_hot, 30 samples |
+| pole_ratio | at least 2.4 | 2.617 | slow_cold |
 | pole_low, pole_high | at most 25 kHz, at least 50 kHz | 22.74 kHz, 61.28 kHz | tt |
-| pole_drift (reported) | none | 33.94 kHz at -40 C, 14.19 kHz at 125 C | tt, vc = 0.3 V |
-| mux_read: Kelvin read against in-circuit value, all six VCFRs | within 2% | +0.73% | slow_cold, vc = 0.8 V |
+| pole_drift (reported) | none | 33.93 kHz at -40 C, 14.19 kHz at 125 C | tt, vc = 0.3 V |
+| mux_read: Kelvin read against in-circuit value, all six VCFRs | within 2% | -0.76% | slow_cold, vc = 0.8 V |
 | stability_dm, stability_cm: loop phase margin | at least 55 deg | 83.7 deg, 66.2 deg | fast_hot, vc = 0.3 V; fast_hot, vc = 0.8 V |
-| power at idle | at most 4 mW | 2.52 mW | tt |
-| startup: supply ramp to settled outputs | at most 200 us | 28.1 us | slow_cold |
+| power at idle | at most 4 mW | 2.53 mW | tt |
+| startup: supply ramp to settled outputs | at most 200 us | 28.4 us | slow_cold |
 | model_f3db: model against transistors, -3 dB frequency | within 5% | -1.52% | tt |
 | logic_bench, logic_reset: controller testbench around the model, reset test | 0 | 0 failures, 0 unknown outputs | RTL in Icarus |
 | flow_setup, flow_hold, flow_violations: routed controller, 5% derate | at least 0 ns, 0 | 28.26 ns, 0.098 ns, 0 | slow, fast corner |
-| thd_mismatch (project row) | at most -50 dBc | -58.11 dBc | tt, 10 samples |
+| thd_mismatch (project row) | at most -50 dBc | -74.61 dBc | tt, 10 samples |
 | mux_return (project row): output common mode after the tester procedure | within 5 mV of 0.6 V | -0.18 mV | fast_hot, vc = 0.3 V |
-| gen_*_pm, replica_*_pm (project rows): inner loops of the generator and the replica | at least 55 deg | 62.9 deg (generator), 60.9 deg (replica); gen_output_pm fails, open | fast_hot, vc = 0.8 V; fast_hot |
-| stopband_rejection (project row): least rejection, 10 to 90 MHz | at least 60 dB | 69.4 dB | fast_hot |
+| gen_*_pm, replica_*_pm (project rows): inner loops of the generator and the replica | at least 55 deg | 62.0 deg (generator), 60.9 deg (replica); gen_output_pm fails, open | fast_hot, vc = 0.8 V; fast_hot |
+| stopband_rejection (project row): least rejection, 10 to 90 MHz | at least 60 dB | 69.5 dB | fast_hot |
 | one_pole_excess (project row): excess over one pole up to 1 MHz | at most 3 dB | 0.67 dB | fast_hot |
 | overload_recovery (project row): 100 us after a fourfold overload | at most 1% | 0.030% | fast_hot, vc = 0.3 V |
-| supply_dip, supply_dip_vtr (project rows): after a 20 us dip to 1.0 V | at most 100 us | 3.7 us (outputs), 29.3 us (vtr) | slow_cold; fast_hot |
-| noise_density, noise_integrated (reported) | none | 341 to 740 nV/rtHz, 80.4 to 124.8 uV | every corner, both ends of vc |
+| supply_dip, supply_dip_vtr (project rows): after a 20 us dip to 1.0 V | at most 100 us | 3.6 us (outputs), 29.4 us (vtr) | slow_cold; fast_hot |
+| standby_current (project row): vdd, vddd and ibias with pd high | at most 1 uA | 0.243 uA (0.535 uA at fast_hot, reported) | tt |
+| wake_up, wake_up_samples (project rows): pd falling to settled outputs and gain | at most 200 us | 79.2 us; 73.9 us over 10 samples at tt | fast_hot; tt |
+| vddd_loss_gain, vddd_loss_recovery (project rows): vddd lost in standby | within 3%, at most 100 us | -0.19%, 80.5 us | fast_hot |
+| noise_density, noise_integrated (reported) | none | 341 to 740 nV/rtHz, 80.5 to 124.9 uV | every corner, both ends of vc |
 | input_resistance (reported) | none | 169 to 912 kOhm | every corner, both ends of vc |
 | array_ratio (vcfr_array.toml): R_in against R_F on the extracted array | 4 within 0.2% | 4 within 2.3e-5% | vc = 0.3 and 0.8 V |
 
-The array passes DRC and LVS (104 devices). Four planted faults are caught: the generator slip
+The array passes DRC and LVS (104 devices). Five planted faults are caught: the generator slip
 by pole_low, a C_F sized for half of R_F by pole_high, a lock that leaves its route closed by
-logic_bench, and two swapped gate lines in the array by its LVS. The
+logic_bench, an ibias opener left on in standby by standby_current, and two swapped gate lines in
+the array by its LVS. The
 [datasheet](doc/datasheet.rst) has the tester procedure, the curves, the stop band, the noise,
 supply and common-mode rejection, overload, THD against amplitude, the supply events and the
-behaviour below 3.0 V, and the devices past the model flags. The block figures are in
+behaviour below 3.0 V, standby and wake-up, and the devices past the model flags. The block figures are in
 [doc/measurements.rst](doc/measurements.rst), the crossings of process, supply and passives in
 [doc/crossings.rst](doc/crossings.rst), the design review in
 [doc/design_review.rst](doc/design_review.rst) and the design failures in
