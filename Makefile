@@ -3,9 +3,8 @@ PYTHON ?= python3
 VVP := build/rtl/agave_ctrl.vvp
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-ARRAY_GDS := build/gds/vcfr_array.gds
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-array signoff test breakdown crossings supply-events model-records plots stopband-plot model-flags rejection noise-plot thd-amplitude standby-length clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-blocks signoff test breakdown crossings supply-events model-records plots stopband-plot model-flags rejection noise-plot thd-amplitude standby-length clean
 
 all: main
 
@@ -21,16 +20,26 @@ $(VVP): rtl/agave_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # LAYOUT
-# Redrawn on every call: it takes seconds, and a planted fault edits the script in a copy.
+# Every block script in layout/ (all but the shared helper, the rule check and the renderer) draws
+# build/gds/BLOCK.gds. Redrawn on every call: it takes seconds, and a planted fault edits a script
+# in a copy.
+LAYOUT_BLOCKS := $(sort $(basename $(notdir $(filter-out layout/pcells.py layout/check_rules.py layout/layout_png.py,$(wildcard layout/*.py)))))
+
 layout:
-	mkdir -p $(dir $(ARRAY_GDS))
-	$(KLAYOUT) -r layout/vcfr_array.py -rd output=$(ARRAY_GDS)
+	mkdir -p build/gds
+	set -e; for block in $(LAYOUT_BLOCKS); do \
+		$(KLAYOUT) -r layout/$$block.py -rd output=build/gds/$$block.gds; \
+	done
 
 layout-rules: layout
-	$(PYTHON) layout/check_rules.py $(ARRAY_GDS)
+	set -e; for block in $(LAYOUT_BLOCKS); do \
+		echo "$$block:"; $(PYTHON) layout/check_rules.py build/gds/$$block.gds; \
+	done
 
 layout-png: layout
-	$(KLAYOUT) -r layout/vcfr_array_png.py -rd gds=$(ARRAY_GDS) -rd png=layout/vcfr_array.png
+	set -e; for block in $(LAYOUT_BLOCKS); do \
+		$(KLAYOUT) -r layout/layout_png.py -rd gds=build/gds/$$block.gds -rd png=layout/$$block.png; \
+	done
 
 # CONTROLLER FLOW
 # The kit's stock OpenROAD flow on the controller, then timing at the slow and fast corners.
@@ -52,15 +61,18 @@ unit-tests:
 rtl-tests:
 	sh tests/ctrl/run.sh
 
-signoff-array: layout
-	signoff run signoff/vcfr_array.toml
+# Each drawn block's configuration of kind analog: DRC, LVS, extraction and its row on the block alone.
+BLOCK_CONFIGS := $(sort $(filter-out $(CONFIG),$(wildcard signoff/*.toml)))
+
+signoff-blocks: layout
+	set -e; for config in $(BLOCK_CONFIGS); do signoff run $$config; done
 
 signoff: rtl layout
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: generated unit-tests rtl-tests layout layout-rules signoff-array signoff
+test: generated unit-tests rtl-tests layout layout-rules signoff-blocks signoff
 
 # MISMATCH BREAKDOWN
 # Outside CI. The gain testbench on the gain_error row's samples, with mismatch left in one group

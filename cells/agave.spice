@@ -1,3 +1,15 @@
+* LOOP PAIRS JOINED
+* The generator and replica cores are the drawn and listed cells. Their inner loops come out as
+* pairs of ports so that the loop testbenches can open each loop between a node and the gates it
+* drives; here each pair is joined, and the generator's servo node k stays inside.
+.subckt vcfr_gen d s vc vtr vcm g nbias pbias vdd vss standby
+xcore d s vc vtr vcm g nbias pbias vdd vss w w fvx fvx xf xf xc xc xo xo k standby vcfr_gen_core
+.ends vcfr_gen
+
+.subckt vt_replica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss standby
+xcore rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss z z n1s n1s standby vt_replica_core
+.ends vt_replica
+
 .subckt agave_core vdd vddd vss inp inn outp outn amp_outp amp_outn opamp_outp opamp_outn vc vcm ibias
 + tfh tfl tsh tsl ctl_route1 ctl_route2 ctl_route3 ctl_route4 ctl_route5 ctl_route6 ctl_route7 ctl_amp_off pd
 

@@ -5,7 +5,7 @@ kit device gets mm_ok=0: python3 measure/mismatch_groups.py GROUP FOLDER"""
 import pathlib
 import sys
 
-CELLS = ("vcfr_array", "vcfr_gen", "vt_replica", "opamp", "cmfb", "bias", "test_mux", "level_shift", "vddd_detect", "supply_hold")
+CELLS = ("vcfr_array", "vcfr_gen_core", "vt_replica_core", "opamp", "cmfb", "bias", "test_mux", "level_shift", "vddd_detect", "supply_hold")
 WITH_MISMATCH = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil", "cap_cmim"}
 WITHOUT_MISMATCH = {"cparasitic"}
 
@@ -24,9 +24,9 @@ def string_unit(name):
 
 # Each group names the cells whose devices keep their mismatch, and which of their devices.
 GROUPS = {
-    "generator": {"vcfr_gen": every},
+    "generator": {"vcfr_gen_core": every},
     "vcfr": {"vcfr_array": string_unit},
-    "replica": {"vt_replica": every, "vcfr_array": replica_unit},
+    "replica": {"vt_replica_core": every, "vcfr_array": replica_unit},
     "amplifier": {"opamp": every, "cmfb": every},
     "support": {"bias": every, "test_mux": every, "level_shift": every, "vddd_detect": every, "supply_hold": every},
     "all": {cell: every for cell in CELLS},

@@ -71,12 +71,12 @@ class Groups(unittest.TestCase):
 
     def test_replica_keeps_its_cell_and_the_four_units_of_the_array(self):
         cells = self.write("replica")
-        self.assertEqual(frozen_lines(cells["vt_replica"]), [])
+        self.assertEqual(frozen_lines(cells["vt_replica_core"]), [])
         array = cells["vcfr_array"]
         kept = [line.split()[0] for line in array.splitlines()
                 if "sg13_hv_nmos" in line and "mm_ok=0" not in line]
         self.assertEqual(kept, ["xrep1", "xrep2", "xrep3", "xrep4"])
-        self.assertTrue(all("mm_ok=0" in line for line in cells["vcfr_gen"].splitlines() if "sg13_hv" in line))
+        self.assertTrue(all("mm_ok=0" in line for line in cells["vcfr_gen_core"].splitlines() if "sg13_hv" in line))
 
     def test_vcfr_keeps_every_string_unit_and_no_replica_unit(self):
         array = self.write("vcfr")["vcfr_array"]

@@ -25,7 +25,9 @@ vsd sd 0 0.61
 vss_str ss 0 0.59
 
 * REPLICA AND ITS FOUR UNITS
-xrep d1 d2 d3 d4 g1 g2 g3 g4 rs vcm vtr nbias pbias vdd vss vss vt_replica
+* The core with its loop pairs joined, as the top level joins them
+xrep d1 d2 d3 d4 g1 g2 g3 g4 rs vcm vtr nbias pbias vdd vss
++ xrep_z xrep_z xrep_n1s xrep_n1s vss vt_replica_core
 xu1 d1 g1 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xu2 d2 g2 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xu3 d3 g3 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,7 +35,9 @@ xu4 d4 g4 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 cvtr vtr 0 1.5p ; three more generator inputs and wiring
 
 * GENERATOR AND STRING
-xgen sd ss vc vtr vcm gs nbias pbias vdd vss vss vcfr_gen
+* The core with its loop pairs joined, as the top level joins them
+xgen sd ss vc vtr vcm gs nbias pbias vdd vss
++ xgen_w xgen_w xgen_fvx xgen_fvx xgen_xf xgen_xf xgen_xc xgen_xc xgen_xo xgen_xo xgen_k vss vcfr_gen_core
 xs0 sd gs n1 vss sg13_hv_nmos w=2u l=10u ad=0.68p pd=4.68u as=0.38p ps=2.38u
 xs1 n1 gs n2 vss sg13_hv_nmos w=2u l=10u ad=0.38p pd=2.38u as=0.38p ps=2.38u
 xs2 n2 gs n3 vss sg13_hv_nmos w=2u l=10u ad=0.38p pd=2.38u as=0.38p ps=2.38u

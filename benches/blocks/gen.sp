@@ -33,7 +33,9 @@ rvtr vtr_src vtr 2.2k
 bbeta2 beta2 0 v = temper < -6 ? 0.091 : (temper > 76 ? 0.087 : 0.085)
 
 * GENERATOR AND GATE LOAD
-xgen d s vc vtr vcm g nbias pbias vdd vss vss vcfr_gen
+* The core with its loop pairs joined, as the top level joins them
+xgen d s vc vtr vcm g nbias pbias vdd vss
++ xgen_w xgen_w xgen_fvx xgen_fvx xgen_xf xgen_xf xgen_xc xgen_xc xgen_xo xgen_xo xgen_k vss vcfr_gen_core
 cg g 0 4p
 
 .control

@@ -1,7 +1,6 @@
 Gate generator: loop gain of each inner loop, into the gate of an R_F half and of R_in
 
 .param vc=0.3
-.include ../../cells/vcfr_gen.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

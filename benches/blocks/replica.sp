@@ -15,7 +15,9 @@ vvcm vcm_src 0 pwl(0 0.6 300u 0.6 300.1u 0.62)
 rvcm vcm_src vcm 1k
 
 * REPLICA AND ITS FOUR UNITS
-xrep d1 d2 d3 d4 g1 g2 g3 g4 rs vcm vtr nbias pbias vdd vss vss vt_replica
+* The core with its loop pairs joined, as the top level joins them
+xrep d1 d2 d3 d4 g1 g2 g3 g4 rs vcm vtr nbias pbias vdd vss
++ xrep_z xrep_z xrep_n1s xrep_n1s vss vt_replica_core
 xu1 d1 g1 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xu2 d2 g2 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xu3 d3 g3 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,7 +1,6 @@
 Threshold replica: loop gain of its vtr loop and its source loop, with the six generators on vtr
 
 .param vc=0.3
-.include ../../cells/vt_replica.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -28,12 +27,19 @@ xu4 d4 g4 rs vss sg13_hv_nmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * As in the stage: six generators, each reading its own VCFR terminals at the common mode.
 xw_vtr vtr vss cparasitic c=50f
 vterm term 0 0.6
-xgen1 term term vc vtr vcm gate1 nbias pbias vdd vss vss vcfr_gen
-xgen2 term term vc vtr vcm gate2 nbias pbias vdd vss vss vcfr_gen
-xgen3 term term vc vtr vcm gate3 nbias pbias vdd vss vss vcfr_gen
-xgen4 term term vc vtr vcm gate4 nbias pbias vdd vss vss vcfr_gen
-xgen5 term term vc vtr vcm gate5 nbias pbias vdd vss vss vcfr_gen
-xgen6 term term vc vtr vcm gate6 nbias pbias vdd vss vss vcfr_gen
+* The core with its loop pairs joined, as the top level joins them
+xgen1 term term vc vtr vcm gate1 nbias pbias vdd vss
++ xgen1_w xgen1_w xgen1_fvx xgen1_fvx xgen1_xf xgen1_xf xgen1_xc xgen1_xc xgen1_xo xgen1_xo xgen1_k vss vcfr_gen_core
+xgen2 term term vc vtr vcm gate2 nbias pbias vdd vss
++ xgen2_w xgen2_w xgen2_fvx xgen2_fvx xgen2_xf xgen2_xf xgen2_xc xgen2_xc xgen2_xo xgen2_xo xgen2_k vss vcfr_gen_core
+xgen3 term term vc vtr vcm gate3 nbias pbias vdd vss
++ xgen3_w xgen3_w xgen3_fvx xgen3_fvx xgen3_xf xgen3_xf xgen3_xc xgen3_xc xgen3_xo xgen3_xo xgen3_k vss vcfr_gen_core
+xgen4 term term vc vtr vcm gate4 nbias pbias vdd vss
++ xgen4_w xgen4_w xgen4_fvx xgen4_fvx xgen4_xf xgen4_xf xgen4_xc xgen4_xc xgen4_xo xgen4_xo xgen4_k vss vcfr_gen_core
+xgen5 term term vc vtr vcm gate5 nbias pbias vdd vss
++ xgen5_w xgen5_w xgen5_fvx xgen5_fvx xgen5_xf xgen5_xf xgen5_xc xgen5_xc xgen5_xo xgen5_xo xgen5_k vss vcfr_gen_core
+xgen6 term term vc vtr vcm gate6 nbias pbias vdd vss
++ xgen6_w xgen6_w xgen6_fvx xgen6_fvx xgen6_xf xgen6_xf xgen6_xc xgen6_xc xgen6_xo xgen6_xo xgen6_k vss vcfr_gen_core
 cg1 gate1 0 0.5p
 cg2 gate2 0 0.5p
 cg3 gate3 0 0.5p

@@ -108,9 +108,3 @@ xw_rep_s rep_s vss cparasitic c=20f
 xw_rep_g1 rep_g1 vss cparasitic c=15f
 xw_rep_g3 rep_g3 vss cparasitic c=15f
 .ends vt_replica_core
-
-* The ports after vss come out apart so that the loop testbench can open both loops between a
-* node and what it drives. Every other user joins them here.
-.subckt vt_replica rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss standby
-xcore rep_d1 rep_d2 rep_d3 rep_d4 rep_g1 rep_g2 rep_g3 rep_g4 rep_s vcm vtr nbias pbias vdd vss z z n1s n1s standby vt_replica_core
-.ends vt_replica

@@ -1,4 +1,4 @@
-"""Renders the array: klayout -zz -r layout/vcfr_array_png.py -rd gds=build/gds/vcfr_array.gds -rd png=layout/vcfr_array.png"""
+"""Renders a block: klayout -zz -r layout/layout_png.py -rd gds=build/gds/vcfr_array.gds -rd png=layout/vcfr_array.png"""
 
 import os
 import sys

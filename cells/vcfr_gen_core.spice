@@ -150,9 +150,3 @@ xw_k k vss cparasitic c=10f
 xw_sc sc vss cparasitic c=20f
 xw_fv fv vss cparasitic c=10f
 .ends vcfr_gen_core
-
-* The ports after vss come out apart so that the loop testbench can open each inner loop between
-* a node and the gates it drives, and hold k. Every other user joins them here.
-.subckt vcfr_gen d s vc vtr vcm g nbias pbias vdd vss standby
-xcore d s vc vtr vcm g nbias pbias vdd vss w w fvx fvx xf xf xc xc xo xo k standby vcfr_gen_core
-.ends vcfr_gen
