@@ -31,9 +31,13 @@ layout:
 		$(KLAYOUT) -r layout/$$block.py -rd output=build/gds/$$block.gds; \
 	done
 
+# The output filter holds no transistor, so it has no N+ area for LU.b to judge.
+PASSIVE_BLOCKS := out_filter
+
 layout-rules: layout
 	set -e; for block in $(LAYOUT_BLOCKS); do \
-		echo "$$block:"; $(PYTHON) layout/check_rules.py build/gds/$$block.gds; \
+		echo "$$block:"; \
+		$(PYTHON) layout/check_rules.py build/gds/$$block.gds $$(case " $(PASSIVE_BLOCKS) " in *" $$block "*) echo --passive;; esac); \
 	done
 
 layout-png: layout
@@ -62,7 +66,7 @@ rtl-tests:
 	sh tests/ctrl/run.sh
 
 # Each drawn block's configuration of kind analog: DRC, LVS, extraction and its row on the block alone.
-BLOCK_CONFIGS := $(sort $(filter-out $(CONFIG),$(wildcard signoff/*.toml)))
+BLOCK_CONFIGS := $(sort $(filter-out $(CONFIG) signoff/%.limits.toml,$(wildcard signoff/*.toml)))
 
 signoff-blocks: layout
 	set -e; for config in $(BLOCK_CONFIGS); do signoff run $$config; done

@@ -64,11 +64,16 @@ def reach(ties, radius):
     return grown.merged()
 
 
+def n_plus_area(layout, cell):
+    activ, psd, nwell = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
+    # The channel is counted with its diffusion, which can only lengthen the distance
+    return (activ - psd) - nwell
+
+
 def tie_distance(layout, cell):
     """The farthest that any part of an N+ area outside NWell lies from a tie, in um, or None without ties."""
     activ, psd, nwell = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
-    # The channel is counted with its diffusion, which can only lengthen the distance
-    n_plus = (activ - psd) - nwell
+    n_plus = n_plus_area(layout, cell)
     if n_plus.is_empty():
         raise Unreadable("the layout has no N+ area")
     ties = ((activ & psd) - nwell).interacting(region(layout, cell, CONT)).decompose_convex_to_region()
@@ -115,17 +120,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--top", help="the top cell, where the file has more than one")
+    parser.add_argument("--passive", action="store_true",
+                        help="the block holds no transistor, so it must have no N+ area and LU.b does not apply")
     arguments = parser.parse_args()
 
     try:
         layout, cell = read(arguments.gds, arguments.top)
-        distance = tie_distance(layout, cell)
+        passive = arguments.passive and n_plus_area(layout, cell).is_empty()
+        distance = None if passive else tie_distance(layout, cell)
     except Unreadable as error:
         print(f"check_rules: {error}", file=sys.stderr)
         return 2
 
     violations = []
-    if distance is None:
+    if passive:
+        print("tie_distance_um = none (passive block, no N+ area)")
+    elif distance is None:
         print("tie_distance_um = none (no substrate tie)")
         violations.append("LU.b: N+ but no substrate tie")
     else:

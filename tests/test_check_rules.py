@@ -36,15 +36,15 @@ class Case:
             x, y = (x1 + x2) / 2, (y1 + y2) / 2
             self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
-    def run(self):
+    def run(self, *options):
         folder = tempfile.mkdtemp()
         path = pathlib.Path(folder) / "case.gds"
         self.layout.write(str(path))
-        return check(path)
+        return check(path, *options)
 
 
-def check(path):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
+def check(path, *options):
+    done = subprocess.run([sys.executable, str(SCRIPT), str(path), *options], capture_output=True, text=True)
     figures = dict(re.findall(r"^(\w+) = (\S+)", done.stdout, re.M))
     return done, figures
 
@@ -208,6 +208,21 @@ class Inputs(unittest.TestCase):
         case.box(METAL1, 0, 0, 1, 1)
         done, figures = case.run()
         self.assertNotEqual(done.returncode, 0)
+
+    def test_passive_layout_without_n_plus_passes(self):
+        case = Case(tied=False)
+        case.box(METAL1, 0, 0, 1, 1)
+        done, figures = case.run("--passive")
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        self.assertEqual(figures["tie_distance_um"], "none")
+
+    def test_passive_flag_on_a_layout_with_n_plus_is_judged(self):
+        case = Case(tied=False)
+        case.n_plus(0, 0, 1, 1)
+        case.tie(21, 0, 22, 1)
+        done, figures = case.run("--passive")
+        self.assertEqual(done.returncode, 1, done.stdout + done.stderr)
+        self.assertAlmostEqual(float(figures["tie_distance_um"]), 21.0, delta=0.005)
 
 
 if __name__ == "__main__":
