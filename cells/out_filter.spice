@@ -9,8 +9,4 @@ xrn inn outn vss rppd w=1u l=338u
 xcp outp vss cap_cmim w=36.5u l=36.5u ; 2 pF
 xcn outn vss cap_cmim w=36.5u l=36.5u
 
-* WIRE LOADS
-* Estimates, until the block is drawn.
-xw_inp inp vss cparasitic c=10f
-xw_inn inn vss cparasitic c=10f
 .ends out_filter
