@@ -52,12 +52,4 @@ xcon on vss cap_cmim w=26u l=26u ; 1 pF, with xinvp sets that time
 xpkn park on vss vss sg13_hv_nmos w=0.5u l=0.5u ; park follows on, so the output stage stays
 xpkp park on vdd vdd sg13_hv_pmos w=1u l=0.5u ; parked until the switches have closed
 
-* WIRE LOADS
-* Estimates, until the block is drawn.
-xw_xp xp vss cparasitic c=10f
-xw_xn xn vss cparasitic c=10f
-xw_tail tail vss cparasitic c=15f
-xw_qp qp vss cparasitic c=15f
-xw_qn qn vss cparasitic c=15f
-xw_pcas pcas vss cparasitic c=10f
 .ends opamp
