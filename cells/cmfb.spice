@@ -27,10 +27,4 @@ xrfilter mirror filtered vss rhigh w=0.5u l=400u ; about 1.1 MOhm, mirror pole b
 xclead cmfb lead cap_cmim w=100u l=100u ; 15 pF, zero near 0.12 MHz, low enough for the CM margin at fast_hot
 xrlead lead vss vss rppd w=0.5u l=170u ; 87 kOhm, sets the crossover near 2 MHz
 
-* WIRE LOADS
-* Estimates, until the block is drawn.
-xw_cmfb cmfb vss cparasitic c=20f
-xw_mirror mirror vss cparasitic c=10f
-xw_sa sa vss cparasitic c=10f
-xw_sb sb vss cparasitic c=10f
 .ends cmfb

@@ -85,6 +85,9 @@ WELL_MARGIN = 1.2             # NWell beyond a PMOS row's diffusion
 RING_WIDTH = 1.0
 
 
+RESISTORS = ("rppd", "rhigh")
+
+
 class Pin:
     def __init__(self, net, x1, x2, y, side):
         self.net, self.x1, self.x2, self.y, self.side = net, x1, x2, y, side
@@ -129,12 +132,17 @@ def mos(drawing, entry, x, y):
     return width, pins, (x, y, x + width, y + finger)
 
 
+def stripe_length(entry):
+    _, _, width, length, bends, _, _ = entry
+    return round((length - bends * (2 * width + 0.8)) / (bends + 1), 2)
+
+
 def resistor(drawing, entry, x, y):
-    """An rppd folded with both ends at the bottom. The PCell's l is one stripe, and extraction
-    counts each bend's centre line (2 w + 0.8 um), so the stripe is cut by that much."""
-    _, _, width, length, bends, end_a, end_b = entry
-    stripe = (length - bends * (2 * width + 0.8)) / (bends + 1)
-    cell = drawing.pcell("rppd", w=f"{width:g}u", l=f"{stripe:.2f}u", b=str(bends), ps="0.8u")
+    """A poly resistor folded with both ends at the bottom. The PCell's l is one stripe, and
+    extraction counts each bend's centre line (2 w + 0.8 um), so the stripe is cut by that much."""
+    _, kind, width, length, bends, end_a, end_b = entry
+    stripe = stripe_length(entry)
+    cell = drawing.pcell(kind, w=f"{width:g}u", l=f"{stripe:g}u", b=str(bends), ps="0.8u")
     drawing.place(cell, x + 0.2, y + 1.2)
     span = (bends + 1) * (width + 0.8) - 0.8
     ends = [x + 0.2 + width / 2, x + 0.2 + span - width / 2]
@@ -186,7 +194,7 @@ class Tracks:
 def row_width(entries):
     total = 0.0
     for entry in entries:
-        if entry[1] == "rppd":
+        if entry[1] in RESISTORS:
             total += (entry[4] + 1) * (entry[2] + 0.8) - 0.8 + 0.4
         else:
             total += entry[4] * (entry[3] + 0.38) + 0.3
@@ -194,34 +202,35 @@ def row_width(entries):
 
 
 def row_height(entries):
-    if entries[0][1] == "rppd":
-        return max((e[3] - e[4] * (2 * e[2] + 0.8)) / (e[4] + 1) + 2.5 for e in entries)
+    if entries[0][1] in RESISTORS:
+        return max(stripe_length(e) + 2.5 for e in entries)
     return max(e[2] for e in entries)
 
 
-def draw():
-    drawing = pcells.Drawing("opamp")
+def draw(name, rows, tie_nets, wells, capacitors, ports):
+    """Draws the rows from the bottom, the capacitors above them and the ring, then routes."""
+    drawing = pcells.Drawing(name)
     pins, tie_rows, row_boxes = [], [], {}
-    half_width = max(row_width(entries) for _, entries in ROWS if isinstance(entries, list)) / 2
+    half_width = max(row_width(entries) for _, entries in rows if isinstance(entries, list)) / 2
     channel = 2 * CHANNEL_LEVELS * LEVEL_PITCH + 0.8
     channels = []
     y = 0.0
 
     # ROWS
-    for n, (name, entries) in enumerate(ROWS):
+    for n, (row, entries) in enumerate(rows):
         if n > 0:
             channels.append((y, y + channel))
             y += channel
         if isinstance(entries, str):
-            tie_rows.append((name, entries, y))
-            row_boxes[name] = (-half_width, y, half_width, y + TIE_HEIGHT)
+            tie_rows.append((row, entries, y))
+            row_boxes[row] = (-half_width, y, half_width, y + TIE_HEIGHT)
             y += TIE_HEIGHT
             continue
         bottom = y + 2.0
         x = -row_width(entries) / 2
         boxes = []
         for entry in entries:
-            draw_device = resistor if entry[1] == "rppd" else mos
+            draw_device = resistor if entry[1] in RESISTORS else mos
             width, device_pins, device_box = draw_device(drawing, entry, x, bottom)
             for pin in device_pins:
                 pin.channel = n - 1 if pin.side == "bottom" else n
@@ -229,18 +238,18 @@ def draw():
             boxes.append(device_box)
             x += width + DEVICE_GAP
         top = bottom + row_height(entries)
-        row_boxes[name] = (min(b[0] for b in boxes), bottom, max(b[2] for b in boxes), top)
-        if entries[0][1] != "rppd":
-            drawing.rect(TGO, row_boxes[name][0] - 1.6, bottom - 2.0, row_boxes[name][2] + 0.8, top + 0.8)
+        row_boxes[row] = (min(b[0] for b in boxes), bottom, max(b[2] for b in boxes), top)
+        if entries[0][1] not in RESISTORS:
+            drawing.rect(TGO, row_boxes[row][0] - 1.6, bottom - 2.0, row_boxes[row][2] + 0.8, top + 0.8)
         y = top + 1.2
 
     # CAPACITORS
     channels.append((y, y + channel))
     y += channel + 2.6
-    sides = [side for _, side, _, _ in CAPACITORS]
+    sides = [side for _, side, _, _ in capacitors]
     x = -(sum(sides) + 4.0 * (len(sides) - 1)) / 2
     cap_channel = len(channels) - 1
-    for name, side, top_net, bottom_net in CAPACITORS:
+    for _, side, top_net, bottom_net in capacitors:
         drawing.place(drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
         tower_y = y - 2.0
         top_x, bottom_x = x + side / 2 - 2.0, x + side / 2 + 2.0
@@ -260,16 +269,16 @@ def draw():
     top_edge = y + max(sides) + 0.6
 
     # WELLS AND TIES
-    for first, last, net in WELLS:
+    for first, last, net in wells:
         x1 = min(row_boxes[first][0], row_boxes[last][0]) - WELL_MARGIN
         x2 = max(row_boxes[first][2], row_boxes[last][2]) + WELL_MARGIN
         drawing.rect(NWELL, x1, row_boxes[first][1] - 2.2, x2, row_boxes[last][3] + WELL_MARGIN)
     ring_x = max(half_width + 4.0, sum(sides) / 2 + 7.0)
-    for name, kind, ty in tie_rows:
+    for row, kind, ty in tie_rows:
         if kind == "ptap":
             tie_row(drawing, kind, -ring_x, ring_x, ty)
         else:
-            well = [w for w in WELLS if TIE_NETS[name] == w[2]][0]
+            well = [w for w in wells if tie_nets[row] == w[2]][0]
             tie_row(drawing, kind, min(row_boxes[well[0]][0], row_boxes[well[1]][0]), max(row_boxes[well[0]][2], row_boxes[well[1]][2]), ty)
     ring_bottom, ring_top = -3.0, top_edge + 3.0
     for x1, y1, x2, y2 in ((-ring_x - RING_WIDTH, ring_bottom - RING_WIDTH, ring_x + RING_WIDTH, ring_bottom),
@@ -278,11 +287,11 @@ def draw():
                            (ring_x, ring_bottom, ring_x + RING_WIDTH, ring_top)):
         pcells.ptap(drawing, x1, y1, x2, y2)
 
-    route(drawing, pins, channels, tie_rows)
+    route(drawing, pins, channels, [(tie_nets[row], ty) for row, _, ty in tie_rows], ports)
     return drawing
 
 
-def route(drawing, pins, channels, tie_rows):
+def route(drawing, pins, channels, ties_of_net, ports):
     tracks = Tracks()
     nets = {}
     for pin in pins:
@@ -293,7 +302,7 @@ def route(drawing, pins, channels, tie_rows):
         groups = {}
         for pin in members:
             groups.setdefault((pin.channel, pin.side), []).append(pin)
-        ties = [ty for name, kind, ty in tie_rows if TIE_NETS[name] == net]
+        ties = [ty for tie_net, ty in ties_of_net if tie_net == net]
         xs = sorted((p.x1 + p.x2) / 2 for p in members)
         trunk_x = None
         if len(groups) > 1 or ties:
@@ -308,7 +317,7 @@ def route(drawing, pins, channels, tie_rows):
             stubs = [min(max(trunk_x if trunk_x is not None else p.x1, p.x1), p.x2) for p in group]
             span = stubs + ([trunk_x] if trunk_x is not None else [])
             if len(span) < 2 and trunk_x is None:
-                if net in PORTS and net not in labelled:
+                if net in ports and net not in labelled:
                     drawing.label(METAL1, net, group[0].x1, group[0].y)
                     labelled.add(net)
                 continue
@@ -324,7 +333,7 @@ def route(drawing, pins, channels, tie_rows):
                 drawing.square(VIA1, sx, lane_y, VIA)
             if trunk_x is not None:
                 drawing.square(VIA2, trunk_x, lane_y, VIA)
-            if net in PORTS and net not in labelled:
+            if net in ports and net not in labelled:
                 drawing.label(METAL2, net, middle, lane_y)
                 labelled.add(net)
         if trunk_x is not None:
@@ -335,12 +344,13 @@ def route(drawing, pins, channels, tie_rows):
                         drawing.square(via, trunk_x, ty + 0.5, VIA)
                     drawing.square(METAL2, trunk_x, ty + 0.5, 0.48)
             drawing.rect(METAL3, trunk_x - TRUNK_WIDTH / 2, min(ends) - 0.25, trunk_x + TRUNK_WIDTH / 2, max(ends) + 0.25)
-            if net in PORTS and net not in labelled:
+            if net in ports and net not in labelled:
                 drawing.label(METAL3, net, trunk_x, min(ends))
                 labelled.add(net)
-    missing = [net for net in PORTS if net not in labelled]
+    missing = [net for net in ports if net not in labelled]
     if missing:
         fail(f"ports without a label: {missing}")
 
 
-draw().write(OUTPUT)
+if __name__ == "__main__":
+    draw("opamp", ROWS, TIE_NETS, WELLS, CAPACITORS, PORTS).write(OUTPUT)
