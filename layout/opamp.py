@@ -15,7 +15,7 @@ OUTPUT = globals().get("output", "build/gds/opamp.gds")
 
 # PLACEMENT
 # Rows from the bottom, each a list of (device, kind, finger width, length, fingers, drain, gate,
-# source) from left to right about the centre line; resistors give (name, "rppd", width, length,
+# source) from left to right about the centre line; resistors give (name, kind, width, length,
 # bends, end a, end b). The p half of the output stage lies left and its n twin at the same place
 # on the right. The input pair is common-centroid (A B B A, each device split in two), and the
 # mirrors and the drivers have a dummy at each end.
@@ -83,8 +83,6 @@ BAR = 0.30                    # Metal1 bars that join the fingers' source and dr
 TIE_HEIGHT = 1.0
 WELL_MARGIN = 1.2             # NWell beyond a PMOS row's diffusion
 RING_WIDTH = 1.0
-
-
 RESISTORS = ("rppd", "rhigh")
 
 
@@ -298,12 +296,13 @@ def route(drawing, pins, channels, ties_of_net, ports):
         nets.setdefault(pin.net, []).append(pin)
     labelled = set()
 
-    for net, members in sorted(nets.items(), key=lambda item: -len(item[1])):
+    for net, members in sorted(nets.items(), key=lambda item: (-len(item[1]), item[0])):
         groups = {}
         for pin in members:
             groups.setdefault((pin.channel, pin.side), []).append(pin)
         ties = [ty for tie_net, ty in ties_of_net if tie_net == net]
-        xs = sorted((p.x1 + p.x2) / 2 for p in members)
+        # Trunks start from the mean of their pins, so that the two halves' nets lie mirrored
+        centre = sum((p.x1 + p.x2) / 2 for p in members) / len(members)
         trunk_x = None
         if len(groups) > 1 or ties:
             ys = [channels[c][0] for c, _ in groups] + [channels[c][1] for c, _ in groups]
@@ -311,7 +310,7 @@ def route(drawing, pins, channels, ties_of_net, ports):
                 middle = sum(ys) / len(ys)
                 nearest = min(ties, key=lambda ty: abs(ty - middle))
                 ys += [nearest, nearest + TIE_HEIGHT]
-            trunk_x = tracks.trunk(min(ys), max(ys), xs[len(xs) // 2], net)
+            trunk_x = tracks.trunk(min(ys), max(ys), round(centre / TRUNK_PITCH) * TRUNK_PITCH, net)
         lane_ys = []
         for (c, side), group in sorted(groups.items()):
             stubs = [min(max(trunk_x if trunk_x is not None else p.x1, p.x1), p.x2) for p in group]
