@@ -52,8 +52,9 @@ ROWS = [
 TIE_NETS = {"ties": "vss", "well_a": "sa", "well_b": "sb", "well_vdd": "vdd"}
 WELLS = [("well_a", "pair_a", "sa"), ("well_b", "pair_b", "sb"), ("well_vdd", "tails", "vdd")]
 # The lead capacitor's 10,000 um2 is drawn as two MIMs of 5,000 um2, under the kit's largest MIM
-# (5,625 um2, MIM.g).
-CAPACITORS = [("xclead", 70.71, "cmfb", "lead"), ("xclead", 70.71, "cmfb", "lead")]
+# (5,625 um2, MIM.g), one over the resistors and the mirror and one over the pairs:
+# (name, side, top, bottom, x, y)
+CAPACITORS = [("xclead", 70.71, "cmfb", "lead", -35.36, 14.0), ("xclead", 70.71, "cmfb", "lead", -35.36, 92.0)]
 PORTS = ["outp", "outn", "vcm", "cmfb", "pbias", "vdd", "vss"]
 
 # nbias is a port of the cell that none of its devices uses; it gets a labelled pad of its own.

@@ -8,8 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells
-from pcells import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL5, NWELL, TGO, TOPMETAL1, TOPVIA1,
-                    VIA1, VIA2, VIA3, VIA4, fail)
+from pcells import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TGO, TOPMETAL1,
+                    TOPVIA1, VIA1, VIA2, VIA3, VIA4, fail)
 
 OUTPUT = globals().get("output", "build/gds/opamp.gds")
 
@@ -65,8 +65,9 @@ ROWS = [
 TIE_NETS = {"ties": "vss", "well_tail": "tail", "well_vdd": "vdd"}
 WELLS = [("well_tail", "pair", "tail"), ("mirror", "cascodes", "vdd")]   # first row, last row, net
 
-# Miller capacitors and the switches' timing capacitor above the block: (name, side, top, bottom)
-CAPACITORS = [("xccp", 52, "zp", "qp"), ("xcon", 26, "on", "vss"), ("xccn", 52, "zn", "qn")]
+# Miller capacitors over the drivers, each beside its own half, and the switches' timing
+# capacitor over the resistors: (name, side, top, bottom, x, y)
+CAPACITORS = [("xccp", 52, "zp", "qp", -56, 15), ("xcon", 26, "on", "vss", -13, 90), ("xccn", 52, "zn", "qn", 4, 15)]
 
 PORTS = ["inp", "inn", "outp", "outn", "cmfb", "amp_off", "nbias", "pbias", "vdd", "vss"]
 
@@ -206,7 +207,7 @@ def row_height(entries):
 
 
 def draw(name, rows, tie_nets, wells, capacitors, ports):
-    """Draws the rows from the bottom, the capacitors above them and the ring, then routes."""
+    """Draws the rows from the bottom, the capacitors over them and the ring, then routes."""
     drawing = pcells.Drawing(name)
     pins, tie_rows, row_boxes = [], [], {}
     half_width = max(row_width(entries) for _, entries in rows if isinstance(entries, list)) / 2
@@ -241,37 +242,34 @@ def draw(name, rows, tie_nets, wells, capacitors, ports):
             drawing.rect(TGO, row_boxes[row][0] - 1.6, bottom - 2.0, row_boxes[row][2] + 0.8, top + 0.8)
         y = top + 1.2
 
-    # CAPACITORS
     channels.append((y, y + channel))
-    y += channel + 2.6
-    sides = [side for _, side, _, _ in capacitors]
-    x = -(sum(sides) + 4.0 * (len(sides) - 1)) / 2
-    cap_channel = len(channels) - 1
-    for _, side, top_net, bottom_net in capacitors:
-        drawing.place(drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
-        tower_y = y - 2.0
-        top_x, bottom_x = x + side / 2 - 2.0, x + side / 2 + 2.0
-        drawing.square(METAL5, top_x, tower_y, 1.64)
-        drawing.square(TOPVIA1, top_x, tower_y, 0.42)
-        drawing.rect(TOPMETAL1, top_x - 0.82, tower_y - 0.82, top_x + 0.82, y + 1.0)
-        drawing.rect(METAL5, bottom_x - 0.82, tower_y - 0.82, bottom_x + 0.82, y)
-        for net, tx in ((top_net, top_x), (bottom_net, bottom_x)):
-            for via in (VIA1, VIA2, VIA3, VIA4):
-                drawing.square(via, tx, tower_y, VIA)
-                drawing.square(pcells.BELOW[via], tx, tower_y, 0.48)
-                drawing.square(pcells.ABOVE[via], tx, tower_y, 0.48)
-            pin = Pin(net, tx, tx, tower_y, "bottom")
-            pin.channel = cap_channel
-            pins.append(pin)
-        x += side + 4.0
-    top_edge = y + max(sides) + 0.6
+    y += channel
+
+    # CAPACITORS
+    # Each MIM lies over the rows at its place in the table. The top plate comes down through
+    # TopVia1 onto a Metal5 island below the MIM, the bottom plate through a via under the plate,
+    # and each reaches its net's trunk along Metal4.
+    top_edge, cap_edge = y, 0.0
+    for _, side, top_net, bottom_net, x, cy in capacitors:
+        drawing.place(drawing.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, cy)
+        top_x, top_y = x + side / 2 - 2.0, cy - 2.0
+        bottom_x, bottom_y = x + side / 2 + 2.0, cy + 1.0
+        drawing.square(METAL5, top_x, top_y, 1.64)
+        drawing.square(TOPVIA1, top_x, top_y, 0.42)
+        drawing.rect(TOPMETAL1, top_x - 0.82, top_y - 0.82, top_x + 0.82, cy + 1.0)
+        for net, px, py in ((top_net, top_x, top_y), (bottom_net, bottom_x, bottom_y)):
+            drawing.square(VIA4, px, py, VIA)
+            drawing.square(METAL4, px, py, 0.48)
+            pins.append(Pin(net, px, px, py, "metal4"))
+        top_edge = max(top_edge, cy + side + 0.6)
+        cap_edge = max(cap_edge, -x + 0.6, x + side + 0.6)
 
     # WELLS AND TIES
     for first, last, net in wells:
         x1 = min(row_boxes[first][0], row_boxes[last][0]) - WELL_MARGIN
         x2 = max(row_boxes[first][2], row_boxes[last][2]) + WELL_MARGIN
         drawing.rect(NWELL, x1, row_boxes[first][1] - 2.2, x2, row_boxes[last][3] + WELL_MARGIN)
-    ring_x = max(half_width + 4.0, sum(sides) / 2 + 7.0)
+    ring_x = max(half_width + 4.0, cap_edge + 3.0)
     for row, kind, ty in tie_rows:
         if kind == "ptap":
             tie_row(drawing, kind, -ring_x, ring_x, ty)
@@ -299,13 +297,15 @@ def route(drawing, pins, channels, ties_of_net, ports):
     for net, members in sorted(nets.items(), key=lambda item: (-len(item[1]), item[0])):
         groups = {}
         for pin in members:
-            groups.setdefault((pin.channel, pin.side), []).append(pin)
+            if pin.side != "metal4":
+                groups.setdefault((pin.channel, pin.side), []).append(pin)
+        straps = [pin for pin in members if pin.side == "metal4"]
         ties = [ty for tie_net, ty in ties_of_net if tie_net == net]
         # Trunks start from the mean of their pins, so that the two halves' nets lie mirrored
         centre = sum((p.x1 + p.x2) / 2 for p in members) / len(members)
         trunk_x = None
-        if len(groups) > 1 or ties:
-            ys = [channels[c][0] for c, _ in groups] + [channels[c][1] for c, _ in groups]
+        if len(groups) > 1 or ties or straps:
+            ys = [channels[c][0] for c, _ in groups] + [channels[c][1] for c, _ in groups] + [p.y for p in straps]
             if ties:
                 middle = sum(ys) / len(ys)
                 nearest = min(ties, key=lambda ty: abs(ty - middle))
@@ -336,7 +336,11 @@ def route(drawing, pins, channels, ties_of_net, ports):
                 drawing.label(METAL2, net, middle, lane_y)
                 labelled.add(net)
         if trunk_x is not None:
-            ends = list(lane_ys) + ([nearest + 0.5] if ties else [])
+            ends = list(lane_ys) + ([nearest + 0.5] if ties else []) + [p.y for p in straps]
+            for pin in straps:
+                x1, x2 = sorted((pin.x1, trunk_x))
+                drawing.rect(METAL4, x1 - 0.25, pin.y - 0.15, x2 + 0.25, pin.y + 0.15)
+                drawing.square(VIA3, trunk_x, pin.y, VIA)
             for ty in ties:
                 if min(ends) <= ty + 0.5 <= max(ends):
                     for via in (VIA1, VIA2):
