@@ -95,7 +95,7 @@ class Pin:
 # DEVICES
 def mos(drawing, entry, x, y):
     """A MOS of the kit with its source strips joined below, drain strips above and gates in
-    poly below the source bar. Returns its width and pins."""
+    poly below the source bar. Returns its width, pins and box."""
     _, kind, finger, length, fingers, drain, gate, source = entry
     cell = drawing.pcell(kind, w=f"{finger * fingers:g}u", l=f"{length:g}u", ng=str(fingers))
     drawing.place(cell, x, y)
