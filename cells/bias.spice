@@ -29,10 +29,4 @@ xfoff feed standby vss vss sg13_hv_nmos w=1u l=0.5u
 xpoff pbias run vdd vdd sg13_hv_pmos w=1u l=0.5u
 xmoff vddd standby mirror vss sg13_hv_nmos w=0.5u l=0.5u ; mirror at vddd, so xm4 and xm3 share vdd
 
-* WIRE LOADS
-* Estimates, until the block is drawn.
-xw_nbias nbias vss cparasitic c=10f
-xw_pbias pbias vss cparasitic c=10f
-xw_ibias ibias vss cparasitic c=20f
-xw_mid mid vss cparasitic c=5f
 .ends bias
