@@ -98,13 +98,4 @@ xsnr nr standby vss vss sg13_hv_nmos w=0.5u l=1u ; nr at vss, every sink off
 xsn1s n1s standby vss vss sg13_hv_nmos w=0.5u l=1u ; n1s at vss, xs7 off, xcz at vss
 xssu su standby vss vss sg13_hv_nmos w=0.5u l=1u ; su at vss
 
-* WIRE LOADS
-* Estimates, until the block is drawn.
-xw_z z vss cparasitic c=10f
-xw_err err vss cparasitic c=10f
-xw_pa pa vss cparasitic c=10f
-xw_n1s n1s vss cparasitic c=10f
-xw_rep_s rep_s vss cparasitic c=20f
-xw_rep_g1 rep_g1 vss cparasitic c=15f
-xw_rep_g3 rep_g3 vss cparasitic c=15f
 .ends vt_replica_core
