@@ -141,7 +141,7 @@ GATE_PIN = 0.85       # via of a gate above the fingers
 HEAD = 0.28           # middle of a resistor's contact head beyond its body
 WELL_MARGIN = 0.62
 TGO_MARGIN = 0.62
-ROW_SPACE = 3.0       # from the top bus of a channel to the next row's Activ, less its tie
+ROW_SPACE = 3.0       # from over a channel's top bus to the next row's Activ
 
 # TRACKS
 # Metal2 risers go up from every pin to a Metal3 bus of its net in the channel over the row;
@@ -249,14 +249,15 @@ def draw_resistor(drawing, pins, item, x, y, rail, tie_top):
 def draw_row(drawing, groups, y, tie_pins):
     pins, ties, x, top = [], {}, 0.0, y
     for kind, rail, items in groups:
-        first = x
+        places = []
         for item in items:
-            height, width = geometry(item)
-            last = x + width
-            top = max(top, y + height + (HEAD + 0.15 if item[1] == R else GATE_PIN) + 0.5)
-            x = last + GAP
+            places.append(x)
+            x += geometry(item)[1] + GAP
+        first, last = places[0], x - GAP
         left, right = first - 1.0, last + 1.4
         height = max(geometry(item)[0] for item in items)
+        for item in items:
+            top = max(top, y + geometry(item)[0] + (HEAD + 0.15 if item[1] == R else GATE_PIN) + 0.5)
 
         # TIE
         if kind == "p":
@@ -274,12 +275,10 @@ def draw_row(drawing, groups, y, tie_pins):
             pins.append((rail, right - 0.4, tie_y))
 
         # ITEMS
-        x = first
-        for item in items:
+        for item, place in zip(items, places):
             draw = draw_resistor if item[1] == R else draw_transistor
-            draw(drawing, pins, item, x, y, rail, tie_top)
-            x += geometry(item)[1] + GAP
-        x += GROUP_GAP - GAP
+            draw(drawing, pins, item, place, y, rail, tie_top)
+        x = last + GROUP_GAP
     return pins, ties, snap(top), x
 
 
@@ -390,6 +389,8 @@ def main():
                     drawing.label(METAL1, net, ties[net][0] + 0.6, ties[net][1])
                     labelled.add(net)
                     break
+    # A port that no device uses (nbias) gets a Metal3 stub of its own, so the cell keeps the
+    # schematic's ports.
     for n, net in enumerate(net for net in PORTS if net not in labelled):
         drawing.rect(METAL3, -3.0, n * 1.0, -2.0, n * 1.0 + 0.3)
         drawing.label(METAL3, net, -2.5, n * 1.0 + 0.15)
