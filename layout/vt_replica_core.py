@@ -17,10 +17,11 @@ OUTPUT = globals().get("output", "build/gds/vt_replica_core.gds")
 # Rows from the bottom up, each a list of groups (kind, tie net, items) packed from the left. A
 # transistor is (name, cell, w, l, ng, source, gate, drain); a dummy has every terminal on the
 # tie's net. A resistor is (name, "rppd", w, l, segments, end, end): straight segments in series,
-# the first end at the bottom of the first segment. Each 160/10 cascode is drawn as two halves of
-# eight fingers, placed so that every cascode's two halves are point-symmetric about the middle of
-# the six cascode rows.
-N, P, R = "nmosHV", "pmosHV", "rppd"
+# the first end at the bottom of the first segment. The gate ladder is (names, LADDER, w, lengths,
+# segments, ends, ends): two resistors' segments interleaved between two dummies. Each 160/10
+# cascode is drawn as two halves of eight fingers, placed so that every cascode's two halves are
+# point-symmetric about the middle of the six cascode rows.
+N, P, R, LADDER = "nmosHV", "pmosHV", "rppd", "ladder"
 ND = ("dummy", N, 10, 10, 1, "vss", "vss", "vss")
 
 
@@ -38,8 +39,7 @@ CB4 = ("xcb4", N, 80, 10, 8, "rep_d4", "vcas", "err")
 ROWS = [
     # gate ladder side by side, then the sense pairs' degeneration, drain and loop resistors
     [("r", "vss", [
-        ("xr1", R, 1, 432, 9, "rep_g1", "rep_g3"),
-        ("xr2", R, 1, 424.6, 9, "vtr", "rep_g1"),
+        ("xr1 xr2", LADDER, 1, (432, 424.6), 10, ("rep_g3", "rep_g1"), ("rep_g1", "vtr")),
         ("xr3", R, 4, 34.6, 1, "vtr", "z_fb"),
         ("xj1", R, 2, 0.5, 1, "rep_g1", "rep_g2"),
         ("xj2", R, 2, 0.5, 1, "rep_g3", "rep_g4"),
@@ -156,9 +156,17 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
+def nets_of(item):
+    if item[1] == LADDER:
+        return item[5] + item[6]
+    return item[5:]
+
+
 def geometry(item):
     """Height and width of an item's body."""
     name, cell, w, l, count = item[:5]
+    if cell == LADDER:
+        return snap(max(l) / count), (2 * count + 2) * (w + RESISTOR_GAP) - RESISTOR_GAP
     if cell == R:
         return snap(l / count), count * (w + RESISTOR_GAP) - RESISTOR_GAP
     return w / count, count * (l + FINGER) + 0.3
@@ -225,10 +233,8 @@ def draw_transistor(drawing, pins, item, x, y, rail, tie_top):
 def draw_resistor(drawing, pins, item, x, y, rail, tie_top):
     """Segments joined at alternate ends by Metal1; the rail's end drops to the tie."""
     name, cell, w, l, segments, first, last = item
-    share = round(l / segments, 2)
-    lengths = [share] * (segments - 1) + [round(l - share * (segments - 1), 3)]
     heads = []
-    for n, length in enumerate(lengths):
+    for n, length in enumerate(segment_lengths(l, segments)):
         left = x + n * (w + RESISTOR_GAP)
         drawing.place(drawing.pcell(R, w=f"{w}u", l=f"{length}u", b="0"), left, y)
         heads.append((left, y - HEAD, y + length + HEAD))
@@ -246,6 +252,54 @@ def draw_resistor(drawing, pins, item, x, y, rail, tie_top):
             pins.append((net, px, py))
 
 
+def segment_lengths(l, segments):
+    """Equal segments on the 10 nm grid, the last taking the remainder."""
+    share = round(l / segments, 2)
+    return [share] * (segments - 1) + [round(l - share * (segments - 1), 3)]
+
+
+def draw_ladder(drawing, pins, item, x, y, rail, tie_top):
+    """Both resistors start and end at the top of their segments. The first one's joints are
+    Metal1 led round the second one's heads, the second one's joints Metal2 over them, and the
+    dummies at both ends are tied to the substrate by both heads."""
+    name, cell, w, lengths, segments, *ends = item
+    pitch = w + RESISTOR_GAP
+    if segments % 2:
+        fail("a ladder needs an even number of segments a resistor")
+
+    # DUMMIES
+    dummy_length = segment_lengths(lengths[0], segments)[0]
+    dummy = drawing.pcell(R, w=f"{w}u", l=f"{dummy_length}u", b="0")
+    for left, strip in ((x, x - 0.45), (x + (2 * segments + 1) * pitch, x + (2 * segments + 2) * pitch - 0.55)):
+        drawing.place(dummy, left, y)
+        top = y + dummy_length + HEAD
+        drawing.rect(METAL1, strip, tie_top, strip + 0.3, top + 0.15)
+        for head in (y - HEAD, top):
+            drawing.rect(METAL1, min(strip, left), head - 0.15, max(strip + 0.3, left + w), head + 0.15)
+
+    # SEGMENTS
+    for r, (l, (first, last)) in enumerate(zip(lengths, ends)):
+        heads = []
+        for k, length in enumerate(segment_lengths(l, segments)):
+            left = x + (1 + 2 * k + r) * pitch
+            drawing.place(drawing.pcell(R, w=f"{w}u", l=f"{length}u", b="0"), left, y)
+            heads.append((left + w / 2, y - HEAD, y + length + HEAD))
+        pins.append((first, heads[0][0], heads[0][2]))
+        pins.append((last, heads[-1][0], heads[-1][2]))
+        for k in range(segments - 1):
+            (a, bottom_a, top_a), (b, bottom_b, top_b) = heads[k], heads[k + 1]
+            if r == 0:
+                level = bottom_a - 0.6 if k % 2 == 0 else max(top_a, top_b) + 0.6
+                for head_x, head_y in ((a, top_a if k % 2 else bottom_a), (b, top_b if k % 2 else bottom_b)):
+                    drawing.rect(METAL1, head_x - 0.15, min(head_y, level), head_x + 0.15, max(head_y, level))
+                drawing.rect(METAL1, a - 0.15, level - 0.15, b + 0.15, level + 0.15)
+            else:
+                level_a, level_b = (bottom_a, bottom_b) if k % 2 == 0 else (top_a, top_b)
+                drawing.via(VIA1, a, level_a)
+                drawing.via(VIA1, b, level_b)
+                drawing.rect(METAL2, a, min(level_a, level_b) - 0.145, b, max(level_a, level_b) + 0.145)
+
+
 def draw_row(drawing, groups, y, tie_pins):
     pins, ties, x, top = [], {}, 0.0, y
     for kind, rail, items in groups:
@@ -257,7 +311,7 @@ def draw_row(drawing, groups, y, tie_pins):
         left, right = first - 1.0, last + 1.4
         height = max(geometry(item)[0] for item in items)
         for item in items:
-            top = max(top, y + geometry(item)[0] + (HEAD + 0.15 if item[1] == R else GATE_PIN) + 0.5)
+            top = max(top, y + geometry(item)[0] + (GATE_PIN if item[1] in (N, P) else HEAD + 0.9) + 0.5)
 
         # TIE
         if kind == "p":
@@ -276,7 +330,7 @@ def draw_row(drawing, groups, y, tie_pins):
 
         # ITEMS
         for item, place in zip(items, places):
-            draw = draw_resistor if item[1] == R else draw_transistor
+            draw = {R: draw_resistor, LADDER: draw_ladder}.get(item[1], draw_transistor)
             draw(drawing, pins, item, place, y, rail, tie_top)
         x = last + GROUP_GAP
     return pins, ties, snap(top), x
@@ -325,7 +379,7 @@ def main():
         for kind, rail, items in groups:
             rows_of_rail.setdefault(rail, set()).add(index)
             for item in items:
-                nets = item[5:]
+                nets = nets_of(item)
                 used.update(net for net in nets if net != rail)
     used.update(net for cap in CAPS for net in cap[4:6])
     tie_pins = {rail for rail, rows in rows_of_rail.items() if len(rows) > 1 or rail in used}
