@@ -53,16 +53,6 @@ ROWS = [
         ("xrz", R, 1, 577, 12, "n1s", "zs"),
         ("xrsh", R, 1, 577, 12, "rep_s", "vss"),
     ])],
-    # sense mirror load in matched series pairs, and the standby switches
-    [("n", "vss", [
-        ND, ("xs5", N, 8, 10, 1, "ms5", "ns", "ns"), ("xs6", N, 8, 10, 1, "ms6", "ns", "n1s"), ND,
-        ND, ("xs5b", N, 8, 10, 1, "ds5", "ns", "ms5"), ("xs6b", N, 8, 10, 1, "ds6", "ns", "ms6"), ND,
-        ("xsrunn", N, 0.5, 0.5, 1, "vss", "standby", "run"),
-        ("xserr", N, 0.5, 1, 1, "vss", "standby", "err"),
-        ("xsnr", N, 0.5, 1, 1, "vss", "standby", "nr"),
-        ("xsn1s", N, 0.5, 1, 1, "vss", "standby", "n1s"),
-        ("xssu", N, 0.5, 1, 1, "vss", "standby", "su"),
-    ])],
     # vtr sink, source sink, local reference and start-up sinks
     [("n", "vss", [
         ("xsk", N, 120, 10, 12, "vss", "nr", "z"),
@@ -111,6 +101,16 @@ ROWS = [
         ("xpb2", P, 20, 10, 2, "mpb2", "pa", "err"),
         ("dummy", P, 10, 10, 1, "vdd", "vdd", "vdd"),
         ("xsu3", P, 2, 2, 1, "err", "su", "msu"),
+    ]),
+     # sense mirror load in matched series pairs, and the standby switches
+     ("n", "vss", [
+        ND, ("xs5", N, 8, 10, 1, "ms5", "ns", "ns"), ("xs6", N, 8, 10, 1, "ms6", "ns", "n1s"), ND,
+        ND, ("xs5b", N, 8, 10, 1, "ds5", "ns", "ms5"), ("xs6b", N, 8, 10, 1, "ds6", "ns", "ms6"), ND,
+        ("xsrunn", N, 0.5, 0.5, 1, "vss", "standby", "run"),
+        ("xserr", N, 0.5, 1, 1, "vss", "standby", "err"),
+        ("xsnr", N, 0.5, 1, 1, "vss", "standby", "nr"),
+        ("xsn1s", N, 0.5, 1, 1, "vss", "standby", "n1s"),
+        ("xssu", N, 0.5, 1, 1, "vss", "standby", "su"),
     ])],
 ]
 
@@ -119,7 +119,7 @@ ROWS = [
 # 14 pF capacitor is two plates of half its width, since the kit allows 5625 um2 a MIM device;
 # LVS adds their widths back into the schematic's one device.
 CAPS = [
-    ("xcc", 49, 98, 2, "zc", "err", 6, 30.0),
+    ("xcc", 49, 98, 2, "zc", "err", 4, 30.0),
     ("xcz", 37, 37, 1, "zs", "vss", 0, 140.0),
 ]
 PLATE_GAP = 2.0
@@ -141,7 +141,7 @@ GATE_PIN = 0.85       # via of a gate above the fingers
 HEAD = 0.28           # middle of a resistor's contact head beyond its body
 WELL_MARGIN = 0.62
 TGO_MARGIN = 0.62
-ROW_SPACE = 3.0       # from over a channel's top bus to the next row's Activ
+ROW_SPACE = 2.8       # from over a channel's top bus to the next row's Activ
 
 # TRACKS
 # Metal2 risers go up from every pin to a Metal3 bus of its net in the channel over the row;
