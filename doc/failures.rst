@@ -557,3 +557,46 @@ HD3 comes from the channel's cubic in V_DS, which has the same shape in R_F2. Th
 the least HD3 (0.085 to 0.091 /V over the corners) instead. The first sizing (W 1.4 um) gave 1.45
 times that at slow_cold and 0.71 times at fast_hot (gen testbench), since K follows the mobility of
 holes. At W 1.3 um the two errors are about equal and opposite, 1.36 and 0.67 times.
+
+Filter resistors long by their bends
+------------------------------------
+
+The output filter's rppd, folded into eight stripes with the PCell's l set to the whole 338 um,
+extracted at 357.6 um, because the extraction counts each bend as 2 w plus the poly space. LVS
+failed on length. The PCell now gets one stripe, (338 - 7 x 2.8)/8 = 39.8 um. The extracted
+netlist then simulates with the kit's bend model, so its pole sits 1.6% above the schematic's.
+
+Thick-gate oxide notches beside the op-amp's PMOS rows
+------------------------------------------------------
+
+The pmosHV PCell draws its ThickGateOx 0.62 um around the device, past the 0.6 um row rectangle,
+and left 0.76 um notches that TGO.e flagged nine times. The row rectangle now reaches 0.8 um.
+
+Tie rows drawn twice
+--------------------
+
+Tie rows of the op-amp were drawn again where they met the ring, so two contact grids overlapped
+(112 Cnt.b). Each tie row is now drawn once across the ring.
+
+MIM capacitors above the kit's largest
+--------------------------------------
+
+The CMFB's 15 pF lead capacitor (100 x 100 um) and the replica's 14 pF Miller capacitor (98 x 98 um)
+each broke MIM.g, which allows 5625 um2 a device. Each is now two plates in parallel, 70.71 um
+square in the CMFB and 49 x 98 um in the replica, and LVS merges them into the schematic's one
+device.
+
+Layout off the 5 nm grid
+------------------------
+
+Resistor stripes of 48.425 um in the CMFB, and rows placed from unrounded segment lengths (424.6/9)
+in the replica, put contacts and every layer above them off the grid (9,264 and 62,788 markers).
+Stripes are now rounded to 10 nm, the last segment of a string takes the remainder, and rows and
+buses are placed on 5 nm.
+
+Short bus and split tie in the replica
+--------------------------------------
+
+A Metal3 bus with one pin was 0.29 um long (M3.d, four markers), and a ladder dummy's tie strip
+sat 0.17 um from its own contact head (M1.b). Such buses are stretched to 0.6 um, and the strip and
+the head are joined.
