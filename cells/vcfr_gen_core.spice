@@ -141,12 +141,4 @@ xssc sc standby vss vss sg13_hv_nmos w=0.5u l=1u
 xsxo xo standby vss vss sg13_hv_nmos w=0.5u l=1u ; xo and g at vss, xoc empty, the VCFR off
 xsg g standby vss vss sg13_hv_nmos w=0.5u l=1u
 
-* WIRE LOADS
-* Estimates, until the block is drawn.
-xw_g g vss cparasitic c=20f
-xw_y y vss cparasitic c=20f
-xw_w w vss cparasitic c=10f
-xw_k k vss cparasitic c=10f
-xw_sc sc vss cparasitic c=20f
-xw_fv fv vss cparasitic c=10f
 .ends vcfr_gen_core
