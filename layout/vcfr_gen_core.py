@@ -67,7 +67,8 @@ UNIT_GAP = 1.20                # Activ to Activ between units
 WELL_GAP = 3.0                 # NWell to NWell between wells of two nets
 GATE_LANES = 5
 RESISTOR_LANES = 16
-RESISTOR_SEGMENT = 48.0        # a bent rppd's segment length, near
+RESISTOR_SEGMENT = 48.0        # an rppd piece's length, near
+RESISTOR_GAP = 1.0             # between rppd pieces
 MIM_AREA = 5600.0             # under MIM.g's largest plate
 PMOS_WELL = 0.62               # NWell and ThickGateOx beyond Activ, as the PCell draws them
 
@@ -252,13 +253,13 @@ def mos_row(block, kind, groups, base):
 
 
 # RESISTOR ROW
-def resistor_pcell(block, device):
-    # The extraction counts each bend as 2 w + 0.18 um of length, so the segments are shortened
-    # by that much to keep the body's length at the schematic's.
-    segments = 2 * max(1, round(device["l"] / (2 * RESISTOR_SEGMENT)))
-    length = (device["l"] - (segments - 1) * (2 * device["w"] + 0.18)) / segments
-    return block.drawing.pcell("rppd", w=f"{device['w']:g}u", l=f"{grid(length):g}u",
-                               b=str(segments - 1)), segments
+# A long rppd is a series of straight pieces joined on Metal1, top and bottom in turn, so that its
+# two ends sit at the bottom. The kit's bent PCell is not used: its model counts a bend as
+# 2 w / 1.85 + 0.18 um of length and the comparison of the layout as 2 w + 0.18 um, which differ
+# by more than 1% at w = 8 um.
+def pieces(device):
+    count = 2 * max(1, round(device["l"] / (2 * RESISTOR_SEGMENT)))
+    return count, grid(device["l"] / count)
 
 
 def resistor_row(block, units, base):
@@ -267,19 +268,28 @@ def resistor_row(block, units, base):
     body = levels[-1] + 1.2
     band = ("row", base)
     x = 4.0
-    for unit in units:
+    for previous, unit in zip([None] + units, units):
         device = unit.device
-        cell, segments = resistor_pcell(block, device)
-        d.place(cell, x, body)
-        ends = [x + device["w"] / 2, x + (segments - 1) * (device["w"] + 0.18) + device["w"] / 2]
-        nets = ["vss", "vss"] if unit.dummy else device["nodes"][:2]
-        for end, net in zip(ends, nets):
-            if unit.dummy:
-                d.rect(METAL1, end - 0.13, base + TIE_HEIGHT / 2, end + 0.13, body - 0.2)
-            else:
-                d.rect(METAL1, end - 0.13, levels[0] - 0.15, end + 0.13, body - 0.2)
-                block.terminal(net, "gate", band, end, levels)
-        x += segments * (device["w"] + 0.18) + 1.5
+        count, length = pieces(device)
+        if unit.dummy:
+            count = 1
+        elif previous is not None and not previous.dummy:
+            x += 0.5
+        cell = d.pcell("rppd", w=f"{device['w']:g}u", l=f"{length:g}u", b="0")
+        centres = [x + k * (device["w"] + RESISTOR_GAP) + device["w"] / 2 for k in range(count)]
+        for k, centre in enumerate(centres):
+            d.place(cell, centre - device["w"] / 2, body)
+            if k + 1 < count:
+                y = body + length + 0.28 if k % 2 == 0 else body - 0.28
+                d.rect(METAL1, centre, y - 0.15, centres[k + 1], y + 0.15)
+        if unit.dummy:
+            centre = centres[0]
+            d.rect(METAL1, centre - 0.13, base + TIE_HEIGHT / 2, centre + 0.13, body + length + 0.4)
+        else:
+            for centre, net in zip((centres[0], centres[-1]), device["nodes"][:2]):
+                d.rect(METAL1, centre - 0.13, levels[0] - 0.15, centre + 0.13, body - 0.2)
+                block.terminal(net, "gate", band, centre, levels)
+        x = centres[-1] + device["w"] / 2 + RESISTOR_GAP
     pcells.ptap(d, 1.0, base, x + 1.5, base + TIE_HEIGHT)
     block.taps.append(("vss", 1.0, x + 1.5, base + TIE_HEIGHT / 2))
     return d.top.dbbox().top + 1.5
