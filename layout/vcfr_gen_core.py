@@ -6,13 +6,12 @@ sizes come from cells/vcfr_gen_core.spice; this script holds only their placemen
 
 import math
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells
-from pcells import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, MIM, NWELL, PSD,
-                    TGO, TOPMETAL1, VIA1, VIA2, VIA3, VIA4, TOPVIA1, fail)
+from pcells import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TGO, TOPMETAL1,
+                    TOPVIA1, VIA1, VIA2, VIA3, VIA4, fail)
 
 CELL = "vcfr_gen_core"
 OUTPUT = globals().get("output", f"build/gds/{CELL}.gds")
@@ -26,31 +25,32 @@ ROWS = [
            "~xrv3", "xrv3", "xrv4", "~xrv4", "~xrf2", "xrf2", "xrc2", "~xrc2",
            "~xra5", "xra5", "xra6", "~xra6", "xa9", "xfr", "xv7"]),
     ("n", ["~xp5.1", "xp5.10", "xo5.10", "xo5.10", "xp5.10", "~xp5.1",
-           "~xa5.1", "xa5.1", "xa6.1", "xa6.1", "xa5.1", "xa5.1", "xa6.1", "xa6.1", "xa5.1", "~xa5.1",
-           "xa7", "xbn", "xbn2"]),
-    ("n", ["~xp5.1", "xo5.10", "xp5.10", "xp5.10", "xo5.10", "~xp5.1",
-           "~xv3.1", "xv3.1", "xv4.1", "xv4.1", "xv3.1", "~xv3.1", "xv5",
-           "xo6", "xsrunn", "xsn1a", "xsn1v", "xsk", "xsxf", "xsfv", "xsxc", "xssc", "xsxo", "xsg"]),
-    ("n", ["~xp5.1", "xp5.10", "xo5.10", "xo5.10", "xp5.10", "~xp5.1",
-           "~xq5.1", "xq5", "xq6", "xq6b", "xq5b", "xq5c", "xq6c", "xq6d", "xq5d", "~xq5.1"]),
-    ("n", ["~xp5.1", "xo5.10", "xp5.10", "xp5.10", "xo5.10", "~xp5.1",
            "~xf2.1", "xf2", "xc2", "xc2b", "xf2b", "xf2c", "xc2c", "xc2d", "xf2d", "~xf2.1",
            "xf3", "xc3", "~xf3"]),
-    ("p", [("vdd", ["~xpref.1", "xpref", "xta1.1", "xta2.1", "xta2.1", "xta1.1", "xta1.1", "xta2.1",
-                    "xta2.1", "xta1.1", "xa8.16", "xqt", "xtv", "xv6.8", "~xv6.1"])]),
-    ("p", [("vdd", ["~xf4.1", "xf4.8", "xfo", "xfo2", "xc4", "xo7", "xsrunp", "xspref", "~xo7.1"])]),
+    ("n", ["~xp5.1", "xo5.10", "xp5.10", "xp5.10", "xo5.10", "~xp5.1",
+           "~xv3.1", "xv3.1", "xv4.1", "xv4.1", "xv3.1", "~xv3.1", "xv5",
+           "xo6", "xsrunn", "xsn1v", "xsk", "xsxf", "xsfv", "xsxc", "xssc", "xsxo", "xsg"]),
+    ("n", ["~xp5.1", "xp5.10", "xo5.10", "xo5.10", "xp5.10", "~xp5.1",
+           "~xq5.1", "xq5", "xq6", "xq6b", "xq5b", "xq5c", "xq6c", "xq6d", "xq5d", "~xq5.1", "xbn", "xbn2"]),
+    ("n", ["~xa5.1", "xa5.1", "xa6.1", "xa6.1", "xa5.1", "xa5.1", "xa6.1", "xa6.1", "xa5.1", "~xa5.1",
+           "xa7", "xsn1a", "~xp5.1", "xo5.10", "xp5.10", "xp5.10", "xo5.10", "~xp5.1"]),
     ("p", [("ca1", ["~xa1.1", "xa1.1", "xa2.1", "xa1.1", "xa2.1", "xa1.1", "xa2.1", "~xa2.1"]),
            ("ca2", ["~xa4.1", "xa4.1", "xa3.1", "xa4.1", "xa3.1", "xa4.1", "xa3.1", "~xa3.1"]),
            ("cq", ["~xq3", "xq3", "xq1", "xq2", "xq4", "~xq4"]),
            ("cv", ["~xv1.1", "xv1.6", "xv2.6", "xv2.6", "xv1.6", "~xv1.1"])]),
+    ("p", [("vdd", ["~xpref.1", "xpref", "xta1.1", "xta2.1", "xta2.1", "xta1.1", "xta1.1", "xta2.1",
+                    "xta2.1", "xta1.1", "xa8.16", "xqt", "xtv", "xv6.8", "~xv6.1"])]),
+    ("p", [("vdd", ["~xf4.1", "xf4.8", "xfo", "xfo2", "xc4", "xo7", "xsrunp", "xspref", "~xo7.1"])]),
     ("p", [("fv", ["~xf1.1", "xf1", "xf1b", "~xf1b.1"]),
            ("sc", ["~xc1.1", "xc1", "xc1b", "xp1", "xp2", "xp3", "xp4", "~xp4.1"]),
            ("g", ["~xo1.1", "xo1", "xo2", "xo3", "xo4", "~xo4.1"])]),
 ]
 
-# MIM capacitors over the rows: lower left corner (um) of each plate
-CAPS = {"xcv": (10, 20), "xfc": (110, 30), "xcc": (190, 35), "xca": (270, 40), "xcf": (322, 45),
-        "xoc": (357, 50)}
+# MIM capacitors: lower left corner (um) of each plate. The averager's Miller capacitor and the
+# caps on y, w, xo and g lie over the resistor bodies, where only a few Metal3 trunks pass under
+# their bottom plates; over the MOS rows a plate couples to every lane beneath it.
+CAPS = {"xca": (8, 12), "xcf": (62, 16), "xoc": (98, 20),
+        "xcv": (10, 62), "xfc": (110, 70), "xcc": (190, 75)}
 
 # Supply trunks at the left edge, where every tie row starts
 PREFER = {"vss": 2.4, "vdd": 5.0}
@@ -61,8 +61,9 @@ PORTS = ["d", "s", "vc", "vtr", "vcm", "g", "nbias", "pbias", "vdd", "vss", "w",
 # GEOMETRY (um)
 LANE_WIDTH = 0.28              # under the 0.39 um of a wide Metal2 line
 LANE_PITCH = 0.50
+SD_LANE_PITCH = 1.0            # lanes over the units run far side by side, so they keep apart
 TRUNK_WIDTH = 0.30
-TRUNK_PITCH = 0.60
+TRUNK_PITCH = 1.20
 TIE_HEIGHT = 0.50
 UNIT_GAP = 1.20                # Activ to Activ between units
 WELL_GAP = 3.0                 # NWell to NWell between wells of two nets
@@ -108,8 +109,12 @@ class Unit:
         self.name, self.device, self.fingers, self.dummy = name, device, fingers, dummy
 
 
+def default_fingers(device):
+    return max(device["ng"], math.ceil(device["w"] / 10.0 - 1e-9))
+
+
 def parse_units(devices):
-    """Units of every row, and each MOS device's drawn finger count."""
+    """Units of every row; each MOS device's finger width follows from its drawn finger count."""
     counts, rows = {}, []
     for kind, groups in ROWS:
         if kind != "p":
@@ -121,17 +126,12 @@ def parse_units(devices):
                 dummy = text.startswith("~")
                 name, _, fingers = text.lstrip("~").partition(".")
                 device = devices[name]
-                fingers = int(fingers) if fingers else None
-                units.append(Unit(name, device, fingers, dummy))
+                unit = Unit(name, device, int(fingers) if fingers else default_fingers(device), dummy)
+                if device["model"].startswith("sg13") and not dummy:
+                    counts[name] = counts.get(name, 0) + unit.fingers
+                units.append(unit)
             parsed.append((well, units))
         rows.append((kind, parsed))
-    for kind, groups in rows:
-        for _, units in groups:
-            for unit in units:
-                if unit.device["model"].startswith("sg13") and not unit.dummy:
-                    if unit.fingers is None:
-                        unit.fingers = max(unit.device["ng"], math.ceil(unit.device["w"] / 10.0 - 1e-9))
-                    counts[unit.name] = counts.get(unit.name, 0) + unit.fingers
     for name, device in devices.items():
         if device["model"].startswith("sg13"):
             if name not in counts:
@@ -139,11 +139,6 @@ def parse_units(devices):
             device["finger"] = grid(device["w"] / counts[name])
             if abs(device["finger"] * counts[name] - device["w"]) > 1e-6 or device["finger"] > 10.0:
                 fail(f"{name}: {device['w']} um does not split into {counts[name]} fingers")
-    for kind, groups in rows:
-        for _, units in groups:
-            for unit in units:
-                if unit.fingers is None:
-                    unit.fingers = max(unit.device["ng"], math.ceil(unit.device["w"] / 10.0 - 1e-9))
     return rows
 
 
@@ -178,11 +173,11 @@ class Block:
     def __init__(self, devices):
         self.drawing = pcells.Drawing(CELL)
         self.devices = devices
-        self.terminals = {}   # net: [(kind, band, x, y, levels)]
+        self.terminals = {}   # net: [(kind, band, x, lane levels or a cap's y)]
         self.taps = []        # (net, x1, x2, y)
 
-    def terminal(self, net, kind, band, x, y_or_levels):
-        self.terminals.setdefault(net, []).append((kind, band, x, y_or_levels))
+    def terminal(self, net, kind, band, x, where):
+        self.terminals.setdefault(net, []).append((kind, band, x, where))
 
     def lane(self, x1, x2, y):
         middle, half = (x1 + x2) / 2, max((x2 - x1) / 2 + 0.15, 0.30)
@@ -203,7 +198,7 @@ def mos_row(block, kind, groups, base):
     height = max(unit.device["finger"] for _, units in groups for unit in units)
     gate_levels = [base + TIE_HEIGHT + 0.6 + k * LANE_PITCH for k in range(GATE_LANES)]
     active = gate_levels[-1] + 0.8
-    sd_levels = [active + 0.25 + k * LANE_PITCH for k in range(int(height / LANE_PITCH))]
+    sd_levels = [active + 0.25 + k * SD_LANE_PITCH for k in range(int(height / SD_LANE_PITCH))]
     band = ("row", base)
     x = 4.0
     for well, units in groups:
@@ -218,6 +213,7 @@ def mos_row(block, kind, groups, base):
                 drain = gate = source = tie
             elif well and device["nodes"][3] != well:
                 fail(f"{unit.name} has its bulk on {device['nodes'][3]}, not the well {well}")
+            # Diffusions: a strip on the tie's net drops to it, the others rise to the lanes
             for k in range(unit.fingers + 1):
                 net = source if k % 2 == 0 else drain
                 strip = x + k * pitch + 0.15
@@ -226,6 +222,7 @@ def mos_row(block, kind, groups, base):
                 else:
                     d.rect(METAL1, strip - 0.08, active, strip + 0.08, active + height)
                     block.terminal(net, "sd", band, strip, sd_levels)
+            # Gates: a poly contact under each finger, Metal1 down to the gate lanes
             for k in range(unit.fingers):
                 centre = x + 0.34 + k * pitch + device["l"] / 2
                 tab = min(device["l"], 0.36) / 2
@@ -250,6 +247,7 @@ def mos_row(block, kind, groups, base):
         pcells.ptap(d, 1.0, base, right + 3.0, base + TIE_HEIGHT)
         block.taps[-1] = ("vss", 1.0, right + 3.0, base + TIE_HEIGHT / 2)
     d.rect(TGO, 4.0 - PMOS_WELL, active - PMOS_WELL, right + PMOS_WELL, active + height + PMOS_WELL)
+    # A PMOS row leaves 2 um more, so that its NWell keeps clear of the next row's
     return active + height + (3.3 if kind == "p" else 1.3)
 
 
