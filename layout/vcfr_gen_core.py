@@ -287,7 +287,7 @@ def resistor_row(block, units, base):
         else:
             for centre, net in zip((centres[0], centres[-1]), device["nodes"][:2]):
                 d.rect(METAL1, centre - 0.13, levels[0] - 0.15, centre + 0.13, body - 0.2)
-                block.terminal(net, "gate", band, centre, levels)
+                block.terminal(net, "end", band, centre, levels)
         x = centres[-1] + device["w"] / 2 + RESISTOR_GAP
     pcells.ptap(d, 1.0, base, x + 1.5, base + TIE_HEIGHT)
     block.taps.append(("vss", 1.0, x + 1.5, base + TIE_HEIGHT / 2))
@@ -372,7 +372,7 @@ def wire(block):
                 continue
             if not x1 + 0.3 <= trunk_x <= x2 - 0.3:
                 fail(f"the trunk of {net} at {trunk_x:.2f} misses its tie from {x1:.2f} to {x2:.2f}")
-            level = tracks.lane(("tie", y), [y], trunk_x, trunk_x, net)
+            tracks.lane(("tie", y), [y], trunk_x, trunk_x, net)
             d.stack(trunk_x, y, (VIA1, VIA2))
             d.rect(METAL2, trunk_x - 0.145, y - 0.3, trunk_x + 0.145, y + 0.3)
             vias.append(y)
