@@ -1165,3 +1165,79 @@ tail xqt, 2.31 V in operation, 2.96 V in standby).
      - V_GS, V_GD, V_GB
      - 3.60 V
      - their gates hang on the ladder from vtr, which is parked at vdd in standby
+
+Layout
+------
+
+The VCFR array, the op-amp, the CMFB, the bias block, the output filter, the replica core and the
+generator core are drawn, each by a short KLayout script in layout/ from the kit's PCells, and
+each passes the kit's DRC and LVS alone in a configuration of kind analog of its own
+(signoff/NAME.toml). The stage runs the array, the op-amp, the CMFB, the bias, the output filter
+and the replica core from their extracted netlists (capacitance only). The generator core is
+drawn and passes alone, but the stage still runs its schematic, since its extracted netlist would
+slow every stage testbench past CI's time (signoff/pending). The test mux, the level shifters,
+the detector and the supply hold are not drawn. The wiring between blocks keeps its estimated
+loads, and no floorplan of the stage exists yet.
+
+Areas are the bounding boxes that LVS reports in the clean-clone CI run of db5350d:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - instances
+     - area of one (um2)
+     - area in the stage (um2)
+   * - vcfr_array
+     - 1
+     - 11,842
+     - 11,842
+   * - vcfr_gen_core
+     - 6
+     - 134,070
+     - 804,420
+   * - vt_replica_core
+     - 1
+     - 65,121
+     - 65,121
+   * - opamp
+     - 1
+     - 24,182
+     - 24,182
+   * - cmfb
+     - 1
+     - 23,659
+     - 23,659
+   * - bias
+     - 1
+     - 1,964
+     - 1,964
+   * - out_filter
+     - 1
+     - 4,046
+     - 4,046
+   * - drawn blocks
+     -
+     -
+     - 935,234
+
+The six generator cores take 86% of it. Each holds about 29 pF of MIM capacitance
+(over the block) and rppd resistors of up to 770 um, and its rows have not been packed.
+
+.. image:: ../layout/vcfr_gen_core.png
+   :alt: generator core layout
+
+.. image:: ../layout/vt_replica_core.png
+   :alt: replica core layout
+
+.. image:: ../layout/opamp.png
+   :alt: op-amp layout
+
+.. image:: ../layout/cmfb.png
+   :alt: CMFB layout
+
+.. image:: ../layout/bias.png
+   :alt: bias layout
+
+.. image:: ../layout/out_filter.png
+   :alt: output filter layout

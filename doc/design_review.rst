@@ -270,8 +270,12 @@ the tracked pole) or to CI time; their rows say which.
        the loop testbenches would have no point to open, and the stage would run on schematics
        unseen.
      - medium
-     - Later step (drawn core): the cores drawn and listed with each loop pair as two pins.
-     - not built yet: gen_loop and replica_loop on the extracted cores
+     - vcfr_gen_core and vt_replica_core are the listed cells, each loop pair two labelled pins,
+       and the wrappers that join the pairs are in cells/agave.spice. The replica core runs
+       extracted in the stage. The generator core is drawn and passes alone, but the stage still
+       runs its schematic (signoff/pending, vcfr_gen_core_in_stage).
+     - replica_loop on the extracted core; signoff's note of blocks simulated from SPICE;
+       signoff/vcfr_gen_core.toml and signoff/vt_replica_core.toml
    * - R28
      - With a bench source that loses compliance below 0.2 V, a 5 ms supply ramp made the
        outputs cycle between 0 and 1 V at 10 to 40 kHz while vdd passed 1.56 to 1.9 V
@@ -314,9 +318,10 @@ the tracked pole) or to CI time; their rows say which.
      - A device of a common-centroid pair moved to the wrong place keeps its connectivity and is
        seen by no check.
      - medium
-     - Later step (drawn core): a planted layout fault that LVS or the LU.b script sees, and a
-       centroid measure in the rule script if placement is to be guarded.
-     - not built yet: the drawn core's layout fault
+     - One half of the op-amp's input device xinn strapped to inp in the layout script
+       (tests/faults/opamp_pair_gate.patch), which LVS sees. Placement is not guarded: the rule
+       script has no centroid measure.
+     - the fault of signoff/opamp.toml, caught by lvs
    * - R33
      - In standby the device that opens ibias would hold 3.6 V from drain to source.
      - low

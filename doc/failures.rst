@@ -600,3 +600,33 @@ Short bus and split tie in the replica
 A Metal3 bus with one pin was 0.29 um long (M3.d, four markers), and a ladder dummy's tie strip
 sat 0.17 um from its own contact head (M1.b). Such buses are stretched to 0.6 um, and the strip and
 the head are joined.
+
+Bent resistors of the generator off in LVS
+------------------------------------------
+
+LVS of the generator core first failed on six bent rppd, for example xr1 at L 400.26 um in the
+layout against 385 um in the schematic. The kit's model counts a bend as 2w/1.85 + 0.18 um of
+length and the LVS comparison as 2w + 0.18 um, which differ by 13% at w = 8 um, so no bent length
+satisfies both. Each long resistor is now a series of straight pieces joined on Metal1, and both
+see the schematic's length. The slow_cold offset moved from -34.47 to -34.86 mV (schematic
+-34.8 mV).
+
+Averager margin lost to the generator's wiring
+----------------------------------------------
+
+The first drawn generator core kept 58.9 degrees of averager margin at tt, vc = 0.8 V, against
+70.9 on the schematic (gen_loop on the extracted core, outside CI). Lumped loads added to the
+schematic put 7.4 degrees of the loss on n1a (313 fF, mostly the Miller capacitor's bottom plate
+over signal lanes) and 2.9 on y. The Miller, divider and output capacitors now lie over the
+resistor bodies, the averager's NMOS row sits next to its PMOS row, and the lanes over the units
+are 1 um apart. n1a fell to 127 fF and xo from 626 to 296 fF, and the margin came back to 64.5
+degrees at tt and 56.1 at fast_hot.
+
+Extracted generator too slow for the stage
+------------------------------------------
+
+Magic extracts every finger of the generator core as a device of its own (427 transistors against
+the schematic's 104) with about 2,500 capacitors. The gen testbench went from 8 s to about 2
+minutes, and one gen_loop run from about 25 s to 15 to 40 minutes. Six such cores in every stage
+testbench would pass CI's limit, so the stage still runs the generator's schematic, and the item
+is open in signoff/pending.

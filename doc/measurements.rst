@@ -1224,3 +1224,75 @@ the cell with one more pair of ports (the gen_loop testbench on that copy, schem
 other loop closed, its gain is at most 0.020 at
 every corner and both ends of vc (near 1 MHz) and never reaches unity, so it has no margin to hold
 and no row.
+
+Drawn blocks
+------------
+
+Every analog block of the core but the detector, the level shifters, the test mux and the supply
+hold is drawn by a short KLayout script of its own in layout/, from the kit's PCells, with
+substrate tie rows, a ThickGateOx rectangle over each row of hv devices, Metal2 lanes and Metal3
+trunks, and the MIM capacitors over the block. layout/pcells.py holds only what the scripts share
+(placing a PCell, vias, ties). Each block has a configuration of kind analog with one row on the
+block alone, and ``signoff run`` on each ends SIGNOFF PASS (zero DRC errors in the kit's deck, an
+LVS match, capacitance extracted). The figures below are from those runs on each block's own
+branch before it was merged, and from the block testbenches on the same commits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - matching
+     - row on the block alone
+     - tt, slow_cold, fast_hot
+   * - out_filter
+     - halves mirrored about the centre line, each 2 pF MIM over its own resistor
+     - filter_pole, 360 to 540 kHz with 2 pF a side
+     - 462.0, 404.1, 529.1 kHz (schematic 454.7, 397.7, 520.8)
+   * - opamp
+     - input pair A B B A with dummies in its own well, mirrors and drivers with end dummies,
+       output halves side by side, Miller MIMs over the drivers
+     - opamp_dc_gain, at least 80 dB in the stage's loop
+     - 92.4, 93.8, 88.2 dB
+   * - cmfb
+     - each sense pair A B B A in its own well, degenerated mirror A B B A with dummies, its
+       resistors side by side, the 15 pF lead MIM as two plates
+     - cmfb_cm_error, within 2 mV
+     - -0.13 to -0.38, -0.09 to -0.28, -0.20 to -0.74 mV
+   * - bias
+     - reference and cascode pairs side by side between dummies, PMOS diode between dummies,
+       each well as the schematic has it
+     - bias_ratio, within 2% for an NMOS on nbias and a PMOS on pbias
+     - -0.08 / -0.10, -0.19 / -0.13, +0.02 / -0.08%
+   * - vt_replica_core
+     - cascode halves point-symmetric about the centre, sense pairs common-centroid in their tail
+       wells, the 1:2 mirror with its diode between the copies, the gate ladder's resistors
+       interleaved segment by segment
+     - replica_vtr_error, within 3 mV
+     - +0.54, -1.81, -0.09 mV
+   * - vcfr_gen_core
+     - averager pairs interleaved and mirrored, tails and mirrors A B B A, the quadratic term's
+       pair and double device on one centroid, the probe mirror in a two-dimensional A B B A,
+       the divider's five units side by side with dummies
+     - gen_core_offset, -36.3 to -21.6 mV
+     - -31.97, -34.86, -25.77 mV (schematic -31.89, -34.8, -25.7)
+
+The rows' windows give their reasons in each configuration. The loaded GBW of the drawn op-amp in
+the amp testbench falls from 20.0 to 18.8 MHz at tt and from 15.3 to 14.8 MHz at fast_hot. The
+drawn CMFB costs the stage's common-mode loop most of its margin loss: in the amp testbench with
+all three amplifier blocks drawn, the common-mode margin at fast_hot and vc = 0.8 V is 59.1
+degrees against 66.2 on the schematic (60.7 with only the CMFB drawn, 65.3 with only the op-amp),
+since the lead MIM's bottom plate puts about 140 fF on the lead node, a pole near 14 MHz with the
+87 kOhm lead resistor. The extracted replica core keeps 58.3 degrees of vtr loop margin at fast_hot
+(69.9 on the schematic), and its 20 mV step overshoots 23.6% there (14.8% on the schematic). No
+row bounds the overshoot.
+
+Removing the estimated wire loads from the schematics, which LVS requires, moved the block
+testbenches' margins by at most 0.2 degrees, apart from the op-amp's common-mode margin in the amp
+testbench (71.6 to 72.6 degrees). The replica's 20 mV step settles in 5.04 instead of 5.20 us with
+2.1 instead of 2.3% overshoot, and the generator's figures hold to 0.4%.
+
+Two effects of the extraction are worth knowing. Magic puts each rppd body's capacitance onto a
+floating net of its own (52 fF a filter resistor, about 1.8 pF in the generator), which the
+simulation leaves out, and it gives gate poly its field capacitance over the channel as well
+(about 8.7 fF for a 10 x 10 um gate), which the device model already counts, so about 1.3 pF of
+the replica's 5.45 pF of wiring is counted twice. Both move the figures by under 1%.

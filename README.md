@@ -38,7 +38,9 @@ R_in is four parallel strings of ten units (W 2 um, L 10 um); R_F is two strings
 series, R_F1 from sump to fbmid and R_F2 from fbmid to amp_outp, so that each sees half of the
 feedback swing. Each of the six VCFRs has a generator of its own that reads its two terminals. The
 six VCFRs and the replica's four units form one common-centroid array, drawn from the kit's
-PCells (layout/vcfr_array.py) and extracted for every transistor row. Routes 1 and 2 read R_in,
+PCells (layout/vcfr_array.py). The op-amp, the CMFB, the bias block, the output filter, the
+replica core and the generator core are drawn too, each by a script of its own in layout/, and
+every drawn block but the generator core runs extracted in every transistor row. Routes 1 and 2 read R_in,
 3 and 4 R_F1, 6 and 7 R_F2 (p half first), and route 5 the op-amp's outputs.
 
 A passive RC filter (rppd and cap_cmim, one pole at 0.45 MHz with the 2 pF load) lies between the
@@ -52,13 +54,16 @@ the response within 3 dB of one pole up to 1 MHz and 60 dB under the passband fr
 
 ## Results
 
-The transistor rows run with the VCFR array extracted from its layout (capacitance only) and every
-other block from its schematic, with the kit's models. The rows above the project rows and their
-limits are the specification's; the project rows are the project's own. `signoff run
-signoff/vcfr_array.toml` ends in SIGNOFF PASS. `signoff run signoff/agave.toml` ends in SIGNOFF
-OPEN: every locked row is met, and one project row, the generator output follower's phase margin
-(gen_output_pm), fails the margin script's rules and stands open in
-[signoff/pending](signoff/pending) with its figure. Only SIGNOFF PASS is signed off.
+The transistor rows run with the VCFR array, the op-amp, the CMFB, the bias block, the output
+filter and the replica core extracted from their layouts (capacitance only), and the generator,
+the test mux, the level shifters, the detector and the supply hold from their schematics, with
+the kit's models. The rows above the project rows and their limits are the specification's; the
+project rows are the project's own. Each drawn block's configuration of kind analog
+(signoff/NAME.toml: DRC, LVS, extraction and one row on the block alone) ends in SIGNOFF PASS.
+`signoff run signoff/agave.toml` ends in SIGNOFF OPEN: every locked row is met, and one project
+row, the generator output follower's phase margin (gen_output_pm), fails the margin script's
+rules and stands open in [signoff/pending](signoff/pending) with its figure, beside the generator
+core, which is drawn but not yet run extracted in the stage. Only SIGNOFF PASS is signed off.
 
 Figures from the clean-clone run of `.ci/run` on commit 1171941 (2026-12-25, 40 minutes on 8
 cores), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
@@ -94,10 +99,10 @@ a row asks for them):
 | input_resistance (reported) | none | 169 to 912 kOhm | every corner, both ends of vc |
 | array_ratio (vcfr_array.toml): R_in against R_F on the extracted array | 4 within 0.2% | 4 within 2.3e-5% | vc = 0.3 and 0.8 V |
 
-The array passes DRC and LVS (104 devices). Five planted faults are caught: the generator slip
-by pole_low, a C_F sized for half of R_F by pole_high, a lock that leaves its route closed by
-logic_bench, an ibias opener left on in standby by standby_current, and two swapped gate lines in
-the array by its LVS. The
+Six planted faults are caught: the generator slip by pole_low, a C_F sized for half of R_F by
+pole_high, a lock that leaves its route closed by logic_bench, an ibias opener left on in standby
+by standby_current, two swapped gate lines in the array by its LVS, and one half of the op-amp's
+input device on the wrong input by the op-amp's LVS. The
 [datasheet](doc/datasheet.rst) has the tester procedure, the curves, the stop band, the noise,
 supply and common-mode rejection, overload, THD against amplitude, the supply events and the
 behaviour below 3.0 V, standby and wake-up, and the devices past the model flags. The block figures are in
@@ -127,7 +132,7 @@ On a fresh machine with these tools, two commands do all the set-up:
 
 ```
 make        # the whole stage at typical: gain in transient with the controller, both -3 dB points
-make test   # what CI runs: unit tests, controller testbench, the array's layout and rule check, then both signoff runs and signoff/pending
+make test   # what CI runs: unit tests, controller testbench, every block's layout and rule check, then every signoff run and signoff/pending
 ```
 
 `.ci/run` installs the Debian packages it needs and runs `make test`. A single testbench runs at
@@ -145,11 +150,11 @@ of the documents. The plot targets need matplotlib (give `PYTHON=` an interprete
 | rtl/ | agave_ctrl.sv, the test-access controller |
 | model/ | agave_model.sv, the real-number model of the stage with its test access; its SystemVerilog benches (model_response.sv, model_reads.sv), and model.py and model_records.py, which fit it to the transistors and run it |
 | flow/ | the controller's run through the stock OpenROAD flow and its timing at the slow and fast corners |
-| layout/ | vcfr_array.py (the array's layout script), check_rules.py (LU.b and wide-line spacing), the layout PNG and its script |
+| layout/ | one layout script a drawn block (vcfr_array.py, opamp.py, cmfb.py, bias.py, out_filter.py, vt_replica_core.py, vcfr_gen_core.py) and its PNG, pcells.py (what the scripts share), check_rules.py (LU.b and wide-line spacing), layout_png.py (the PNGs) |
 | benches/ | stage testbenches (plain ngspice decks) and their fixtures, block testbenches in blocks/, the datasheet's decks in datasheet/; mux_stimulus.spice is typed out by mux_stimulus.py beside it |
 | measure/ | the measurement scripts that the testbenches' post steps and the make targets run: harmonics, loop and inner-loop margins, noise groups, overload recovery, model flags, the mismatch breakdown's cell copies |
 | tests/ | unit tests of the measurement scripts, the controller testbenches and reset test (ctrl/), test cases and planted faults |
-| signoff/ | the sign-off configurations (the stage, and the array of kind analog), the locked limits and the list of open items |
+| signoff/ | the sign-off configurations (the stage, and each drawn block of kind analog), the locked limits and the list of open items |
 | doc/ | measurements, design review, design failures |
 
 ## Ports
