@@ -1172,14 +1172,15 @@ Layout
 The VCFR array, the op-amp, the CMFB, the bias block, the output filter, the replica core and the
 generator core are drawn, each by a short KLayout script in layout/ from the kit's PCells, and
 each passes the kit's DRC and LVS alone in a configuration of kind analog of its own
-(signoff/NAME.toml). The stage runs the array, the op-amp, the CMFB, the bias, the output filter
-and the replica core from their extracted netlists (capacitance only). The generator core is
-drawn and passes alone, but the stage still runs its schematic, since its extracted netlist would
-slow every stage testbench past CI's time (signoff/pending). The test mux, the level shifters,
+(signoff/NAME.toml). The stage runs the array and the output filter from their extracted
+netlists (capacitance only). The op-amp, the CMFB, the replica core and the generator core are
+drawn and pass alone, but the stage still runs their schematics, since their extracted netlists,
+with every finger a device of its own, slow every stage testbench past CI's time. The bias block
+runs from its schematic too, since the standby fault patches that schematic (signoff/pending). The test mux, the level shifters,
 the detector and the supply hold are not drawn. The wiring between blocks keeps its estimated
 loads, and no floorplan of the stage exists yet.
 
-Areas are the bounding boxes that LVS reports in the clean-clone CI run of db5350d:
+Areas are the bounding boxes that LVS reports in the clean-clone CI run of b5c34ed:
 
 .. list-table::
    :header-rows: 1
@@ -1220,6 +1221,46 @@ Areas are the bounding boxes that LVS reports in the clean-clone CI run of db535
      -
      -
      - 935,234
+
+Against the schematic view, the main rows move little. The schematic column is ``signoff sim
+signoff/agave.toml gain offset thd pole loop noise power --schematic --corner
+tt,slow_cold,fast_hot`` on 62e5e25 (every block from its schematic with estimated wire loads); the
+other is the clean-clone CI run of b5c34ed (array, bias and output filter extracted, every other
+block from its schematic without wire loads). Worst over the three corners unless stated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic view
+     - b5c34ed
+   * - gain error, mean and 3 sigma of 30 samples
+     - -1.09%
+     - -1.23%
+   * - THD, 1 Vpp
+     - -66.89 dBc
+     - -66.89 dBc
+   * - offset, mean and 3 sigma of 30 samples
+     - -2.95 mV
+     - +2.25 mV
+   * - -3 dB frequencies at tt
+     - 22.72, 61.24 kHz
+     - 22.74, 61.31 kHz
+   * - least stop-band rejection
+     - 69.5 dB
+     - 69.4 dB
+   * - loop margins, dm and cm
+     - 83.7, 66.2 deg
+     - 83.9, 66.9 deg
+   * - noise at tt, vc = 0.3 V, density and integrated
+     - 554 nV/rtHz, 101.3 uV
+     - 554 nV/rtHz, 101.2 uV
+   * - power at tt
+     - 2.53 mW
+     - 2.53 mW
+
+The view with the op-amp, CMFB and replica core extracted as well is in doc/measurements.rst (The
+stage on the drawn blocks); it ran only in part.
 
 The six generator cores take 86% of it. Each holds about 29 pF of MIM capacitance
 (over the block) and rppd resistors of up to 770 um, and its rows have not been packed.

@@ -630,3 +630,12 @@ the schematic's 104) with about 2,500 capacitors. The gen testbench went from 8 
 minutes, and one gen_loop run from about 25 s to 15 to 40 minutes. Six such cores in every stage
 testbench would pass CI's limit, so the stage still runs the generator's schematic, and the item
 is open in signoff/pending.
+
+Standby fault lost on the extracted bias
+----------------------------------------
+
+With the bias block extracted in the stage (clean-clone CI on b5c34ed), every row was met, but the
+planted fault opener_on went uncaught. It patches the bias schematic, while the stage simulated
+the netlist extracted from the unchanged layout, so the opener was never left on, and the
+testbench's probe of the opener's middle node found no net of that name. The stage runs the bias
+schematic again until the fault is a patch to the layout script.

@@ -1296,3 +1296,76 @@ floating net of its own (52 fF a filter resistor, about 1.8 pF in the generator)
 simulation leaves out, and it gives gate poly its field capacitance over the channel as well
 (about 8.7 fF for a 10 x 10 um gate), which the device model already counts, so about 1.3 pF of
 the replica's 5.45 pF of wiring is counted twice. Both move the figures by under 1%.
+
+The stage on the drawn blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stage first ran with the op-amp, the CMFB, the bias, the output filter and the replica core
+extracted (clean-clone ``.ci/run`` on db5350d, with the generator on its schematic). Magic
+extracts every finger as a device of its own, and every stage testbench slowed against the run
+on 1171941, in wall time a run added up over the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - runs
+     - 1171941 (s)
+     - db5350d (s)
+     - longer by
+   * - gain
+     - 90
+     - 3155
+     - 4978
+     - 58%
+   * - offset
+     - 90
+     - 3467
+     - 5722
+     - 65%
+   * - function
+     - 3
+     - 2022
+     - 3068
+     - 52%
+   * - pole
+     - 5
+     - 367
+     - 566
+     - 54%
+
+Scaled by about 1.55 from the 17200 s of the run on 1171941, the stage's rows would have taken
+about 55 minutes on 8 cores and CI about 60, past its 55, so the run was stopped after 40 minutes
+of the stage's rows, before they were judged. The figures it
+had printed by then (nominal, no row judged):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - THD at vc = 0.3 V
+     - -84.82 dBc
+     - -66.87 dBc
+     - -67.77 dBc
+   * - -3 dB frequency at vc = 0.3 and 0.8 V
+     - 22.73, 61.31 kHz
+     - 28.00, 73.36 kHz
+     - 17.08, 46.36 kHz
+   * - least rejection, 10 to 90 MHz
+     - 72.7 dB
+     - 75.6 dB
+     - 69.1 dB
+   * - loop margins dm, cm (vc = 0.3 V; 0.8 V)
+     - 89.8, 64.9; 90.4, 64.1
+     - 97.7, 66.9; 97.8, 66.1
+     -
+
+The stage now runs only the array and the output filter extracted, and the op-amp, the CMFB and
+the replica core are open in signoff/pending. The bias block, extracted in the clean-clone run of
+b5c34ed, met every row there, but its planted standby fault, a patch to the bias schematic, no
+longer reached the simulated netlist (doc/failures.rst), so the bias runs from its schematic again. Running them extracted needs either a netlist in which the fingers of a device
+are one device again, which signoff accepts as the project's own extraction if it matches the
+schematic and holds at least half of Magic's capacitance, or shorter testbenches.

@@ -40,7 +40,8 @@ feedback swing. Each of the six VCFRs has a generator of its own that reads its 
 six VCFRs and the replica's four units form one common-centroid array, drawn from the kit's
 PCells (layout/vcfr_array.py). The op-amp, the CMFB, the bias block, the output filter, the
 replica core and the generator core are drawn too, each by a script of its own in layout/, and
-every drawn block but the generator core runs extracted in every transistor row. Routes 1 and 2 read R_in,
+each passes DRC and LVS alone. The array and the output filter run extracted in every transistor
+row; the other drawn blocks still run from their schematics in the stage. Routes 1 and 2 read R_in,
 3 and 4 R_F1, 6 and 7 R_F2 (p half first), and route 5 the op-amp's outputs.
 
 A passive RC filter (rppd and cap_cmim, one pole at 0.45 MHz with the 2 pF load) lies between the
@@ -54,20 +55,23 @@ the response within 3 dB of one pole up to 1 MHz and 60 dB under the passband fr
 
 ## Results
 
-The transistor rows run with the VCFR array, the op-amp, the CMFB, the bias block, the output
-filter and the replica core extracted from their layouts (capacitance only), and the generator,
-the test mux, the level shifters, the detector and the supply hold from their schematics, with
-the kit's models. The rows above the project rows and their limits are the specification's; the
+The transistor rows run with the VCFR array and the output filter extracted from their layouts
+(capacitance only), and every other block from its schematic, with the kit's models. The rows above the project rows and their limits are the specification's; the
 project rows are the project's own. Each drawn block's configuration of kind analog
 (signoff/NAME.toml: DRC, LVS, extraction and one row on the block alone) ends in SIGNOFF PASS.
 `signoff run signoff/agave.toml` ends in SIGNOFF OPEN: every locked row is met, and one project
 row, the generator output follower's phase margin (gen_output_pm), fails the margin script's
-rules and stands open in [signoff/pending](signoff/pending) with its figure, beside the generator
-core, which is drawn but not yet run extracted in the stage. Only SIGNOFF PASS is signed off.
+rules and stands open in [signoff/pending](signoff/pending) with its figure, beside the drawn
+op-amp, CMFB, replica core, generator core and bias block, which do not yet run extracted in the
+stage. Only SIGNOFF PASS is signed off.
 
 Figures from the clean-clone run of `.ci/run` on commit 1171941 (2026-12-25, 40 minutes on 8
 cores), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
-a row asks for them):
+a row asks for them). The run on b5c34ed, with the drawn blocks' configurations and the bias and
+the output filter extracted in the stage, took 44 minutes, met every row of every configuration
+and ended red only because the standby fault, a patch to the bias schematic, did not reach the
+extracted bias; the bias now runs from its schematic again, and that change has not yet been
+through a whole CI run (the standby testbench and its fault at tt were):
 
 | row | limit | figure | where |
 |---|---|---|---|
