@@ -326,7 +326,7 @@ def wire(block):
     taps = {}
     for net, x1, x2, y in block.taps:
         taps.setdefault(net, []).append((x1, x2, y))
-    nets = sorted(set(block.terminals) | set(taps), key=lambda n: -len(block.terminals.get(n, [])))
+    nets = sorted(set(block.terminals) | set(taps), key=lambda n: (-len(block.terminals.get(n, [])), n))
     m4_lines = []
     for net in nets:
         points = block.terminals.get(net, [])
