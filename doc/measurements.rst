@@ -1232,10 +1232,11 @@ Every analog block of the core but the detector, the level shifters, the test mu
 hold is drawn by a short KLayout script of its own in layout/, from the kit's PCells, with
 substrate tie rows, a ThickGateOx rectangle over each row of hv devices, Metal2 lanes and Metal3
 trunks, and the MIM capacitors over the block. layout/pcells.py holds only what the scripts share
-(placing a PCell, vias, ties). Each block has a configuration of kind analog with one row on the
-block alone, and ``signoff run`` on each ends SIGNOFF PASS (zero DRC errors in the kit's deck, an
-LVS match, capacitance extracted). The figures below are from those runs on each block's own
-branch before it was merged, and from the block testbenches on the same commits.
+(placing a PCell, vias, ties, the transistor of the bias and the replica core, the lane and trunk
+allocator). Each block has a configuration of kind analog with one row on the block alone, and
+``signoff run`` on each ends SIGNOFF PASS (zero DRC errors in the kit's deck, an LVS match,
+capacitance extracted). The figures below are from those runs on each block's own branch before
+it was merged, and from the block testbenches on the same commits.
 
 .. list-table::
    :header-rows: 1

@@ -8,9 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import pcells
-from pcells import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, TGO, VIA1, VIA2, Drawing,
-                    contacts, fail, ptap)
+from pcells import (GATE_PIN, METAL1, METAL2, METAL3, NWELL, TGO, VIA1, VIA2, Drawing, fail, finger_geometry, ptap,
+                    transistor)
 
 OUTPUT = globals().get("output", "build/gds/bias.gds")
 
@@ -56,13 +55,8 @@ PORTS = ["ibias", "nbias", "pbias", "vdd", "vss", "standby", "vddd"]
 TAP_LABELS = ["vss", "vdd", "ibias"]   # ports with no bus, labelled on their tie
 
 # GEOMETRY (um, from a PCell's origin at the lower left of its Activ)
-STRIP = 0.15          # middle of the first source/drain strip
-FINGER = 0.38         # a strip and its spaces between two gates
-STUB = 0.40           # from an outer strip to its via, outside the Activ
 TIE = (-1.9, -1.3)    # substrate tie under a row
 NTAP = (-2.3, -1.3)   # ntap under a PMOS group; the kit's ntap1 is 1 um tall
-BAR = (-0.75, -0.45)  # Metal1 joining the sources of a multi-finger device under its Activ
-GATE_PIN = 0.85       # via of a gate above the finger
 WELL_MARGIN = 0.62
 TGO_MARGIN = 0.62
 
@@ -75,72 +69,9 @@ BUS_PITCH = 0.55
 TRUNK_PITCH = 0.60
 
 
-def geometry(w, l, ng):
-    finger_width = w / ng
-    strips = [STRIP + i * (l + FINGER) for i in range(ng + 1)]
-    gates = [0.34 + l / 2 + i * (l + FINGER) for i in range(ng)]
-    return finger_width, strips, gates, ng * (l + FINGER) + 0.3
-
-
-def gate_tab(drawing, x, y, gates, l, above):
-    """Poly across every finger's end with one contact a finger, and the Metal1 over it."""
-    y1, y2 = (y + 0.18, y + 0.52) if above else (y - 0.52, y - 0.18)
-    middle = (y + 0.37) if above else (y - 0.37)
-    drawing.rect(GATPOLY, x + gates[0] - l / 2, y1, x + gates[-1] + l / 2, y2)
-    for g in gates:
-        drawing.square(CONT, x + g, middle, 0.16)
-    drawing.rect(METAL1, x + gates[0] - 0.15, middle - 0.15, x + gates[-1] + 0.15, middle + 0.15)
-
-
-def draw_device(drawing, pins, device, y, rail, tie_top):
-    name, cell, w, l, ng, x, source, gate, drain = device
-    finger_width, strips, gates, width = geometry(w, l, ng)
-    drawing.place(drawing.pcell(cell, w=f"{w}u", l=f"{l}u", ng=str(ng)), x, y)
-    sources, drains = strips[0::2], strips[1::2]
-    middle = y + finger_width / 2
-
-    # DUMMY
-    if name == "dummy":
-        for s in strips:
-            drawing.rect(METAL1, x + s - 0.08, tie_top, x + s + 0.08, y)
-        gate_tab(drawing, x, y, gates, l, above=False)
-        for g in gates:
-            drawing.rect(METAL1, x + g - 0.15, tie_top, x + g + 0.15, y - 0.2)
-        return
-
-    # SOURCES
-    if source == rail:
-        for s in sources:
-            drawing.rect(METAL1, x + s - 0.08, tie_top, x + s + 0.08, y)
-    elif ng == 1:
-        drawing.rect(METAL1, x + sources[0] - STUB, middle - 0.145, x + sources[0], middle + 0.145)
-        pins.setdefault(source, []).append((x + sources[0] - STUB, middle))
-    else:
-        drawing.rect(METAL1, x + sources[0] - STUB - 0.145, y + BAR[0], x + sources[-1] + 0.08, y + BAR[1])
-        for s in sources:
-            drawing.rect(METAL1, x + s - 0.08, y + BAR[0], x + s + 0.08, y)
-        pins.setdefault(source, []).append((x + sources[0] - STUB, y + sum(BAR) / 2))
-
-    # DRAINS
-    if ng == 1:
-        drawing.rect(METAL1, x + drains[0], middle - 0.145, x + drains[0] + STUB, middle + 0.145)
-        pins.setdefault(drain, []).append((x + drains[0] + STUB, middle))
-    else:
-        for d in drains:
-            drawing.via(VIA1, x + d, middle)
-        drawing.rect(METAL2, x + drains[0] - 0.145, middle - 0.145, x + drains[-1] + 0.145, middle + 0.145)
-        pins.setdefault(drain, []).append((x + drains[0], middle))
-
-    # GATE
-    gate_tab(drawing, x, y + finger_width, gates, l, above=True)
-    gate_y = y + finger_width + GATE_PIN
-    drawing.rect(METAL1, x + gates[0] - 0.145, y + finger_width + 0.3, x + gates[0] + 0.145, gate_y)
-    pins.setdefault(gate, []).append((x + gates[0], gate_y))
-
-
 def draw_group(drawing, pins, kind, rail, devices, y):
     first = min(d[5] for d in devices)
-    last = max(d[5] + geometry(d[2], d[3], d[4])[3] for d in devices)
+    last = max(d[5] + finger_geometry(d[2], d[3], d[4])[3] for d in devices)
     left, right = first - 1.0, last + 1.4
     top = max(d[2] / d[4] for d in devices)
 
@@ -156,8 +87,9 @@ def draw_group(drawing, pins, kind, rail, devices, y):
     drawing.rect(TGO, first - TGO_MARGIN, y - TGO_MARGIN, last + TGO_MARGIN, y + top + TGO_MARGIN)
 
     # DEVICES
-    for device in devices:
-        draw_device(drawing, pins, device, y, rail, tie_top)
+    for name, cell, w, l, ng, x, source, gate, drain in devices:
+        for net, pin_x, pin_y in transistor(drawing, (name, cell, w, l, ng, source, gate, drain), x, y, rail, tie_top):
+            pins.setdefault(net, []).append((pin_x, pin_y))
     return left, right, (y + sum(TIE) / 2 if kind == "n" else y + sum(NTAP) / 2)
 
 

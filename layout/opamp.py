@@ -9,7 +9,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells
 from pcells import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TGO, TOPMETAL1,
-                    TOPVIA1, VIA1, VIA2, VIA3, VIA4, fail)
+                    TOPVIA1, VIA1, VIA2, VIA3, VIA4, Tracks, fail)
 
 OUTPUT = globals().get("output", "build/gds/opamp.gds")
 
@@ -162,33 +162,6 @@ def tie_row(drawing, kind, x1, x2, y):
         pcells.contacts(drawing, x1, y, x2, y + TIE_HEIGHT)
 
 
-# ROUTING
-class Tracks:
-    """Greedy allocation of Metal2 lanes in the channels and of Metal3 trunks."""
-
-    def __init__(self):
-        self.lanes = {}
-        self.trunks = []
-
-    def lane(self, key, x1, x2, net):
-        x1, x2 = x1 - 0.5, x2 + 0.5
-        for level in range(CHANNEL_LEVELS):
-            taken = self.lanes.setdefault((key, level), [])
-            if all(other == net or x2 <= a or x1 >= b for a, b, other in taken):
-                taken.append((x1, x2, net))
-                return level
-        fail(f"no free lane in channel {key} for {net}")
-
-    def trunk(self, y1, y2, prefer, net):
-        y1, y2 = y1 - 0.4, y2 + 0.4
-        for step in range(400):
-            for x in (prefer + step * TRUNK_PITCH, prefer - step * TRUNK_PITCH):
-                if all(abs(x - a) >= TRUNK_PITCH - 1e-6 or y2 <= b1 or y1 >= b2 for a, b1, b2 in self.trunks):
-                    self.trunks.append((x, y1, y2))
-                    return x
-        fail(f"no free trunk for {net}")
-
-
 # DRAWING
 def row_width(entries):
     total = 0.0
@@ -288,7 +261,7 @@ def draw(name, rows, tie_nets, wells, capacitors, ports):
 
 
 def route(drawing, pins, channels, ties_of_net, ports):
-    tracks = Tracks()
+    tracks = Tracks(TRUNK_PITCH, lane_margin=0.5, trunk_margin=0.4)
     nets = {}
     for pin in pins:
         nets.setdefault(pin.net, []).append(pin)
@@ -320,12 +293,11 @@ def route(drawing, pins, channels, ties_of_net, ports):
                     drawing.label(METAL1, net, group[0].x1, group[0].y)
                     labelled.add(net)
                 continue
-            level = tracks.lane((c, side), min(span), max(span), net)
+            level = tracks.lane((c, side), range(CHANNEL_LEVELS), min(span), max(span), net)
             bottom, top = channels[c]
             lane_y = bottom + 0.4 + level * LEVEL_PITCH if side == "top" else top - 0.4 - level * LEVEL_PITCH
             lane_ys.append(lane_y)
-            middle, half = (min(span) + max(span)) / 2, max((max(span) - min(span)) / 2 + 0.15, 0.30)
-            drawing.rect(METAL2, middle - half, lane_y - LANE_WIDTH / 2, middle + half, lane_y + LANE_WIDTH / 2)
+            drawing.lane(min(span), max(span), lane_y, LANE_WIDTH)
             for pin, sx in zip(group, stubs):
                 y1, y2 = sorted((pin.y, lane_y))
                 drawing.rect(METAL1, sx - STUB_WIDTH / 2, y1 - 0.15, sx + STUB_WIDTH / 2, y2 + 0.15)
@@ -333,7 +305,7 @@ def route(drawing, pins, channels, ties_of_net, ports):
             if trunk_x is not None:
                 drawing.square(VIA2, trunk_x, lane_y, VIA)
             if net in ports and net not in labelled:
-                drawing.label(METAL2, net, middle, lane_y)
+                drawing.label(METAL2, net, (min(span) + max(span)) / 2, lane_y)
                 labelled.add(net)
         if trunk_x is not None:
             ends = list(lane_ys) + ([nearest + 0.5] if ties else []) + [p.y for p in straps]

@@ -3,23 +3,15 @@
 Needs KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout for the kit's PCells.
 """
 
+import os
 import sys
 
 import pya
 
-OUTPUT = globals().get("output", "build/gds/vcfr_array.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pcells import CONT, GATPOLY, METAL1, METAL2, METAL3, TGO, VIA1, VIA2, Drawing, Tracks, box, fail, ptap
 
-# LAYERS (GDS layer, datatype)
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-TGO = (44, 0)
-METAL1, METAL1_TEXT = (8, 0), (8, 25)
-VIA1 = (19, 0)
-METAL2, METAL2_TEXT = (10, 0), (10, 25)
-VIA2 = (29, 0)
-METAL3, METAL3_TEXT = (30, 0), (30, 25)
+OUTPUT = globals().get("output", "build/gds/vcfr_array.gds")
 
 # GRID
 # Units sit in rows with their channels along x. Rows -5 to 5 and columns 0 to 9 hold the active
@@ -56,18 +48,7 @@ VIA = 0.19
 # A tie row sits above every unit row, 4.5 to 5.0 um over its Activ, so no N+ lies more than
 # about 5 um from a tie (LU.b allows 20 um). The Metal1 of a tie row is a wide line (0.5 um).
 TIE_ROW = (4.50, 5.00)
-TIE_CONT_PITCH = 0.50
 RING_WIDTH = 2.0
-
-
-def fail(message):
-    # KLayout ends a script with status 0 on sys.exit with a message, so print it and exit with 1
-    print(message, file=sys.stderr)
-    sys.exit(1)
-
-
-def box(x1, y1, x2, y2):
-    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
 def origin(column, row):
@@ -180,40 +161,10 @@ def check_placement(units):
 
 
 # DRAWING
-class Drawing:
-    def __init__(self):
-        self.layout = pya.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("vcfr_array")
-        self.layers = {}
-
-    def shapes(self, layer):
-        if layer not in self.layers:
-            self.layers[layer] = self.layout.layer(*layer)
-        return self.top.shapes(self.layers[layer])
-
-    def rect(self, layer, x1, y1, x2, y2):
-        self.shapes(layer).insert(box(x1, y1, x2, y2))
-
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def lane(self, x1, x2, y):
-        # Short lanes are stretched to 0.6 um, which keeps them over Metal2's least area (M2.d)
-        middle, half = (x1 + x2) / 2, max((x2 - x1) / 2 + 0.15, 0.30)
-        self.rect(METAL2, middle - half, y - LANE_WIDTH / 2, middle + half, y + LANE_WIDTH / 2)
-
-    def label(self, layer, text, x, y):
-        self.shapes(layer).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
-
-
 def unit_cell(drawing):
     """The kit's PCell with a poly contact above its gate, placed once and repeated."""
     layout = drawing.layout
-    device = layout.create_cell("nmosHV", "SG13_dev", {"w": "2u", "l": "10u", "ng": "1"})
-    if device is None:
-        fail("the kit's nmosHV PCell is missing: set KLAYOUT_PATH to the kit's klayout folder")
+    device = drawing.pcell("nmosHV", w="2u", l="10u", ng="1")
     unit = layout.create_cell("vcfr_unit")
     unit.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     for layer, (y1, y2), half in ((GATPOLY, POLY_TAB, 0.18), (CONT, GATE_CONT, 0.08), (METAL1, GATE_PAD, 0.13)):
@@ -221,45 +172,8 @@ def unit_cell(drawing):
     return unit
 
 
-def tie_contacts(drawing, x1, y1, x2, y2):
-    """Contacts on a grid of TIE_CONT_PITCH, 0.09 um inside the edges."""
-    columns = int((x2 - x1 - 0.34) / TIE_CONT_PITCH) + 1
-    rows = int((y2 - y1 - 0.34) / TIE_CONT_PITCH) + 1
-    start_x = (x1 + x2) / 2 - (columns - 1) * TIE_CONT_PITCH / 2
-    start_y = (y1 + y2) / 2 - (rows - 1) * TIE_CONT_PITCH / 2
-    for i in range(columns):
-        for j in range(rows):
-            drawing.square(CONT, start_x + i * TIE_CONT_PITCH, start_y + j * TIE_CONT_PITCH, 0.16)
-
-
-class Tracks:
-    """Greedy allocation of lanes (one row band, along x) and trunks (along y)."""
-
-    def __init__(self):
-        self.lanes = {}
-        self.trunks = []
-
-    def lane(self, band, levels, x1, x2, net):
-        x1, x2 = min(x1, x2) - 0.4, max(x1, x2) + 0.4
-        for level in levels:
-            taken = self.lanes.setdefault((band, level), [])
-            if all(other_net == net or x2 <= a or x1 >= b for a, b, other_net in taken):
-                taken.append((x1, x2, net))
-                return level
-        fail(f"no free lane in {band} for {net}")
-
-    def trunk(self, y1, y2, prefer, net):
-        y1, y2 = min(y1, y2) - 0.3, max(y1, y2) + 0.3
-        for step in range(400):
-            for x in (prefer + step * TRUNK_PITCH, prefer - step * TRUNK_PITCH):
-                if all(abs(x - a) >= TRUNK_PITCH - 1e-6 or y2 <= b1 or y1 >= b2 for a, b1, b2 in self.trunks):
-                    self.trunks.append((x, y1, y2))
-                    return x
-        fail(f"no free trunk for {net}")
-
-
 def draw(units):
-    drawing = Drawing()
+    drawing = Drawing("vcfr_array")
     unit = unit_cell(drawing)
     by_place = {(u[2], u[3]): u for u in units}
     left_edge = origin(-1, 0)[0]
@@ -269,7 +183,7 @@ def draw(units):
     for column in COLUMNS:
         for row in ROWS:
             x, y = origin(column, row)
-            drawing.top.insert(pya.DCellInstArray(unit.cell_index(), pya.DTrans(pya.DVector(x, y))))
+            drawing.place(unit, x, y)
             if (column, row) not in by_place:
                 # Dummy: both diffusions to the tie row below, gate to the tie row above
                 for a, b in (LEFT_STRIP, RIGHT_STRIP):
@@ -287,19 +201,15 @@ def draw(units):
             (ring_right - RING_WIDTH, ring_bottom, ring_right, ring_top)]
     ties += [(ring_left, y, ring_right, y + TIE_ROW[1] - TIE_ROW[0]) for y in tie_rows]
     inner_left, inner_right = ring_left + RING_WIDTH, ring_right - RING_WIDTH
-    for n, (x1, y1, x2, y2) in enumerate(ties):
-        drawing.rect(ACTIV, x1, y1, x2, y2)
-        drawing.rect(PSD, x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-        drawing.rect(METAL1, x1, y1, x2, y2)
-        if n >= 2:
-            x1, x2 = inner_left + 0.2, inner_right - 0.2
-        tie_contacts(drawing, x1, y1, x2, y2)
-    drawing.label(METAL1_TEXT, "vss", ring_left + RING_WIDTH / 2, (ring_bottom + ring_top) / 2)
+    for n, tie in enumerate(ties):
+        # Tie rows keep their contacts off the ring's sides, which have their own
+        ptap(drawing, *tie, contact_span=(inner_left + 0.2, inner_right - 0.2) if n >= 2 else None)
+    drawing.label(METAL1, "vss", ring_left + RING_WIDTH / 2, (ring_bottom + ring_top) / 2)
 
     # TERMINALS
     # Terminals of one net that face each other across a gap share a Metal1 jumper; every other
     # group of terminals gets a via stack, a Metal2 lane over its row and, across rows, a Metal3 trunk.
-    tracks = Tracks()
+    tracks = Tracks(TRUNK_PITCH, lane_margin=0.4, trunk_margin=0.3)
     groups, dangling = {}, set()
     for u in units:
         x, y = origin(u[2], u[3])
@@ -332,7 +242,7 @@ def draw(units):
                 break
             end = trunk_x if trunk_x is not None else (points[-1][0] if (x, row) == points[0] else points[0][0])
             level = tracks.lane(("terminal", row), TERMINAL_LANES, x, end, net)
-            drawing.lane(min(x, end), max(x, end), y + level)
+            drawing.lane(min(x, end), max(x, end), y + level, LANE_WIDTH)
             drawing.square(VIA1, x, y + level, VIA)
             if trunk_x is not None:
                 drawing.square(VIA2, trunk_x, y + level, VIA)
@@ -340,10 +250,10 @@ def draw(units):
         if trunk_x is not None:
             drawing.rect(METAL3, trunk_x - TRUNK_WIDTH / 2, min(vias) - 0.25, trunk_x + TRUNK_WIDTH / 2, max(vias) + 0.25)
             if net in PORTS:
-                drawing.label(METAL3_TEXT, net, trunk_x, min(vias))
+                drawing.label(METAL3, net, trunk_x, min(vias))
         elif net in PORTS:
             x, row = points[0]
-            drawing.label(METAL1_TEXT, net, x, origin(0, row)[1] + 1.0)
+            drawing.label(METAL1, net, x, origin(0, row)[1] + 1.0)
 
     # GATES
     # Each unit's poly contact rises on Metal1 to its VCFR's lane in the gate channel above its row.
@@ -365,7 +275,7 @@ def draw(units):
             span = row_xs + ([trunk_x] if trunk_x is not None else [])
             level = tracks.lane(("gate", row), GATE_LANES, min(span), max(span), net)
             levels.append(y + level)
-            drawing.lane(min(span), max(span), y + level)
+            drawing.lane(min(span), max(span), y + level, LANE_WIDTH)
             for x in row_xs:
                 drawing.rect(METAL1, x - 0.13, y + GATE_PAD[0], x + 0.13, y + level + 0.15)
                 drawing.square(VIA1, x, y + level, VIA)
@@ -373,9 +283,9 @@ def draw(units):
                 drawing.square(VIA2, trunk_x, y + level, VIA)
         if trunk_x is not None:
             drawing.rect(METAL3, trunk_x - TRUNK_WIDTH / 2, min(levels) - 0.25, trunk_x + TRUNK_WIDTH / 2, max(levels) + 0.25)
-            drawing.label(METAL3_TEXT, net, trunk_x, min(levels))
+            drawing.label(METAL3, net, trunk_x, min(levels))
         else:
-            drawing.label(METAL2_TEXT, net, xs[0], levels[0])
+            drawing.label(METAL2, net, xs[0], levels[0])
     return drawing
 
 

@@ -11,7 +11,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pcells
 from pcells import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TGO, TOPMETAL1,
-                    TOPVIA1, VIA1, VIA2, VIA3, VIA4, fail)
+                    TOPVIA1, VIA1, VIA2, VIA3, VIA4, Tracks, fail)
 
 CELL = "vcfr_gen_core"
 OUTPUT = globals().get("output", f"build/gds/{CELL}.gds")
@@ -142,33 +142,7 @@ def parse_units(devices):
     return rows
 
 
-# ROUTING TRACKS
-class Tracks:
-    """Greedy allocation of lanes (along x, per band) and trunks (along y)."""
-
-    def __init__(self):
-        self.lanes = {}
-        self.trunks = []
-
-    def lane(self, band, levels, x1, x2, net):
-        x1, x2 = min(x1, x2) - 0.45, max(x1, x2) + 0.45
-        for level in levels:
-            taken = self.lanes.setdefault((band, level), [])
-            if all(other == net or x2 <= a or x1 >= b for a, b, other in taken):
-                taken.append((x1, x2, net))
-                return level
-        fail(f"no free lane in {band} for {net}")
-
-    def trunk(self, y1, y2, prefer, net):
-        y1, y2 = y1 - 0.4, y2 + 0.4
-        for step in range(2000):
-            for x in (prefer + step * TRUNK_PITCH, prefer - step * TRUNK_PITCH):
-                if all(abs(x - a) >= TRUNK_PITCH - 1e-6 or y2 <= b1 or y1 >= b2 for a, b1, b2 in self.trunks):
-                    self.trunks.append((x, y1, y2))
-                    return x
-        fail(f"no free trunk for {net}")
-
-
+# BLOCK
 class Block:
     def __init__(self, devices):
         self.drawing = pcells.Drawing(CELL)
@@ -178,10 +152,6 @@ class Block:
 
     def terminal(self, net, kind, band, x, where):
         self.terminals.setdefault(net, []).append((kind, band, x, where))
-
-    def lane(self, x1, x2, y):
-        middle, half = (x1 + x2) / 2, max((x2 - x1) / 2 + 0.15, 0.30)
-        self.drawing.rect(METAL2, middle - half, y - LANE_WIDTH / 2, middle + half, y + LANE_WIDTH / 2)
 
 
 # MOS ROWS
@@ -322,7 +292,7 @@ def capacitors(block):
 # WIRING
 def wire(block):
     d = block.drawing
-    tracks = Tracks()
+    tracks = Tracks(TRUNK_PITCH, lane_margin=0.45, trunk_margin=0.4, tries=2000)
     taps = {}
     for net, x1, x2, y in block.taps:
         taps.setdefault(net, []).append((x1, x2, y))
@@ -358,7 +328,7 @@ def wire(block):
             xs = [x for x, _ in members]
             span = xs + ([trunk_x] if trunk_x is not None else [])
             level = tracks.lane(band + (kind,), members[0][1], min(span), max(span), net)
-            block.lane(min(span), max(span), level)
+            d.lane(min(span), max(span), level, LANE_WIDTH)
             for x in xs:
                 d.via(VIA1, x, level)
             if trunk_x is not None:

@@ -8,8 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from pcells import (CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TGO, TOPMETAL1, TOPVIA1,
-                    VIA1, VIA2, VIA3, VIA4, Drawing, fail, ptap)
+from pcells import (GATE_PIN, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, TGO, TOPMETAL1, TOPVIA1, VIA1, VIA2,
+                    VIA3, VIA4, Drawing, fail, finger_geometry, ptap, transistor)
 
 OUTPUT = globals().get("output", "build/gds/vt_replica_core.gds")
 
@@ -131,13 +131,8 @@ PORTS = ["rep_d1", "rep_d2", "rep_d3", "rep_d4", "rep_g1", "rep_g2", "rep_g3", "
 GAP = 1.6             # Activ to Activ, and resistor to resistor
 RESISTOR_GAP = 1.0    # between the segments of one resistor
 GROUP_GAP = 5.5
-STRIP = 0.15          # middle of the first source/drain strip
-FINGER = 0.38         # a strip and its spaces between two gates
-STUB = 0.40           # from an outer strip to its via, outside the Activ
 TIE = (-1.9, -1.3)    # substrate tie under an NMOS or resistor group
 NTAP = (-2.3, -1.3)   # ntap under a PMOS group; the kit's ntap1 is 1 um tall
-BAR = (-0.75, -0.45)  # Metal1 joining the sources of a multi-finger device under its Activ
-GATE_PIN = 0.85       # via of a gate above the fingers
 HEAD = 0.28           # middle of a resistor's contact head beyond its body
 WELL_MARGIN = 0.62
 TGO_MARGIN = 0.62
@@ -169,65 +164,12 @@ def geometry(item):
         return snap(max(l) / count), (2 * count + 2) * (w + RESISTOR_GAP) - RESISTOR_GAP
     if cell == R:
         return snap(l / count), count * (w + RESISTOR_GAP) - RESISTOR_GAP
-    return w / count, count * (l + FINGER) + 0.3
-
-
-def gate_tab(drawing, x, y, gates, l, above):
-    """Poly across every finger's end with one contact a finger, and the Metal1 over it."""
-    y1, y2 = (y + 0.18, y + 0.52) if above else (y - 0.52, y - 0.18)
-    middle = y + 0.37 if above else y - 0.37
-    drawing.rect(GATPOLY, x + gates[0] - l / 2, y1, x + gates[-1] + l / 2, y2)
-    for g in gates:
-        drawing.square(CONT, x + g, middle, 0.16)
-    drawing.rect(METAL1, x + gates[0] - 0.15, middle - 0.15, x + gates[-1] + 0.15, middle + 0.15)
+    finger_width, _, _, width = finger_geometry(w, l, count)
+    return finger_width, width
 
 
 def draw_transistor(drawing, pins, item, x, y, rail, tie_top):
-    name, cell, w, l, ng, source, gate, drain = item
-    drawing.place(drawing.pcell(cell, w=f"{w}u", l=f"{l}u", ng=str(ng)), x, y)
-    finger_width = w / ng
-    strips = [STRIP + i * (l + FINGER) for i in range(ng + 1)]
-    gates = [0.34 + l / 2 + i * (l + FINGER) for i in range(ng)]
-    sources, drains = strips[0::2], strips[1::2]
-    middle = y + finger_width / 2
-
-    # DUMMY
-    if name == "dummy":
-        for s in strips:
-            drawing.rect(METAL1, x + s - 0.08, tie_top, x + s + 0.08, y)
-        gate_tab(drawing, x, y, gates, l, above=False)
-        for g in gates:
-            drawing.rect(METAL1, x + g - 0.15, tie_top, x + g + 0.15, y - 0.2)
-        return
-
-    # SOURCES
-    if source == rail:
-        for s in sources:
-            drawing.rect(METAL1, x + s - 0.08, tie_top, x + s + 0.08, y)
-    elif ng == 1:
-        drawing.rect(METAL1, x + sources[0] - STUB, middle - 0.145, x + sources[0], middle + 0.145)
-        pins.append((source, x + sources[0] - STUB, middle))
-    else:
-        drawing.rect(METAL1, x + sources[0] - STUB - 0.145, y + BAR[0], x + sources[-1] + 0.08, y + BAR[1])
-        for s in sources:
-            drawing.rect(METAL1, x + s - 0.08, y + BAR[0], x + s + 0.08, y)
-        pins.append((source, x + sources[0] - STUB, y + sum(BAR) / 2))
-
-    # DRAINS
-    if ng == 1:
-        drawing.rect(METAL1, x + drains[0], middle - 0.145, x + drains[0] + STUB, middle + 0.145)
-        pins.append((drain, x + drains[0] + STUB, middle))
-    else:
-        for d in drains:
-            drawing.via(VIA1, x + d, middle)
-        drawing.rect(METAL2, x + drains[0] - 0.145, middle - 0.145, x + drains[-1] + 0.145, middle + 0.145)
-        pins.append((drain, x + drains[0], middle))
-
-    # GATE
-    gate_tab(drawing, x, y + finger_width, gates, l, above=True)
-    gate_y = y + finger_width + GATE_PIN
-    drawing.rect(METAL1, x + gates[0] - 0.145, y + finger_width + 0.3, x + gates[0] + 0.145, gate_y)
-    pins.append((gate, x + gates[0], gate_y))
+    pins.extend(transistor(drawing, item, x, y, rail, tie_top))
 
 
 def draw_resistor(drawing, pins, item, x, y, rail, tie_top):
