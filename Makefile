@@ -4,13 +4,13 @@ VVP := build/rtl/agave_ctrl.vvp
 PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all main rtl generated unit-tests rtl-tests layout layout-rules layout-png flow signoff-blocks signoff test breakdown crossings supply-events model-records plots stopband-plot model-flags rejection noise-plot thd-amplitude standby-length clean
+.PHONY: all main rtl generated unit-tests rtl-tests layout reduced layout-rules layout-png flow signoff-blocks signoff test breakdown crossings supply-events model-records plots stopband-plot model-flags rejection noise-plot thd-amplitude standby-length clean
 
 all: main
 
 # MAIN JOB
 # The whole stage at typical: gain in transient with the controller running, and both -3 dB points.
-main: rtl layout
+main: rtl reduced
 	signoff sim $(CONFIG) function pole --corner tt
 
 rtl: $(VVP)
@@ -20,15 +20,28 @@ $(VVP): rtl/agave_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # LAYOUT
-# Every block script in layout/ (all but the shared helper, the rule check and the renderer) draws
+# Every block script in layout/ (all but the shared helper, the rule check, the renderer and the reduction) draws
 # build/gds/BLOCK.gds. Redrawn on every call: it takes seconds, and a planted fault edits a script
 # in a copy.
-LAYOUT_BLOCKS := $(sort $(basename $(notdir $(filter-out layout/pcells.py layout/check_rules.py layout/layout_png.py,$(wildcard layout/*.py)))))
+LAYOUT_BLOCKS := $(sort $(basename $(notdir $(filter-out layout/pcells.py layout/check_rules.py layout/layout_png.py layout/reduce_extracted.py,$(wildcard layout/*.py)))))
 
 layout:
 	mkdir -p build/gds
 	set -e; for block in $(LAYOUT_BLOCKS); do \
 		$(KLAYOUT) -r layout/$$block.py -rd output=build/gds/$$block.gds; \
+	done
+
+# The stage simulates these drawn blocks from the project's own extraction: Magic's netlist with
+# each multi-finger transistor and each resistor drawn in pieces one device again, and each
+# floating resistor body eliminated (layout/reduce_extracted.py). Each block's configuration of
+# kind analog keeps Magic's netlist.
+REDUCED_BLOCKS := opamp cmfb bias vt_replica_core vcfr_gen_core
+
+reduced: layout
+	mkdir -p build/reduced
+	set -e; for block in $(REDUCED_BLOCKS); do \
+		signoff extract signoff/$$block.toml $$block; \
+		$(PYTHON) layout/reduce_extracted.py build/extracted/$$block.spice cells/$$block.spice build/reduced/$$block.spice --merge-series; \
 	done
 
 # The output filter holds no transistor, so it has no N+ area for LU.b to judge.
@@ -71,7 +84,7 @@ BLOCK_CONFIGS := $(sort $(filter-out $(CONFIG) signoff/%.limits.toml,$(wildcard 
 signoff-blocks: layout
 	set -e; for config in $(BLOCK_CONFIGS); do signoff run $$config; done
 
-signoff: rtl layout
+signoff: rtl reduced
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -124,7 +137,7 @@ crossings: rtl
 SUPPLY_EVENTS ?= supply_ramp supply_dip late_bias
 SUPPLY_CORNERS ?= tt,slow_cold,fast_hot
 
-supply-events: rtl layout
+supply-events: rtl reduced
 	mkdir -p build/supply-events
 	for bench in $(SUPPLY_EVENTS); do \
 		signoff sim $(CONFIG) $$bench --corner $(SUPPLY_CORNERS) --samples 10 -j 2 \
@@ -139,7 +152,7 @@ supply-events: rtl layout
 # temperature, its gain, and the tester procedure with the vc that it sets for each pole target.
 MODEL_RECORDS := build/model-records
 
-model-records: rtl layout
+model-records: rtl reduced
 	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j 2 --out $(MODEL_RECORDS)/corners
 	signoff sim $(CONFIG) model --corner tt --at temp=-40,125 -j 2 --out $(MODEL_RECORDS)/temperature
 	$(PYTHON) model/model_records.py $(MODEL_RECORDS)/corners/spec $(MODEL_RECORDS)/temperature/spec --out $(MODEL_RECORDS)
@@ -151,7 +164,7 @@ PLOTS := build/plots
 DATASHEET := benches/datasheet/datasheet.toml
 VC_STEPS := vc=0.3,0.4,0.5,0.6,0.7,0.8
 
-plots: rtl layout
+plots: rtl reduced
 	signoff sim $(DATASHEET) response --corner tt --at $(VC_STEPS) -j 2 --out $(PLOTS)/response
 	signoff sim $(DATASHEET) response --corner tt --at temp=-40 --at vc=0.3,0.8 -j 2 --out $(PLOTS)/cold
 	signoff sim $(DATASHEET) response --corner tt --at temp=125 --at vc=0.3,0.8 -j 2 --out $(PLOTS)/hot
@@ -162,11 +175,11 @@ plots: rtl layout
 	$(PYTHON) doc/plots/thd.py $(PLOTS)/thd doc/plots/thd.png
 	$(PYTHON) doc/plots/stopband.py $(PLOTS)/response doc/plots/stopband.png
 
-stopband-plot: rtl layout
+stopband-plot: rtl reduced
 	signoff sim $(DATASHEET) response --corner tt --at vc=0.3,0.8 -j 2 --out $(PLOTS)/stopband
 	$(PYTHON) doc/plots/stopband.py $(PLOTS)/stopband doc/plots/stopband.png
 
-model-flags: rtl layout
+model-flags: rtl reduced
 	signoff sim $(DATASHEET) model_flags --corner fast_hot,slow_cold --at vdd=3.6 --at route=0,1,2,3,4,5,6,7 \
 		--at vc=0.3,0.8 -j 2 --out $(PLOTS)/model_flags
 	signoff sim $(DATASHEET) model_flags --corner fast_hot,slow_cold --at vdd=3.6 --at standby=1 --at vc=0.3 \
@@ -183,19 +196,19 @@ model-flags: rtl layout
 VIEWS := build/views
 THD_AMPLITUDES := vpp=0.5,1,1.5,2,2.25,2.5,2.75,3
 
-rejection: rtl layout
+rejection: rtl reduced
 	mkdir -p $(VIEWS)
 	signoff sim $(CONFIG) noise --corner tt --at vc=0.3 --samples 10 -j 2 --out $(VIEWS)/rejection \
 		> $(VIEWS)/rejection.log 2>&1 || { cat $(VIEWS)/rejection.log; exit 1; }
 	cat $(VIEWS)/rejection.log
 
-noise-plot: rtl layout
+noise-plot: rtl reduced
 	mkdir -p $(VIEWS)
 	signoff sim $(CONFIG) noise --corner tt --at vc=0.3,0.8 -j 2 --out $(PLOTS)/noise \
 		> $(VIEWS)/noise.log 2>&1 || { cat $(VIEWS)/noise.log; exit 1; }
 	$(PYTHON) doc/plots/noise.py $(PLOTS)/noise doc/plots/noise.png
 
-thd-amplitude: rtl layout
+thd-amplitude: rtl reduced
 	mkdir -p $(VIEWS)
 	signoff sim $(DATASHEET) thd_amplitude --corner tt,slow_cold --at vc=0.3,0.8 --at $(THD_AMPLITUDES) -j 2 \
 		--out $(PLOTS)/thd_amplitude > $(VIEWS)/thd_amplitude.log 2>&1 || { cat $(VIEWS)/thd_amplitude.log; exit 1; }
@@ -207,7 +220,7 @@ thd-amplitude: rtl layout
 # doc/measurements.rst.
 STANDBY_LENGTHS ?= sleep=100u,1m,10m
 
-standby-length: rtl layout
+standby-length: rtl reduced
 	mkdir -p build/standby-length
 	signoff sim $(CONFIG) wake_up --corner tt --samples 0 --at $(STANDBY_LENGTHS) -j 2 --out build/standby-length/runs \
 		> build/standby-length/wake_up.log 2>&1 || { cat build/standby-length/wake_up.log; exit 1; }

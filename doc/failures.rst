@@ -628,8 +628,15 @@ Extracted generator too slow for the stage
 Magic extracts every finger of the generator core as a device of its own (427 transistors against
 the schematic's 104) with about 2,500 capacitors. The gen testbench went from 8 s to about 2
 minutes, and one gen_loop run from about 25 s to 15 to 40 minutes. Six such cores in every stage
-testbench would pass CI's limit, so the stage still runs the generator's schematic, and the item
-is open in signoff/pending.
+testbench would pass CI's limit.
+
+The stage now runs the drawn blocks from the project's own extraction of their layouts
+(layout/reduce_extracted.py, make reduced). Merging the fingers alone and eliminating the
+floating resistor bodies still left the whole-stage transient 58% slower than on the schematics
+(function testbench, tt, first 1 ms: 240 s against 152 s). The generator's long rppd are drawn as
+48 um pieces joined on Metal1, about 130 resistors and their joints a core. Merged into one
+resistor each as well, the same run took 202 s against 174 s in a second pair of runs, and the
+gen testbench's offset moved by under 0.1 mV from Magic's netlist.
 
 Standby fault lost on the extracted bias
 ----------------------------------------
@@ -639,3 +646,22 @@ planted fault opener_on went uncaught. It patches the bias schematic, while the 
 the netlist extracted from the unchanged layout, so the opener was never left on, and the
 testbench's probe of the opener's middle node found no net of that name. The stage runs the bias
 schematic again until the fault is a patch to the layout script.
+
+Generator layout not the same from run to run
+---------------------------------------------
+
+Two drawings of the generator core from one script differed on Metal1 to Metal3 and the vias,
+and its extracted capacitance moved from 8.73 to 8.76 pF. The script wired its nets in order of
+their pin count, and nets with equal counts came in Python's set order, which changes with the
+hash seed of each run. Nets with equal counts now go in name order, and seven blocks drawn under
+two hash seeds are identical.
+
+KLU slower on the stage's transients
+------------------------------------
+
+ngspice's KLU solver found the gain testbench's operating point faster than Sparse 1.3 (42 s
+against 63 s with the generator cores extracted). On the whole tt set it failed: the function
+testbench had not finished after 30 minutes (1 ms took over 5 minutes against 152 s), the mux
+testbench at vc = 0.8 V lost its transient operating point at the bias block's split node, and
+vddd_loss stopped with 'timestep too small', all three of which run through with Sparse 1.3. KLU
+also runs no .noise. The stage stays on Sparse 1.3.

@@ -40,8 +40,10 @@ feedback swing. Each of the six VCFRs has a generator of its own that reads its 
 six VCFRs and the replica's four units form one common-centroid array, drawn from the kit's
 PCells (layout/vcfr_array.py). The op-amp, the CMFB, the bias block, the output filter, the
 replica core and the generator core are drawn too, each by a script of its own in layout/, and
-each passes DRC and LVS alone. The array and the output filter run extracted in every transistor
-row; the other drawn blocks still run from their schematics in the stage. Routes 1 and 2 read R_in,
+each passes DRC and LVS alone. Every drawn block runs from its layout in every transistor row of
+the stage, the array and the output filter on Magic's extracted netlists and the other five on
+the project's own reduction of them (layout/reduce_extracted.py), in which each device that Magic
+splits into fingers or pieces is one device again. Routes 1 and 2 read R_in,
 3 and 4 R_F1, 6 and 7 R_F2 (p half first), and route 5 the op-amp's outputs.
 
 A passive RC filter (rppd and cap_cmim, one pole at 0.45 MHz with the 2 pF load) lies between the
@@ -154,7 +156,7 @@ of the documents. The plot targets need matplotlib (give `PYTHON=` an interprete
 | rtl/ | agave_ctrl.sv, the test-access controller |
 | model/ | agave_model.sv, the real-number model of the stage with its test access; its SystemVerilog benches (model_response.sv, model_reads.sv), and model.py and model_records.py, which fit it to the transistors and run it |
 | flow/ | the controller's run through the stock OpenROAD flow and its timing at the slow and fast corners |
-| layout/ | one layout script a drawn block (vcfr_array.py, opamp.py, cmfb.py, bias.py, out_filter.py, vt_replica_core.py, vcfr_gen_core.py) and its PNG, pcells.py (what the scripts share), check_rules.py (LU.b and wide-line spacing), layout_png.py (the PNGs) |
+| layout/ | one layout script a drawn block (vcfr_array.py, opamp.py, cmfb.py, bias.py, out_filter.py, vt_replica_core.py, vcfr_gen_core.py) and its PNG, pcells.py (what the scripts share), check_rules.py (LU.b and wide-line spacing), layout_png.py (the PNGs), reduce_extracted.py (the netlists that the stage simulates, from Magic's) |
 | benches/ | stage testbenches (plain ngspice decks) and their fixtures, block testbenches in blocks/, the datasheet's decks in datasheet/; mux_stimulus.spice is typed out by mux_stimulus.py beside it |
 | measure/ | the measurement scripts that the testbenches' post steps and the make targets run: harmonics, loop and inner-loop margins, noise groups, overload recovery, model flags, the mismatch breakdown's cell copies |
 | tests/ | unit tests of the measurement scripts, the controller testbenches and reset test (ctrl/), test cases and planted faults |
