@@ -232,11 +232,11 @@ and the test mux keep their supplies in standby, so routes can still be set, but
 closes a route in standby, and a VCFR read there would find it off. vddd_detect stays on in
 standby, since its vdd_ok keeps pd valid, and draws most of the standby current.
 
-From the clean-clone CI run of 1171941 (transistors, extracted array, nominal; rows
+From the clean-clone CI run of 18e2ee0 (transistors, every drawn block extracted, nominal; rows
 standby_current, standby_current_fast_hot, wake_up, wake_up_samples, vddd_loss_gain and
 vddd_loss_recovery). The slow_cold standby current and the detector's share come from ``signoff
-sim signoff/agave.toml standby --corner tt,slow_cold,fast_hot`` on e70daa2, before the quadratic
-term, which is off in standby; it read the same 0.243 uA at tt.
+sim signoff/agave.toml standby --corner tt,slow_cold,fast_hot`` on e70daa2 (schematic blocks,
+before the quadratic term, which is off in standby); it read 0.243 uA at tt.
 
 .. list-table::
    :header-rows: 1
@@ -248,24 +248,24 @@ term, which is off in standby; it read the same 0.243 uA at tt.
      - fast_hot
    * - standby current, vdd, vddd and ibias
      - at most 1 uA at tt
-     - 0.243 uA
-     - 0.154 uA
-     - 0.535 uA
+     - 0.242 uA
+     - 0.154 uA (e70daa2)
+     - 0.495 uA
    * - of which vddd_detect
      -
-     - 0.228 uA
-     - 0.143 uA
-     - 0.413 uA
+     - 0.228 uA (e70daa2)
+     - 0.143 uA (e70daa2)
+     - 0.413 uA (e70daa2)
    * - wake-up, pd falling to settled outputs and gain
      - at most 200 us
-     - 72.8 us (71.5 to 73.9 us over 10 mismatch samples)
-     - 72.5 us
-     - 79.2 us
+     - 74.5 us (73.6 to 74.8 us over 10 mismatch samples)
+     - 74.2 us
+     - 81.6 us
    * - vddd lost in standby: outputs settled after
      - at most 100 us
-     - 74.6 us
-     - 74.6 us
-     - 80.5 us
+     - 76.1 us
+     - 76.7 us
+     - 83.0 us
    * - vddd lost in standby: gain error from 4 at DC after
      - within 3%
      - +0.01%
@@ -289,9 +289,10 @@ model flags).
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the transistors, with the VCFR array extracted from its layout
-(capacitance only) and every other block as its schematic, and with the kit's models. They are from
-the clean-clone CI run of 1171941 (2026-12-25), which ran ``signoff run signoff/agave.toml`` at the
+Every figure below comes from the transistors, with every drawn block extracted from its layout
+(capacitance only) and the test mux, level shifters, detector and supply hold as schematics, and
+with the kit's models. They are from the clean-clone CI run of 18e2ee0 (2026-12-25), which ran
+``signoff run signoff/agave.toml`` at the
 three corners of the lock (tt at 3.3 V and 27 C, slow_cold at ss, 3.0 V and -40 C with slow
 passives, fast_hot at ff, 3.6 V and 125 C with fast passives), with 30 fixed-seed mismatch samples
 a corner where a row asks for them. Mismatch figures give the mean plus and minus three sigma. The
@@ -312,25 +313,26 @@ project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
      - -0.32% (fast_hot)
    * - gain error from 4 at 1 kHz, mean and 3 sigma of 30 samples
      - within 3% (stretch 1.5%)
-     - -0.97% to +0.53%
-     - -1.04% (fast_hot)
+     - -0.84% to +0.98%
+     - +0.99% (slow_cold)
    * - THD at 1 kHz, 1 Vpp differential output
      - at most -50 dBc (stretch -60 dBc)
-     - -84.9 dBc
-     - -66.9 dBc (slow_cold, vc = 0.3 V); -74.6 dBc at worst over 10 mismatch samples at tt
+     - -84.8 dBc
+     - -66.9 dBc (slow_cold, vc = 0.3 V); -75.4 dBc at worst over 10 mismatch samples at tt
        (thd_mismatch); without the quadratic term -58.4 dBc at tt and -58.0 dBc at slow_cold
+       (1171941, schematic blocks)
    * - input-referred offset, mean and 3 sigma of 30 samples
      - within 6 mV
-     - -2.39 to +2.74 mV
-     - +2.92 mV (fast_hot)
+     - -2.38 to +2.25 mV
+     - -2.51 mV (fast_hot)
    * - -3 dB frequency at vc = 0.3 V
      - at most 25 kHz at tt
-     - 22.74 kHz
-     - 17.08 kHz (fast_hot) to 28.01 kHz (slow_cold)
+     - 22.72 kHz
+     - 17.07 kHz (fast_hot) to 28.00 kHz (slow_cold)
    * - -3 dB frequency at vc = 0.8 V
      - at least 50 kHz at tt
-     - 61.28 kHz
-     - 46.34 kHz (fast_hot) to 73.30 kHz (slow_cold)
+     - 61.27 kHz
+     - 46.32 kHz (fast_hot) to 73.33 kHz (slow_cold)
    * - ratio of the two -3 dB frequencies
      - at least 2.4
      - 2.70
@@ -341,96 +343,96 @@ project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
      - -0.76% (slow_cold, vc = 0.8 V)
    * - differential loop phase margin, vc = 0.3 and 0.8 V
      - at least 55 deg
-     - 92.4 deg
-     - 83.7 deg (fast_hot, vc = 0.3 V)
+     - 89.4 deg
+     - 81.3 deg (fast_hot, vc = 0.3 V)
    * - common-mode loop phase margin, vc = 0.3 and 0.8 V
      - at least 55 deg
-     - 72.1 deg
-     - 66.2 deg (fast_hot, vc = 0.8 V)
+     - 63.9 deg
+     - 60.0 deg (fast_hot, vc = 0.8 V)
    * - supply power at idle, vdd and vddd
      - at most 4 mW at tt
      - 2.53 mW
      - 
    * - supply ramp to outputs settled at the common mode, either supply first
      - at most 200 us
-     - 25.3 us
-     - 28.4 us (slow_cold)
+     - 25.9 us
+     - 29.1 us (slow_cold)
    * - output common mode after the tester procedure
      - within 5 mV
      - -0.11 mV
      - -0.18 mV (fast_hot, vc = 0.3 V)
    * - -3 dB frequency of the real-number model against the transistors, both ends of vc
      - within 5%
-     - -1.52%
-     - -1.52% (tt)
+     - -1.46%
+     - -1.46% (tt)
    * - *project rows*
      -
      -
      -
    * - least rejection from 10 to 90 MHz, both ends of vc
      - at least 60 dB
-     - 73.1 dB
+     - 73.3 dB
      - 69.5 dB (fast_hot)
    * - excess over the one-pole line up to 1 MHz, both ends of vc
      - at most 3 dB
-     - 0.26 dB
-     - 0.67 dB (fast_hot)
+     - 0.27 dB
+     - 0.68 dB (fast_hot)
    * - deviation 100 us after a fourfold overload of 1 ms, vc = 0.3 and 0.8 V
      - at most 1%
-     - 0.015%
-     - 0.030% (fast_hot, vc = 0.3 V)
+     - 0.016%
+     - 0.054% (fast_hot, vc = 0.8 V)
    * - outputs back within 5 mV after a 20 us dip of vdd to 1.0 V
      - at most 100 us
-     - 3.3 us
-     - 3.6 us (slow_cold)
+     - 3.2 us
+     - 3.5 us (slow_cold)
    * - vtr back within 1 mV after the same dip
      - at most 100 us
-     - 21.8 us
-     - 29.4 us (fast_hot)
+     - 21.9 us
+     - 31.2 us (fast_hot)
    * - phase margin, generator averager
      - at least 55 deg
-     - 70.7 deg
-     - 62.0 deg (fast_hot, vc = 0.8 V)
+     - 64.0 deg
+     - 55.7 deg (fast_hot, vc = 0.8 V)
    * - phase margin, generator servo
      - at least 55 deg
-     - 75.0 deg
-     - 70.0 deg (fast_hot, vc = 0.8 V)
+     - 74.5 deg
+     - 69.3 deg (fast_hot, vc = 0.8 V)
    * - phase margin, generator follower on vcm
      - at least 55 deg
-     - 71.9 deg
-     - 65.9 deg (slow_cold, vc = 0.3 V)
+     - 69.4 deg
+     - 63.9 deg (slow_cold, vc = 0.3 V)
    * - phase margin, generator follower on vc
      - at least 55 deg
-     - 73.7 deg
-     - 65.7 deg (slow_cold, vc = 0.8 V)
+     - 71.8 deg
+     - 64.3 deg (slow_cold, vc = 0.8 V)
    * - phase margin, replica vtr loop
      - at least 55 deg
-     - 69.8 deg
-     - 60.9 deg (fast_hot)
+     - 67.2 deg
+     - 57.7 deg (fast_hot)
    * - phase margin, replica source loop
      - at least 55 deg
-     - 72.8 deg
-     - 66.0 deg (fast_hot)
+     - 71.1 deg
+     - 65.3 deg (fast_hot)
    * - phase margin, generator output follower
      - at least 55 deg
      - fails at vc = 0.8 V
      - fails at tt and fast_hot (vc = 0.8 V) and at slow_cold (both ends); open, signoff/pending
    * - current into vdd, vddd and ibias in standby
      - at most 1 uA at tt
-     - 0.243 uA
-     - 0.535 uA (fast_hot, reported)
+     - 0.242 uA
+     - 0.495 uA (fast_hot, reported)
    * - wake-up from pd falling to settled outputs and gain
      - at most 200 us
-     - 72.8 us; 71.5 to 73.9 us over 10 mismatch samples
-     - 79.2 us (fast_hot)
+     - 74.5 us; 73.6 to 74.8 us over 10 mismatch samples
+     - 81.6 us (fast_hot)
    * - gain error from 4 at DC after vddd is lost in standby
      - within 3%
      - +0.01%
      - -0.19% (fast_hot)
    * - from the loss of vddd in standby to settled outputs
      - at most 100 us
-     - 74.6 us
-     - 80.5 us (fast_hot)
+     - 76.1 us
+     - 83.0 us (fast_hot)
 
 The generator's output follower fails the margin script's rule against a phase that rises by more
 than 90 degrees below crossover (doc/failures.rst, Generator output loop), and stays open in
@@ -1172,15 +1174,14 @@ Layout
 The VCFR array, the op-amp, the CMFB, the bias block, the output filter, the replica core and the
 generator core are drawn, each by a short KLayout script in layout/ from the kit's PCells, and
 each passes the kit's DRC and LVS alone in a configuration of kind analog of its own
-(signoff/NAME.toml). The stage runs the array and the output filter from their extracted
-netlists (capacitance only). The op-amp, the CMFB, the replica core and the generator core are
-drawn and pass alone, but the stage still runs their schematics, since their extracted netlists,
-with every finger a device of its own, slow every stage testbench past CI's time. The bias block
-runs from its schematic too, since the standby fault patches that schematic (signoff/pending). The test mux, the level shifters,
-the detector and the supply hold are not drawn. The wiring between blocks keeps its estimated
-loads, and no floorplan of the stage exists yet.
+(signoff/NAME.toml). Every stage testbench runs every drawn block from its layout, capacitance
+only: the array and the output filter on Magic's netlists, the other five on the project's own
+reduction of them, in which each transistor that Magic extracts finger by finger and each rppd
+drawn in pieces is one device again (doc/measurements.rst, The stage on the drawn blocks). The
+test mux, the level shifters, the detector and the supply hold are not drawn. The wiring between
+blocks keeps its estimated loads, and no floorplan of the stage exists yet.
 
-Areas are the bounding boxes that LVS reports in the clean-clone CI run of b5c34ed:
+Areas are the bounding boxes that LVS reports in the clean-clone CI run of 18e2ee0:
 
 .. list-table::
    :header-rows: 1
@@ -1195,8 +1196,8 @@ Areas are the bounding boxes that LVS reports in the clean-clone CI run of b5c34
      - 11,842
    * - vcfr_gen_core
      - 6
-     - 134,070
-     - 804,420
+     - 134,071
+     - 804,426
    * - vt_replica_core
      - 1
      - 65,121
@@ -1220,38 +1221,42 @@ Areas are the bounding boxes that LVS reports in the clean-clone CI run of b5c34
    * - drawn blocks
      -
      -
-     - 935,234
+     - 935,240
 
 Against the schematic view, the main rows move little. The schematic column is ``signoff sim
 signoff/agave.toml gain offset thd pole loop noise power --schematic --corner
 tt,slow_cold,fast_hot`` on 62e5e25 (every block from its schematic with estimated wire loads); the
-other is the clean-clone CI run of b5c34ed (array, bias and output filter extracted, every other
-block from its schematic without wire loads). Worst over the three corners unless stated:
+other is the clean-clone CI run of 18e2ee0 (every drawn block extracted, the test mux, level
+shifters, detector and supply hold from their schematics). Worst over the three corners unless
+stated:
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - schematic view
-     - b5c34ed
+     - extracted view (18e2ee0)
    * - gain error, mean and 3 sigma of 30 samples
      - -1.09%
-     - -1.23%
+     - +0.99%
    * - THD, 1 Vpp
      - -66.89 dBc
-     - -66.89 dBc
+     - -66.88 dBc
    * - offset, mean and 3 sigma of 30 samples
      - -2.95 mV
-     - +2.25 mV
+     - -2.51 mV
    * - -3 dB frequencies at tt
      - 22.72, 61.24 kHz
-     - 22.74, 61.31 kHz
+     - 22.72, 61.27 kHz
    * - least stop-band rejection
      - 69.5 dB
-     - 69.4 dB
+     - 69.5 dB
    * - loop margins, dm and cm
      - 83.7, 66.2 deg
-     - 83.9, 66.9 deg
+     - 81.3, 60.0 deg
+   * - least inner-loop margin (generator, replica), gen_output_pm aside
+     - 62.0, 60.9 deg (1171941)
+     - 55.7, 57.7 deg
    * - noise at tt, vc = 0.3 V, density and integrated
      - 554 nV/rtHz, 101.3 uV
      - 554 nV/rtHz, 101.2 uV
@@ -1259,8 +1264,9 @@ block from its schematic without wire loads). Worst over the three corners unles
      - 2.53 mW
      - 2.53 mW
 
-The view with the op-amp, CMFB and replica core extracted as well is in doc/measurements.rst (The
-stage on the drawn blocks); it ran only in part.
+The drawn CMFB's lead capacitor takes the common-mode margin from 66.2 to 60.0 degrees at
+fast_hot, and the drawn generator's wiring the averager's from 62.0 to 55.7 degrees at fast_hot
+and vc = 0.8 V, each still above the 55 degrees of its row (doc/measurements.rst, Drawn blocks).
 
 The six generator cores take 86% of it. Each holds about 29 pF of MIM capacitance
 (over the block) and rppd resistors of up to 770 um, and its rows have not been packed.

@@ -271,11 +271,11 @@ the tracked pole) or to CI time; their rows say which.
        unseen.
      - medium
      - vcfr_gen_core and vt_replica_core are the listed cells, each loop pair two labelled pins,
-       and the wrappers that join the pairs are in cells/agave.spice. Both cores are drawn and
-       pass alone, but the stage and the loop testbenches still run their schematics, since the
-       extracted cores slow every testbench past CI's time (signoff/pending).
-     - signoff/vcfr_gen_core.toml and signoff/vt_replica_core.toml; open for the loop
-       testbenches (signoff/pending, vcfr_gen_core_in_stage and amplifier_replica_in_stage)
+       and the wrappers that join the pairs are in cells/agave.spice. Both cores are drawn, pass
+       alone, and run extracted in the stage and in the loop testbenches, which open their loops
+       at the cores' pins (reduced netlists, doc/measurements.rst).
+     - signoff/vcfr_gen_core.toml and signoff/vt_replica_core.toml; gen_*_pm and replica_*_pm
+       of signoff/agave.toml on the extracted cores
    * - R28
      - With a bench source that loses compliance below 0.2 V, a 5 ms supply ramp made the
        outputs cycle between 0 and 1 V at 10 to 40 kHz while vdd passed 1.56 to 1.9 V

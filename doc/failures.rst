@@ -620,7 +620,9 @@ schematic put 7.4 degrees of the loss on n1a (313 fF, mostly the Miller capacito
 over signal lanes) and 2.9 on y. The Miller, divider and output capacitors now lie over the
 resistor bodies, the averager's NMOS row sits next to its PMOS row, and the lanes over the units
 are 1 um apart. n1a fell to 127 fF and xo from 626 to 296 fF, and the margin came back to 64.5
-degrees at tt and 56.1 at fast_hot.
+degrees at tt and 56.1 at fast_hot. In the clean-clone CI run of 18e2ee0, with the core extracted
+in the stage's gen_loop testbench, the least averager margin is 55.7 degrees (fast_hot, vc =
+0.8 V) against its row's 55, and 60.7 at slow_cold.
 
 Extracted generator too slow for the stage
 ------------------------------------------
@@ -636,7 +638,8 @@ floating resistor bodies still left the whole-stage transient 58% slower than on
 (function testbench, tt, first 1 ms: 240 s against 152 s). The generator's long rppd are drawn as
 48 um pieces joined on Metal1, about 130 resistors and their joints a core. Merged into one
 resistor each as well, the same run took 202 s against 174 s in a second pair of runs, and the
-gen testbench's offset moved by under 0.1 mV from Magic's netlist.
+gen testbench's offset moved by under 0.1 mV from Magic's netlist. The clean-clone CI run of
+18e2ee0, with every drawn block extracted, took 46 minutes, of which the stage's rows took 38.
 
 Standby fault lost on the extracted bias
 ----------------------------------------

@@ -1336,37 +1336,89 @@ on 1171941, in wall time a run added up over the run folders:
      - 54%
 
 Scaled by about 1.55 from the 17200 s of the run on 1171941, the stage's rows would have taken
-about 55 minutes on 8 cores and CI about 60, past its 55, so the run was stopped after 40 minutes
-of the stage's rows, before they were judged. The figures it
-had printed by then (nominal, no row judged):
+about 55 minutes on 8 cores and CI about 60, past its 55, so that run was stopped.
+
+The stage now runs those blocks, and the generator core, from the project's own reduction of
+Magic's netlist (layout/reduce_extracted.py, written by ``make reduced``):
+
+- the fingers of a transistor, which Magic extracts one by one, are one device with ng fingers
+  again, with their widths and junction areas added up, and each takes its schematic name, so
+  that the testbenches' probes and alters find it;
+- the pieces of a long rppd, which the layout draws as straight pieces joined on Metal1, are one
+  resistor again, and each joint's wiring capacitance moves to the two ends in proportion to its
+  place along them;
+- each rppd body's floating net, which signoff ties to ground through 1 POhm, is eliminated by a
+  star-mesh step, which is exact for the nets around it;
+- shorted dummies and wiring capacitors under 0.1 fF are left out.
+
+signoff's LVS matches each reduced netlist to its schematic, and each keeps 79 to 99% of Magic's
+capacitance (the floating bodies' own capacitance to the substrate leaves, which the kit's rppd
+model already carries). The merged resistor leaves out the contact resistance of each joint, about
+0.7% of a 1 um wide string. Each block's row on the reduced netlist against Magic's, ``signoff sim``
+on the block's configuration with and without ``extracted``, at tt, slow_cold and fast_hot:
 
 .. list-table::
    :header-rows: 1
 
-   * - figure
-     - tt
-     - slow_cold
-     - fast_hot
-   * - THD at vc = 0.3 V
-     - -84.82 dBc
-     - -66.87 dBc
-     - -67.77 dBc
-   * - -3 dB frequency at vc = 0.3 and 0.8 V
-     - 22.73, 61.31 kHz
-     - 28.00, 73.36 kHz
-     - 17.08, 46.36 kHz
-   * - least rejection, 10 to 90 MHz
-     - 72.7 dB
-     - 75.6 dB
-     - 69.1 dB
-   * - loop margins dm, cm (vc = 0.3 V; 0.8 V)
-     - 89.8, 64.9; 90.4, 64.1
-     - 97.7, 66.9; 97.8, 66.1
+   * - row
+     - Magic's netlist
+     - reduced netlist
+   * - gen_core_offset
+     - -31.97, -34.86, -25.77 mV
+     - -31.89, -34.78, -25.70 mV
+   * - opamp_dc_gain
+     - 92.37, 93.81, 88.16 dB
+     - 92.37, 93.81, 88.16 dB
+   * - cmfb_cm_error, worst of three common modes
+     - -0.38, -0.28, -0.74 mV
+     - -0.38, -0.28, -0.74 mV
+   * - replica_vtr_error
+     - +0.54, -1.81, -0.09 mV
+     - +0.59, -1.63, -0.16 mV
+   * - bias_ratio, worst
+     - the same to 1e-6 %
      -
 
-The stage now runs only the array and the output filter extracted, and the op-amp, the CMFB and
-the replica core are open in signoff/pending. The bias block, extracted in the clean-clone run of
-b5c34ed, met every row there, but its planted standby fault, a patch to the bias schematic, no
-longer reached the simulated netlist (doc/failures.rst), so the bias runs from its schematic again. Running them extracted needs either a netlist in which the fingers of a device
-are one device again, which signoff accepts as the project's own extraction if it matches the
-schematic and holds at least half of Magic's capacitance, or shorter testbenches.
+On the whole stage at tt, nominal (``signoff sim signoff/agave.toml`` on 31 testbenches of the
+stage and its blocks with ``--corner tt --samples 0``, on the commit before 18e2ee0 with the same
+netlists), every row that runs there is met on the drawn blocks but gen_output_pm, which fails the
+margin script as on the schematics. Against the schematics without wire loads (the same command
+with ``--schematic`` on seven of the testbenches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - schematics
+     - drawn blocks
+   * - gain error, function testbench
+     - -0.097, +0.026%
+     - -0.097, +0.026%
+   * - THD at vc = 0.3 V
+     - -84.92 dBc
+     - -84.83 dBc
+   * - -3 dB frequencies
+     - 22.72, 61.24 kHz
+     - 22.72, 61.27 kHz
+   * - least stop-band rejection
+     - 73.1 dB
+     - 73.3 dB
+   * - loop margins dm, cm (vc = 0.3 V)
+     - 92.7, 74.0 deg
+     - 89.4, 64.8 deg
+   * - generator averager margin, vc = 0.8 V
+     - 70.9 deg
+     - 64.0 deg
+   * - replica vtr and source margins
+     - 69.9, 72.9 deg
+     - 67.2, 71.1 deg
+   * - wake-up
+     - 72.7 us
+     - 74.5 us
+
+The three corners of every row are in the clean-clone CI run of 18e2ee0 (README and the
+datasheet's Layout section). There the stage's rows took 38 minutes on 8 cores and the whole
+``.ci/run`` 46 minutes, against 40 minutes for the run on 1171941 with the array alone drawn.
+The tt set took 12 minutes on 7 workers. With the reduced netlists the function testbench's first
+millisecond at tt took 202 s against 174 s on the schematic blocks, and with the fingers merged
+but the resistor pieces kept 240 s against 152 s (doc/failures.rst).

@@ -9,7 +9,7 @@ vc. V_TN comes from one shared threshold replica. A quadratic term in each gener
 bend of the channels' threshold and of their cubic in V_DS, which takes THD at 1 Vpp under
 -66 dBc. A key-protected controller routes each VCFR, or the outputs, to Kelvin test pins. A pin
 pd puts the stage in standby, where it draws 0.24 uA at tt and from which it wakes in under
-80 us.
+85 us.
 
 ## Block diagram
 
@@ -57,58 +57,56 @@ the response within 3 dB of one pole up to 1 MHz and 60 dB under the passband fr
 
 ## Results
 
-The transistor rows run with the VCFR array and the output filter extracted from their layouts
-(capacitance only), and every other block from its schematic, with the kit's models. The rows above the project rows and their limits are the specification's; the
+The transistor rows run with every drawn block extracted from its layout (capacitance only) and
+the four undrawn ones (test mux, level shifters, detector, supply hold) from their schematics, with
+the kit's models. The rows above the project rows and their limits are the specification's; the
 project rows are the project's own. Each drawn block's configuration of kind analog
 (signoff/NAME.toml: DRC, LVS, extraction and one row on the block alone) ends in SIGNOFF PASS.
 `signoff run signoff/agave.toml` ends in SIGNOFF OPEN: every locked row is met, and one project
 row, the generator output follower's phase margin (gen_output_pm), fails the margin script's
-rules and stands open in [signoff/pending](signoff/pending) with its figure, beside the drawn
-op-amp, CMFB, replica core, generator core and bias block, which do not yet run extracted in the
-stage. Only SIGNOFF PASS is signed off.
+rules and stands open in [signoff/pending](signoff/pending) with its figure. Only SIGNOFF PASS is
+signed off.
 
-Figures from the clean-clone run of `.ci/run` on commit 1171941 (2026-12-25, 40 minutes on 8
-cores), which ran both configurations (every corner of the lock, fixed-seed mismatch samples where
-a row asks for them). The run on b5c34ed, with the drawn blocks' configurations and the bias and
-the output filter extracted in the stage, took 44 minutes, met every row of every configuration
-and ended red only because the standby fault, a patch to the bias schematic, did not reach the
-extracted bias; the bias now runs from its schematic again, and that change has not yet been
-through a whole CI run (the standby testbench and its fault at tt were):
+Figures from the clean-clone run of `.ci/run` on commit 18e2ee0 (2026-12-25, 46 minutes on 8
+cores), which ran every configuration (every corner of the lock, fixed-seed mismatch samples where
+a row asks for them):
 
 | row | limit | figure | where |
 |---|---|---|---|
 | function_tt, function_corners: gain error in transient, both ends of vc | within 3% | -0.10% and +0.03% (tt), -0.32% (worst) | fast_hot |
-| gain_error: gain error at 1 kHz, mean and 3 sigma | within 3% (1.5% stretch) | -1.04% | fast_hot, vc = 0.3 V, 30 samples |
-| thd: 1 kHz, 1 Vpp differential | at most -50 dBc (-60 dBc stretch) | -66.89 dBc (stretch met; -58.03 dBc without the quadratic term) | slow_cold, vc = 0.3 V |
-| offset: input-referred, mean and 3 sigma | within 6 mV | +2.92 mV | fast_hot, 30 samples |
-| pole_ratio | at least 2.4 | 2.617 | slow_cold |
-| pole_low, pole_high | at most 25 kHz, at least 50 kHz | 22.74 kHz, 61.28 kHz | tt |
-| pole_drift (reported) | none | 33.93 kHz at -40 C, 14.19 kHz at 125 C | tt, vc = 0.3 V |
+| gain_error: gain error at 1 kHz, mean and 3 sigma | within 3% (1.5% stretch) | +0.99% | slow_cold, vc = 0.3 V, 30 samples |
+| thd: 1 kHz, 1 Vpp differential | at most -50 dBc (-60 dBc stretch) | -66.88 dBc (stretch met; -58.03 dBc without the quadratic term, run on 1171941) | slow_cold, vc = 0.3 V |
+| offset: input-referred, mean and 3 sigma | within 6 mV | -2.51 mV | fast_hot, 30 samples |
+| pole_ratio | at least 2.4 | 2.619 | slow_cold |
+| pole_low, pole_high | at most 25 kHz, at least 50 kHz | 22.72 kHz, 61.27 kHz | tt |
+| pole_drift (reported) | none | 33.92 kHz at -40 C, 14.18 kHz at 125 C | tt, vc = 0.3 V |
 | mux_read: Kelvin read against in-circuit value, all six VCFRs | within 2% | -0.76% | slow_cold, vc = 0.8 V |
-| stability_dm, stability_cm: loop phase margin | at least 55 deg | 83.7 deg, 66.2 deg | fast_hot, vc = 0.3 V; fast_hot, vc = 0.8 V |
+| stability_dm, stability_cm: loop phase margin | at least 55 deg | 81.3 deg, 60.0 deg | fast_hot, vc = 0.3 V; fast_hot, vc = 0.8 V |
 | power at idle | at most 4 mW | 2.53 mW | tt |
-| startup: supply ramp to settled outputs | at most 200 us | 28.4 us | slow_cold |
-| model_f3db: model against transistors, -3 dB frequency | within 5% | -1.52% | tt |
+| startup: supply ramp to settled outputs | at most 200 us | 29.1 us | slow_cold |
+| model_f3db: model against transistors, -3 dB frequency | within 5% | -1.46% | tt |
 | logic_bench, logic_reset: controller testbench around the model, reset test | 0 | 0 failures, 0 unknown outputs | RTL in Icarus |
 | flow_setup, flow_hold, flow_violations: routed controller, 5% derate | at least 0 ns, 0 | 28.26 ns, 0.098 ns, 0 | slow, fast corner |
-| thd_mismatch (project row) | at most -50 dBc | -74.61 dBc | tt, 10 samples |
+| thd_mismatch (project row) | at most -50 dBc | -75.38 dBc | tt, 10 samples |
 | mux_return (project row): output common mode after the tester procedure | within 5 mV of 0.6 V | -0.18 mV | fast_hot, vc = 0.3 V |
-| gen_*_pm, replica_*_pm (project rows): inner loops of the generator and the replica | at least 55 deg | 62.0 deg (generator), 60.9 deg (replica); gen_output_pm fails, open | fast_hot, vc = 0.8 V; fast_hot |
+| gen_*_pm, replica_*_pm (project rows): inner loops of the generator and the replica | at least 55 deg | 55.7 deg (generator's averager), 57.7 deg (replica's vtr loop); gen_output_pm fails, open | fast_hot, vc = 0.8 V; fast_hot |
 | stopband_rejection (project row): least rejection, 10 to 90 MHz | at least 60 dB | 69.5 dB | fast_hot |
-| one_pole_excess (project row): excess over one pole up to 1 MHz | at most 3 dB | 0.67 dB | fast_hot |
-| overload_recovery (project row): 100 us after a fourfold overload | at most 1% | 0.030% | fast_hot, vc = 0.3 V |
-| supply_dip, supply_dip_vtr (project rows): after a 20 us dip to 1.0 V | at most 100 us | 3.6 us (outputs), 29.4 us (vtr) | slow_cold; fast_hot |
-| standby_current (project row): vdd, vddd and ibias with pd high | at most 1 uA | 0.243 uA (0.535 uA at fast_hot, reported) | tt |
-| wake_up, wake_up_samples (project rows): pd falling to settled outputs and gain | at most 200 us | 79.2 us; 73.9 us over 10 samples at tt | fast_hot; tt |
-| vddd_loss_gain, vddd_loss_recovery (project rows): vddd lost in standby | within 3%, at most 100 us | -0.19%, 80.5 us | fast_hot |
+| one_pole_excess (project row): excess over one pole up to 1 MHz | at most 3 dB | 0.68 dB | fast_hot |
+| overload_recovery (project row): 100 us after a fourfold overload | at most 1% | 0.054% | fast_hot, vc = 0.8 V |
+| supply_dip, supply_dip_vtr (project rows): after a 20 us dip to 1.0 V | at most 100 us | 3.5 us (outputs), 31.2 us (vtr) | slow_cold; fast_hot |
+| standby_current (project row): vdd, vddd and ibias with pd high | at most 1 uA | 0.242 uA (0.495 uA at fast_hot, reported) | tt |
+| wake_up, wake_up_samples (project rows): pd falling to settled outputs and gain | at most 200 us | 81.6 us; 74.8 us over 10 samples at tt | fast_hot; tt |
+| vddd_loss_gain, vddd_loss_recovery (project rows): vddd lost in standby | within 3%, at most 100 us | -0.19%, 83.0 us | fast_hot |
 | noise_density, noise_integrated (reported) | none | 341 to 740 nV/rtHz, 80.5 to 124.9 uV | every corner, both ends of vc |
 | input_resistance (reported) | none | 169 to 912 kOhm | every corner, both ends of vc |
 | array_ratio (vcfr_array.toml): R_in against R_F on the extracted array | 4 within 0.2% | 4 within 2.3e-5% | vc = 0.3 and 0.8 V |
+| rows of the other drawn blocks, each in its own configuration, on Magic's netlist | see signoff/NAME.toml | filter_pole 404 to 529 kHz, opamp_dc_gain 88.2 dB, cmfb_cm_error -0.74 mV, bias_ratio -0.19%, replica_vtr_error -1.81 mV, gen_core_offset -34.86 to -25.77 mV | worst of three corners |
 
 Six planted faults are caught: the generator slip by pole_low, a C_F sized for half of R_F by
 pole_high, a lock that leaves its route closed by logic_bench, an ibias opener left on in standby
 by standby_current, two swapped gate lines in the array by its LVS, and one half of the op-amp's
-input device on the wrong input by the op-amp's LVS. The
+input device on the wrong input by the op-amp's LVS. The generator slip and the opener are
+schematic errors carried into the layout, so they reach the extracted stage with LVS clean. The
 [datasheet](doc/datasheet.rst) has the tester procedure, the curves, the stop band, the noise,
 supply and common-mode rejection, overload, THD against amplitude, the supply events and the
 behaviour below 3.0 V, standby and wake-up, and the devices past the model flags. The block figures are in
