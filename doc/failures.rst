@@ -668,3 +668,15 @@ testbench had not finished after 30 minutes (1 ms took over 5 minutes against 15
 testbench at vc = 0.8 V lost its transient operating point at the bias block's split node, and
 vddd_loss stopped with 'timestep too small', all three of which run through with Sparse 1.3. KLU
 also runs no .noise. The stage stays on Sparse 1.3.
+
+One mismatch sample lost its operating point
+--------------------------------------------
+
+In the clean-clone CI run of 1ab62c8, with the op-amp, CMFB, replica and generator cores and the
+bias from their schematics, slow_cold mismatch sample 3 of the gain and offset testbenches stopped
+in ngspice's transient operating point with 'timestep too small', so both rows had no value and
+CI failed. The same sample ran through on b5c34ed (bias extracted) and on 18e2ee0 (every drawn
+block extracted), so the operating point search depends on small changes of the netlist. No
+change was made for it; a sample that stops again is to be run from its folder with a smaller
+optran step first.
+
