@@ -2,7 +2,10 @@ CONFIG := signoff/agave.toml
 PYTHON ?= python3
 VVP := build/rtl/agave_ctrl.vvp
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its preprocessed modules to fixed names in the temporary folder
+# and deletes them, so two copies of the project drawing at once (the planted faults' builds)
+# must not share one.
+KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all main rtl generated unit-tests rtl-tests layout reduced layout-rules layout-png flow signoff-blocks signoff test breakdown crossings supply-events model-records plots stopband-plot model-flags rejection noise-plot thd-amplitude standby-length clean
 
@@ -26,7 +29,7 @@ $(VVP): rtl/agave_ctrl.sv
 LAYOUT_BLOCKS := $(sort $(basename $(notdir $(filter-out layout/pcells.py layout/check_rules.py layout/layout_png.py layout/reduce_extracted.py,$(wildcard layout/*.py)))))
 
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/tmp
 	set -e; for block in $(LAYOUT_BLOCKS); do \
 		$(KLAYOUT) -r layout/$$block.py -rd output=build/gds/$$block.gds; \
 	done

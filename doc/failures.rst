@@ -680,3 +680,13 @@ block extracted), so the operating point search depends on small changes of the 
 change was made for it; a sample that stops again is to be run from its folder with a smaller
 optran step first.
 
+Two fault builds drawing at once
+--------------------------------
+
+In the clean-clone CI run of 873a6ea the planted fault gen_slip went uncaught because its build
+failed: the kit's PCell library, loaded by every KLayout run, writes each preprocessed module to a
+fixed name in the temporary folder and deletes it after import, and the builds of gen_slip and
+opener_on, both ``make reduced``, drew their blocks at the same moment in two copies of the
+project. The run of 18e2ee0 with the same faults had not met the collision. Every KLayout run of
+the Makefile now has a temporary folder of its own copy (build/tmp).
+
