@@ -35,6 +35,18 @@ def params(words, line):
     return out
 
 
+def nets_of(line):
+    """The words of a device line after its name that are no parameter (nets and model)."""
+    return [word for word in line.split()[1:] if "=" not in word]
+
+
+def add_capacitance(adjacent, a, b, c):
+    """c between nets a and b, kept both ways in {net: {net: farad}}."""
+    for one, other in ((a, b), (b, a)):
+        row = adjacent.setdefault(one, {})
+        row[other] = row.get(other, 0.0) + c
+
+
 def schematic_devices(text, cell):
     """MOS devices of the subcircuit CELL in a schematic: [(name, model, d, g, s, b, w, l)]."""
     joined = []
@@ -137,11 +149,10 @@ def reduce(text, min_cap=1e-16, schematic=None, merge_series=False):
     # Magic gives each rppd body a net that touches only wiring capacitors, since the kit's model
     # holds the body's own capacitance. Eliminating such a node (C_i C_j / sum C between each pair
     # of its neighbours) is exact for its neighbours, and drops its 1 POhm tie to ground.
-    touched = set(header.split()[2:])
+    ports_and_transistors = set(header.split()[2:])
     for key in order:
-        touched.update(key[1:5])
-    for line in others:
-        touched.update(w for w in line.split()[1:] if "=" not in w)
+        ports_and_transistors.update(key[1:5])
+    touched = ports_and_transistors.union(*(nets_of(line) for line in others))
     floating = sorted({net for pair in caps for net in pair} - touched)
     for line in ties:
         if line.split()[1] not in floating:
@@ -149,8 +160,7 @@ def reduce(text, min_cap=1e-16, schematic=None, merge_series=False):
     adjacent = {}
     for (a, b), c in caps.items():
         if a != b:
-            adjacent.setdefault(a, {})[b] = adjacent.setdefault(a, {}).get(b, 0.0) + c
-            adjacent.setdefault(b, {})[a] = adjacent.setdefault(b, {}).get(a, 0.0) + c
+            add_capacitance(adjacent, a, b, c)
     for net in floating:
         links = adjacent.pop(net, {})
         for other in links:
@@ -159,9 +169,7 @@ def reduce(text, min_cap=1e-16, schematic=None, merge_series=False):
         nets = sorted(links)
         for i, a in enumerate(nets):
             for b in nets[i + 1:]:
-                c = links[a] * links[b] / whole
-                adjacent[a][b] = adjacent[a].get(b, 0.0) + c
-                adjacent[b][a] = adjacent[b].get(a, 0.0) + c
+                add_capacitance(adjacent, a, b, links[a] * links[b] / whole)
     # SERIES PIECES
     # A long rppd is drawn as straight pieces joined on Metal1. Two pieces of one width, joined at
     # a net that nothing else touches, are one resistor of their summed length; the joint's
@@ -187,13 +195,8 @@ def reduce(text, min_cap=1e-16, schematic=None, merge_series=False):
                 kept_lines.append(line)
             else:
                 pieces[piece["name"]] = piece
-        fixed = set(header.split()[2:])
-        for line in kept_lines:
-            fixed.update(w for w in line.split()[1:] if "=" not in w)
-        for key in order:
-            fixed.update(key[1:5])
-        for piece in pieces.values():
-            fixed.add(piece["bulk"])
+        fixed = ports_and_transistors.union(*(nets_of(line) for line in kept_lines),
+                                            (piece["bulk"] for piece in pieces.values()))
         while True:
             ends = {}
             for name in sorted(pieces):
@@ -213,8 +216,7 @@ def reduce(text, min_cap=1e-16, schematic=None, merge_series=False):
                 del adjacent[other][joint]
                 for end, part in ((near, (1 - share) * c), (far, share * c)):
                     if end != other:
-                        adjacent.setdefault(end, {})[other] = adjacent.get(end, {}).get(other, 0.0) + part
-                        adjacent.setdefault(other, {})[end] = adjacent[other].get(end, 0.0) + part
+                        add_capacitance(adjacent, end, other, part)
             first["ends"], first["l"] = [near, far], first["l"] + second["l"]
             del pieces[second["name"]]
             merged_series += 1
@@ -224,7 +226,6 @@ def reduce(text, min_cap=1e-16, schematic=None, merge_series=False):
 
     # Pairs in the order first met, then those that the elimination made
     pairs = [p for p in cap_order if p[0] in adjacent and p[1] in adjacent.get(p[0], {})]
-    pairs = [p for p in pairs if p[0] != p[1]]
     known = set(pairs)
     pairs += sorted((a, b) for a in adjacent for b in adjacent[a] if a < b and (a, b) not in known)
     kept = [((a, b), adjacent[a][b]) for a, b in pairs if adjacent[a][b] >= min_cap]
@@ -323,7 +324,6 @@ def reduce(text, min_cap=1e-16, schematic=None, merge_series=False):
         out.append(f"Cw{n} {net(pair[0])} {net(pair[1])} {c:.6g}")
     out.append(".ends")
     return "\n".join(out) + "\n", summary
-
 
 
 def main(argv=None):
