@@ -299,6 +299,11 @@ a corner where a row asks for them. Mismatch figures give the mean plus and minu
 limits of the rows above the project rows are the specification's; the project rows are the
 project's own (signoff/agave.toml). Unless stated, vc is 0.3 V.
 
+Every testbench finds its operating point with ngspice's transient method (optran, 100 us). A
+plain .op, with gmin and source stepping, can converge to a second solution in which every VCFR
+is off. The stage leaves that state in transient, so a DC or AC analysis of the stage starts
+from optran or from a nodeset of the running state.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 14 18 38

@@ -330,3 +330,9 @@ the tracked pole) or to CI time; their rows say which.
        in standby are listed, not cleared.
      - make model-flags, which also runs in standby (datasheet, Devices past the kit's model
        flags)
+   * - R34
+     - A plain .op of the shipped stage at tt, vc = 0.3 V, converges with every VCFR off; an .ac
+       from it gives a gain of 0.05.
+     - low
+     - Testbenches start from optran, which reaches the running state.
+     - datasheet, Electrical characteristics
